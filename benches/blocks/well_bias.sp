@@ -1,0 +1,87 @@
+well bias generator with the pass array on WELL
+.include spice/budrail_well_bias.spice
+
+* supply, block current meter
+VSUPPLY VIN 0 {vdd} ac 1
+VMETER_VIN VIN VIN_BLOCK 0
+XWELL_BIAS VIN_BLOCK 0 IBIAS WELL budrail_well_bias
+
+* reference output stand-in
+IREFERENCE 0 NREFERENCE 1u
+XMN_REF_IN NREFERENCE NREFERENCE 0 0 sg13_lv_nmos w=1u l=10u ng=1
+XMN_REF_OUT IBIAS NREFERENCE 0 0 sg13_lv_nmos w=1u l=10u ng=1
+
+* pass array, 10 mA load
+* The gate source is returned to VIN, so in the AC run the gate and VOUT follow VIN
+* and only WELL is left to the generator under test.
+VGATE VIN GATE {vsg}
+XMP VOUT GATE VIN WELL_PASS sg13_lv_pmos w=4u l=0.13u ng=2 m=250
+VMETER_WELL WELL_PASS WELL 0
+XC_WELL_SUB WELL_PASS 0 cparasitic c=0.3p                ; pass n-well to substrate, estimate
+ILOAD VOUT 0 10m
+XC_OUT VOUT 0 cap_cmim w=365u l=365u
+* The clamp keeps the bisection convergent when VSG is too small for 10 mA.
+DCLAMP 0 VOUT dclamp
+.model dclamp D is=1e-12
+
+.param vsg=0.6
+
+.control
+* gate search, bisection on VSG
+let low = 0.2
+let high = 1.1
+let step = 0
+while step < 18
+  let mid = (low + high) / 2
+  alter VGATE dc = $&mid
+  op
+  if v(vout) > 0.8
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+let mid = (low + high) / 2
+alter VGATE dc = $&mid
+op
+
+let vout_v = v(vout)
+let vsg_v = mid
+let well_ua = i(VMETER_WELL) * 1e6
+let forward_v = v(vin) - v(well)
+let replica_na = @n.xwell_bias.xmn_replica.nsg13_lv_nmos[ids] * 1e9
+let rep_to_well_mv = (v(well) - v(xwell_bias.rep)) * 1000
+let rep_v = v(xwell_bias.rep)
+let level_v = v(xwell_bias.level)
+let headroom_level_mv = (@n.xwell_bias.xmp_level.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_level.nsg13_lv_pmos[vdss]) * 1000
+let headroom_replica_sink_mv = (@n.xwell_bias.xmn_replica.nsg13_lv_nmos[vds] - @n.xwell_bias.xmn_replica.nsg13_lv_nmos[vdss]) * 1000
+let headroom_drive_mv = (@n.xwell_bias.xmp_drive.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_drive.nsg13_lv_pmos[vdss]) * 1000
+let headroom_drive_source_mv = (@n.xwell_bias.xmp_source.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_source.nsg13_lv_pmos[vdss]) * 1000
+let drive_ua = @n.xwell_bias.xmp_drive.nsg13_lv_pmos[ids] * 1e6
+let ivin_ua = i(VMETER_VIN) * 1e6
+let ibias_ua = @n.xmn_ref_out.nsg13_lv_nmos[ids] * 1e6
+
+echo "vout_v = $&vout_v"
+echo "vsg_v = $&vsg_v"
+echo "well_ua = $&well_ua"
+echo "forward_v = $&forward_v"
+echo "replica_na = $&replica_na"
+echo "rep_to_well_mv = $&rep_to_well_mv"
+echo "rep_v = $&rep_v"
+echo "level_v = $&level_v"
+echo "drive_ua = $&drive_ua"
+echo "headroom_level_mv = $&headroom_level_mv"
+echo "headroom_replica_sink_mv = $&headroom_replica_sink_mv"
+echo "headroom_drive_mv = $&headroom_drive_mv"
+echo "headroom_drive_source_mv = $&headroom_drive_source_mv"
+echo "ivin_ua = $&ivin_ua"
+echo "ibias_ua = $&ibias_ua"
+
+* tracking of WELL to VIN
+ac dec 20 100 10meg
+let track = mag(v(well))
+meas ac track_1k find track at=1e3
+meas ac track_1meg find track at=1e6
+.endc
+.end

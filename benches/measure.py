@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Figures of the Budrail benches, from the vectors that each deck writes with wrdata."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns the scale and a dict of vectors; a name that appears twice in a row
+    is a complex vector (real and imaginary columns).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    scale = data[:, 0]
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return scale, vectors
+
+
+def vector(vectors, name, path=""):
+    if name not in vectors:
+        raise MeasureError(f"{path}: no vector {name}")
+    return vectors[name]
+
+
+# waveforms
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
+    if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def edges(time, signal):
+    """Times at which signal crosses its mid level, rising and falling."""
+    middle = 0.5 * (np.min(signal) + np.max(signal))
+    return crossings(time, signal, middle)
+
+
+def crossings(time, signal, level):
+    above = signal > level
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        (rising if above[index + 1] else falling).append(crossing)
+    return rising, falling
+
+
+def plateaus(time, signal, minimum=5e-6, tolerance=1e-3):
+    """(start, stop, level) of each stretch at least minimum seconds long where the signal holds still."""
+    found = []
+    start = 0
+    for index in range(1, len(signal) + 1):
+        if index < len(signal) and abs(signal[index] - signal[start]) <= tolerance * abs(signal[start]) + 1e-12:
+            continue
+        if time[index - 1] - time[start] >= minimum:
+            found.append((time[start], time[index - 1], float(signal[start])))
+        start = index
+    return found
+
+
+def load_step(time, vout, iload, settle=2e-6):
+    """Undershoot after the rising load edge and overshoot after the falling one, in volts.
+
+    Each is taken against VOUT just before its edge, averaged over settle seconds.
+    """
+    rising, falling = edges(time, iload)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
+        raise MeasureError("load step needs one rising edge followed by one falling edge")
+    up, down = rising[0], falling[0]
+    half_edge = 0.6e-6
+    before_up = window_mean(time, vout, up - half_edge - settle, up - half_edge)
+    before_down = window_mean(time, vout, down - half_edge - settle, down - half_edge)
+    during_high = (time >= up - half_edge) & (time < down - half_edge)
+    after_down = time >= down - half_edge
+    undershoot = before_up - float(np.min(vout[during_high]))
+    overshoot = float(np.max(vout[after_down])) - before_down
+    return undershoot, overshoot
+
+
+# small-signal
+
+def tian_loop_gain(v_a, i_a, v_b, i_b):
+    """Loop gain from Tian's two runs: a with the voltage probe at 1, b with the current probe at 1.
+
+    The voltage source runs from the driving side (x) to the driven side (y),
+    its current flows from x into y, the current source injects into x, and
+    v is the voltage at x. The result is positive at low frequency for negative feedback.
+    """
+    d = 2 * (i_a * v_b - v_a * i_b) + v_a + i_b
+    return -1 / (1 - 1 / d)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and unity-gain frequency at the first fall of |gain| through 1.
+
+    The phase is unwrapped along the sweep and referred to the start of the band in
+    which |gain| is above 1, where it is taken within +-180 degrees. A loop that lags
+    past -180 degrees at the crossing therefore gets a negative margin.
+    """
+    magnitude = np.abs(gain)
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through 1")
+    index = falls[0] + 1
+    start = index - 1
+    while start > 0 and magnitude[start - 1] >= 1:
+        start -= 1
+    log_f = np.log10(freq[index - 1:index + 1])
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    ugb = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round((phase[start] - np.degrees(np.angle(gain[start]))) / 360)
+    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(180 + phase_at), float(ugb)
+
+
+def at_frequency(freq, values, target):
+    """Interpolate values (real) at target, on a log frequency axis."""
+    if target < freq[0] or target > freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(target), np.log10(freq), values))
+
+
+def rejection_db(vout, vin):
+    return -20 * np.log10(np.abs(vout / vin))
+
+
+def integrated_noise(freq, density, start, stop):
+    """RMS of a noise density (V/sqrt(Hz)) from start to stop, trapezoidal in power."""
+    if start < freq[0] * (1 - 1e-9) or stop > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {start:g} to {stop:g} Hz lies outside the sweep")
+    keep = (freq >= start * (1 - 1e-9)) & (freq <= stop * (1 + 1e-9))
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("too few noise points in the band")
+    return float(np.sqrt(np.trapezoid(density[keep] ** 2, freq[keep])))
+
+
+# benches
+
+def startup(folder):
+    time, vectors = read_wrdata(folder / "startup.txt")
+    vout = vector(vectors, "v(vout)")
+    vin = vector(vectors, "v(vin)")
+    well = vector(vectors, "v(xdut.well)")
+    iref = vector(vectors, "iref")
+    stop = time[-1]
+    return {
+        "vout_v": window_mean(time, vout, stop - 10e-6, stop),
+        "vout_min_v": float(np.min(vout)),
+        "forward_v": window_mean(time, vin - well, stop - 10e-6, stop),
+        "iref_ua": 1e6 * window_mean(time, iref, stop - 10e-6, stop),
+    }
+
+
+def settled_levels(time, vout, iload, settle=5e-6):
+    """(load, VOUT) over the last settle seconds of each plateau of a load that is on."""
+    levels = []
+    for start, stop, level in plateaus(time, iload):
+        if level <= 0:
+            continue
+        if stop - start < settle:
+            raise MeasureError(f"load plateau at {level:g} A is shorter than {settle:g} s")
+        levels.append((level, window_mean(time, vout, stop - settle, stop)))
+    return levels
+
+
+def regulation(folder):
+    time, vectors = read_wrdata(folder / "regulation.txt")
+    levels = settled_levels(time, vector(vectors, "v(vout)"), vector(vectors, "i(vload)"))
+    if len(levels) != 3:
+        raise MeasureError(f"regulation needs three load levels, found {len(levels)}")
+    outputs = [value for _, value in levels]
+    figures = [("vout_v", value) for value in outputs]
+    figures.append(("load_reg_mv", 1e3 * (max(outputs) - min(outputs))))
+    return figures
+
+
+def psrr(folder):
+    freq, vectors = read_wrdata(folder / "psrr.txt")
+    vin = vector(vectors, "v(vin)")
+    rejection = rejection_db(vector(vectors, "v(vout)"), vin)
+    band = (freq >= 10 * (1 - 1e-9)) & (freq <= 1e6 * (1 + 1e-9))
+    gate = np.abs(vector(vectors, "v(xdut.gate)") / vin)
+    well = np.abs(vector(vectors, "v(xdut.well)") / vin)
+    return {
+        "psrr_1k_db": at_frequency(freq, rejection, 1e3),
+        "worst_to_1meg_db": float(np.min(rejection[band])),
+        "gate_tracking_1k": at_frequency(freq, gate, 1e3),
+        "gate_tracking_1meg": at_frequency(freq, gate, 1e6),
+        "well_tracking_1k": at_frequency(freq, well, 1e3),
+        "well_tracking_1meg": at_frequency(freq, well, 1e6),
+    }
+
+
+def loop(folder, probe):
+    freq, run_a = read_wrdata(folder / f"{probe}_voltage.txt")
+    freq_b, run_b = read_wrdata(folder / f"{probe}_current.txt")
+    if len(freq) != len(freq_b) or not np.allclose(freq, freq_b):
+        raise MeasureError(f"{probe}: the two runs have different frequencies")
+    gain = tian_loop_gain(vector(run_a, "v_x"), vector(run_a, "i_x"),
+                          vector(run_b, "v_x"), vector(run_b, "i_x"))
+    return phase_margin(freq, gain)
+
+
+def stability(folder):
+    margin, ugb = loop(folder, "outer")
+    inner_margin, inner_ugb = loop(folder, "inner")
+    return {"pm_deg": margin, "ugb_hz": ugb, "inner_pm_deg": inner_margin,
+            "inner_ugb_hz": inner_ugb}
+
+
+def load_step_bench(folder):
+    time, vectors = read_wrdata(folder / "load_step.txt")
+    undershoot, overshoot = load_step(time, vector(vectors, "v(vout)"), vector(vectors, "i(vload)"))
+    return {"undershoot_mv": 1e3 * undershoot, "overshoot_mv": 1e3 * overshoot}
+
+
+def well_current(folder):
+    time, vectors = read_wrdata(folder / "well_current.txt")
+    stop = time[-1]
+    start = stop - 5e-6
+    figures = {
+        "well_ua": 1e6 * window_mean(time, vector(vectors, "i(vwell)"), start, stop),
+        "forward_v": window_mean(time, vector(vectors, "v(vin)") - vector(vectors, "v(well)"),
+                                 start, stop),
+        "replica_na": 1e9 * window_mean(time, vector(vectors, "irep"), start, stop),
+    }
+    _, headroom = read_wrdata(folder / "well_headroom.txt")
+    for name, values in headroom.items():
+        figures[f"{name}_mv"] = 1e3 * float(values[-1])
+    return figures
+
+
+def noise(folder):
+    freq, vectors = read_wrdata(folder / "noise.txt")
+    density = np.abs(vector(vectors, "onoise_spectrum"))
+    return {
+        "noise_uvrms": 1e6 * integrated_noise(freq, density, 100, 100e3),
+        "noise_10k_nv": 1e9 * at_frequency(freq, density, 10e3),
+    }
+
+
+def quiescent(folder):
+    time, vectors = read_wrdata(folder / "quiescent.txt")
+    stop = time[-1]
+    supply = window_mean(time, vector(vectors, "isupply"), stop - 20e-6, stop)
+    load = window_mean(time, vector(vectors, "iload"), stop - 20e-6, stop)
+    return {"iq_ua": 1e6 * (supply - load)}
+
+
+BENCHES = {
+    "startup": startup,
+    "regulation": regulation,
+    "psrr": psrr,
+    "stability": stability,
+    "load_step": load_step_bench,
+    "well_current": well_current,
+    "noise": noise,
+    "quiescent": quiescent,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    items = figures.items() if isinstance(figures, dict) else figures
+    for name, value in items:
+        if not np.isfinite(value):
+            print(f"measure.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,18 @@
+Budrail supply rejection
+.include spice/budrail.spice
+
+vsupply vin 0 dc {vdd} ac 1
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+xdut vin vout vref 0 budrail
+iload vout 0 {iload}
+
+.ac dec 20 10 10meg
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata psrr.txt v(vout) v(vin) v(xdut.gate) v(xdut.well)
+.endc
+.end

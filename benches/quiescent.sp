@@ -1,0 +1,25 @@
+Budrail quiescent current
+.include spice/budrail.spice
+
+vsupply vin 0 pwl(0 0 10u {vdd})
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+xdut vin vout vref 0 budrail
+
+* load comes on once VIN is up
+vload vout load 0
+iload load 0 pwl(0 0 12u 0 13u {iload})
+
+.options method=gear reltol=1e-4
+.tran 10n 80u 0 50n
+.save i(vsupply) i(vload) v(vout)
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+let isupply = -i(vsupply)
+let iload = i(vload)
+wrdata quiescent.txt isupply iload v(vout)
+.endc
+.end

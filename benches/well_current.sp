@@ -1,0 +1,37 @@
+Budrail well-bias current into the pass well
+.include spice/budrail.spice
+
+vsupply vin 0 {vdd}
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+iload vout 0 {iload}
+
+* the regulator wired as in spice/budrail.spice, with a meter on WELL
+Xreference vin 0 iea iwell budrail_reference
+Xamp vin 0 vref fb gate vout sense iea budrail_error_amp
+Xpass vin gate vout well sense budrail_pass_array
+Xwell vin 0 iwell well_bias budrail_well_bias
+Xdivider vout fb 0 budrail_divider
+XCOUT vout 0 cap_cmim w=365.15u l=365.15u
+vwell well well_bias 0
+
+.options method=gear reltol=1e-4
+.tran 10n 20u 0 50n
+.save v(vin) v(well) i(vwell) @n.xwell.xmn_replica.nsg13_lv_nmos[ids]
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* follower and current-source headroom from the operating point
+op
+let headroom_replica_sink = abs(@n.xwell.xmn_replica.nsg13_lv_nmos[vds]) - abs(@n.xwell.xmn_replica.nsg13_lv_nmos[vdss])
+let headroom_drive = abs(@n.xwell.xmp_drive.nsg13_lv_pmos[vds]) - abs(@n.xwell.xmp_drive.nsg13_lv_pmos[vdss])
+let headroom_drive_source = abs(@n.xwell.xmp_source.nsg13_lv_pmos[vds]) - abs(@n.xwell.xmp_source.nsg13_lv_pmos[vdss])
+wrdata well_headroom.txt headroom_replica_sink headroom_drive headroom_drive_source
+
+run
+let irep = @n.xwell.xmn_replica.nsg13_lv_nmos[ids]
+wrdata well_current.txt v(vin) v(well) i(vwell) irep
+.endc
+.end
