@@ -7,6 +7,9 @@ rreference reference_source vref 10k
 xdut vin vout vref 0 budrail
 iload vout 0 {iload}
 
+* steers the operating point away from the unpowered state, which the ideal load sink also satisfies
+.nodeset v(vout)=0.8 v(xdut.fb)=0.6
+
 .noise v(vout) vsupply dec 50 100 100k
 
 .control

@@ -6,6 +6,9 @@ vreference reference_source 0 0.6
 rreference reference_source vref 10k
 iload vout 0 {iload}
 
+* steers the operating point away from the unpowered state, which the ideal load sink also satisfies
+.nodeset v(vout)=0.8 v(fb)=0.6
+
 * the regulator wired as in spice/budrail.spice, with a meter on WELL
 Xreference vin 0 iea iwell budrail_reference
 Xamp vin 0 vref fb gate vout sense iea budrail_error_amp

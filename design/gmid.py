@@ -180,6 +180,19 @@ def gmid_at_vgs(table, l, vds, vsb, vgs):
     return ratio_a + fraction * (ratio_b - ratio_a)
 
 
+def gmid_at_density(table, l, vds, vsb, id_per_um):
+    """gm/ID on the falling branch at a current per um of width."""
+    key, curve = table.curve(l, vds, vsb)
+    branch = falling_branch(curve)
+    densities = [row["id"] / row["w"] for _, row in branch]
+    if len(branch) < 2 or not densities[0] <= id_per_um <= densities[-1]:
+        raise ValueError(f"{table.path}: {id_per_um:.3g} A/um outside the falling branch "
+                         f"at L {key[0]}, VDS {key[1]}, VSB {key[2]}")
+    index = min(max(bisect.bisect_left(densities, id_per_um), 1), len(branch) - 1)
+    fraction = (id_per_um - densities[index - 1]) / (densities[index] - densities[index - 1])
+    return branch[index - 1][0] + fraction * (branch[index][0] - branch[index - 1][0])
+
+
 def round_up(width, step=0.01):
     # Strip float noise first so an exact 20.00 is not rounded up to 20.01.
     return math.ceil(round(width / step, 6)) * step

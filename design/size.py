@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Size devices from the gm/ID tables and write design/sizes.md."""
+"""Size every Budrail transistor from the gm/ID tables and write design/sizes.md."""
 import argparse
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -9,52 +10,247 @@ import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
 
-Device = namedtuple("Device", "block instance kind length current gmid vds vsb corner note")
+BLOCKS = {
+    "error_amp": "Error amplifier",
+    "pass_array": "Pass array",
+    "well_bias": "Well bias",
+    "reference": "Current reference",
+}
 
-# Pass array at the gm/ID where the PSP saturation voltage at ss_hot_low is
-# just under 0.18 V.
-PASS_GMID = 12
+# Operating points from an op run of the whole regulator (budrail.spice as xdut,
+# VIN = vdd, VREF 0.6 V through 10 kOhm, a 10 mA or 0.1 mA sink on VOUT). The
+# current is the whole instance including m, and W is w times m as drawn at the
+# time of the run. For the PMOS, VDS is VSD and VSB is VBS, so a negative VSB is a
+# forward-biased well on both types. A target of None leaves the device unsized.
+Device = namedtuple("Device", "block instances load corner length width current vds vsb gmid vdsat target reason")
 
-# For the PMOS, vds and vsb are VSD and VBS (negative vsb is a forward-biased well).
-# block, instance, type, L (um), ID (A), gm/ID (1/V), VDS (V), VSB (V), corner, note
+REPLICAS = tuple(f"XREP{index}" for index in range(1, 12))
+
+# block, instances, load (A), corner, L (um), W (um), ID (A), VDS (V), VSB (V), gm/ID (1/V), VDsat (V), target, reason
 DEVICES = [
-    Device("pass", "MP", "pmos", 0.13, 10e-3, PASS_GMID, 0.15, -0.58, "tt", "whole array"),
-    Device("pass", "MP", "pmos", 0.13, 10e-3, PASS_GMID, 0.15, -0.42, "ss_hot_low", "whole array"),
-    Device("ea", "MN1, MN2", "nmos", 0.5, 2.5e-6, 20, 0.4, 0, "tt", "input pair, each side"),
-    Device("ea", "MN3", "nmos", 1, 5e-6, 15, 0.2, 0, "tt", "tail"),
-    Device("ea", "MP1, MP2", "pmos", 1, 4e-6, 10, 0.2, 0, "tt", "fold current source"),
-    Device("ea", "MN4, MN5", "nmos", 1, 1.5e-6, 12, 0.4, 0, "tt", "mirror"),
+    # error amplifier bias
+    Device("error_amp", ("XMPB",), 10e-3, "tt", 2, 4, 1.991e-06, 0.488, 0.000, 11.44, 0.168, 11.5, "PMOS bias diode, moderate inversion so the fold sources track it"),
+    Device("error_amp", ("XMPN",), 10e-3, "tt", 2, 4, 2.023e-06, 0.875, 0.000, 11.42, 0.168, 11.5, "copy of XMPB into the NMOS bias diode"),
+    Device("error_amp", ("XMNB",), 10e-3, "tt", 2, 2, 2.023e-06, 0.325, 0.000, 14.46, 0.147, 14.5, "NMOS bias diode for the tail and PCAS"),
+    Device("error_amp", ("XMNPC",), 10e-3, "tt", 2, 1, 1.046e-06, 0.559, 0.000, 14.27, 0.145, 14, "copy of XMNB into the PCAS diode"),
+    Device("error_amp", ("XMPC",), 10e-3, "tt", 4, 1, 1.046e-06, 0.641, 0.000, 6.36, 0.265, 6.5, "long diode, strong inversion to set PCAS one VDsat below the fold"),
+    Device("error_amp", ("XMPNC",), 10e-3, "tt", 2, 2, 1.055e-06, 0.680, 0.000, 11.38, 0.169, 11.5, "copy of XMPB into the NCAS diode"),
+    Device("error_amp", ("XMNC",), 10e-3, "tt", 8, 0.5, 1.055e-06, 0.520, 0.000, 6.17, 0.281, 6, "long diode, strong inversion to set NCAS one VDsat above the mirror"),
+    Device("error_amp", ("XMT",), 10e-3, "tt", 2, 5, 5.896e-06, 0.236, 0.000, 13.76, 0.153, 13.5, "fixed tail at the XMNB density"),
+    # error amplifier signal path
+    Device("error_amp", ("XM1",), 10e-3, "tt", 0.5, 10, 4.433e-05, 0.807, 0.236, 13.56, 0.144, 13.5, "input pair at full load, gm for the loop bandwidth"),
+    Device("error_amp", ("XM1",), 0.1e-3, "tt", 0.5, 10, 4.353e-06, 0.638, 0.342, 26.10, 0.114, 26, "input pair at light load, weak inversion"),
+    Device("error_amp", ("XM2",), 10e-3, "tt", 0.5, 10, 4.31e-05, 0.811, 0.236, 13.70, 0.143, 13.5, "input pair at full load, gm for the loop bandwidth"),
+    Device("error_amp", ("XM2",), 0.1e-3, "tt", 0.5, 10, 4.027e-06, 0.672, 0.342, 26.52, 0.113, 26, "input pair at light load, weak inversion"),
+    Device("error_amp", ("XMF1",), 10e-3, "tt", 2, 12, 5.396e-06, 0.158, 0.000, 11.12, 0.167, 11, "fixed fold source at the XMPB density"),
+    Device("error_amp", ("XMF2",), 10e-3, "tt", 2, 12, 5.373e-06, 0.153, 0.000, 11.06, 0.167, 11, "fixed fold source at the XMPB density"),
+    Device("error_amp", ("XMC1",), 10e-3, "tt", 0.5, 10, 1.009e-05, 0.786, 0.158, 14.47, 0.147, 14.5, "PMOS cascode, low VDsat to leave room for the fold source"),
+    Device("error_amp", ("XMC1",), 0.1e-3, "tt", 0.5, 10, 2.775e-06, 0.786, 0.220, 21.87, 0.120, 22, "PMOS cascode at light load"),
+    Device("error_amp", ("XMC2",), 10e-3, "tt", 0.5, 10, 1.029e-05, 0.386, 0.153, 14.08, 0.149, 13.5, "PMOS cascode, low VDsat to leave room for the fold source"),
+    Device("error_amp", ("XMC2",), 0.1e-3, "tt", 0.5, 10, 3.03e-06, 0.037, 0.186, 13.97, 0.133, None, "in triode, GATE is near VIN at light load"),
+    Device("error_amp", ("XMN5",), 10e-3, "tt", 0.5, 16, 1.009e-05, 0.035, 0.221, 19.01, 0.125, None, "in triode, MIRROR sits only tens of mV above SRC1"),
+    Device("error_amp", ("XMN5",), 0.1e-3, "tt", 0.5, 16, 2.775e-06, 0.004, 0.190, 13.17, 0.137, None, "in triode, MIRROR sits only mV above SRC1"),
+    Device("error_amp", ("XMN6",), 10e-3, "tt", 0.5, 16, 1.029e-05, 0.407, 0.255, 23.84, 0.117, 24.0, "NMOS cascode of the mirror"),
+    Device("error_amp", ("XMN6",), 0.1e-3, "tt", 0.5, 16, 3.03e-06, 0.673, 0.305, 29.18, 0.112, 29.0, "NMOS cascode of the mirror at light load"),
+    Device("error_amp", ("XMN3",), 10e-3, "tt", 2, 16, 1.009e-05, 0.221, 0.000, 17.15, 0.136, 17.0, "mirror diode side, moderate inversion"),
+    Device("error_amp", ("XMN3",), 0.1e-3, "tt", 2, 16, 2.775e-06, 0.190, 0.000, 23.94, 0.117, 24.0, "mirror diode side at light load"),
+    Device("error_amp", ("XMN4",), 10e-3, "tt", 2, 16, 1.029e-05, 0.255, 0.000, 17.06, 0.136, 17.0, "mirror output side, moderate inversion"),
+    Device("error_amp", ("XMN4",), 0.1e-3, "tt", 2, 16, 3.03e-06, 0.305, 0.000, 23.62, 0.117, 23.5, "mirror output side at light load"),
+    # error amplifier adaptive bias
+    Device("error_amp", ("XMNS",), 10e-3, "tt", 1, 4, 2.294e-05, 0.422, 0.000, 9.69, 0.192, 9.5, "sense diode, takes the 1/500 copy of the pass current"),
+    Device("error_amp", ("XMNS",), 0.1e-3, "tt", 1, 4, 3.167e-07, 0.192, 0.000, 28.77, 0.111, 28.5, "sense diode at light load, weak inversion"),
+    Device("error_amp", ("XMTA",), 10e-3, "tt", 1, 12, 8.153e-05, 0.236, 0.000, 9.00, 0.207, 9.0, "adaptive tail, a copy of the sense current"),
+    Device("error_amp", ("XMTA",), 0.1e-3, "tt", 1, 12, 2.175e-06, 0.342, 0.000, 26.62, 0.113, 26.5, "adaptive tail at light load"),
+    Device("error_amp", ("XMSF",), 10e-3, "tt", 1, 3, 1.631e-05, 0.411, 0.000, 9.87, 0.189, 10, "sense copy into the PMOS diode XMPS"),
+    Device("error_amp", ("XMSF",), 0.1e-3, "tt", 1, 3, 3.587e-07, 0.820, 0.000, 28.37, 0.110, 28.5, "sense copy at light load"),
+    Device("error_amp", ("XMPS",), 10e-3, "tt", 1, 2, 1.631e-05, 0.789, 0.000, 4.37, 0.358, 4.5, "PMOS diode of the adaptive fold sources, strong inversion at full load"),
+    Device("error_amp", ("XMPS",), 0.1e-3, "tt", 1, 2, 3.587e-07, 0.380, 0.000, 20.64, 0.120, 20.5, "PMOS diode at light load"),
+    Device("error_amp", ("XMF1A",), 10e-3, "tt", 1, 10, 4.902e-05, 0.158, 0.000, 2.90, 0.356, None, "in triode at full load, XMPS sets a VDsat above the VSD of the fold node"),
+    Device("error_amp", ("XMF1A",), 0.1e-3, "tt", 1, 10, 1.584e-06, 0.220, 0.000, 20.72, 0.119, 20.5, "adaptive fold source at light load, weak inversion"),
+    Device("error_amp", ("XMF2A",), 10e-3, "tt", 1, 10, 4.801e-05, 0.153, 0.000, 2.87, 0.356, None, "in triode at full load, XMPS sets a VDsat above the VSD of the fold node"),
+    Device("error_amp", ("XMF2A",), 0.1e-3, "tt", 1, 10, 1.571e-06, 0.186, 0.000, 20.67, 0.119, 20.5, "adaptive fold source at light load, weak inversion"),
+    # pass device and sense unit
+    Device("pass_array", ("XMP",), 10e-3, "ss_hot_low", 0.13, 500, 0.01001, 0.277, -0.439, 6.35, 0.267, 6.5, "sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V"),
+    Device("pass_array", ("XMP",), 10e-3, "tt", 0.13, 500, 0.01001, 0.397, -0.610, 7.60, 0.234, 7.5, "full load at tt"),
+    Device("pass_array", ("XMP",), 0.1e-3, "tt", 0.13, 500, 0.0001081, 0.395, -0.610, 21.87, 0.127, 22, "light load at tt, weak inversion"),
+    Device("pass_array", ("XMS",), 10e-3, "ss_hot_low", 0.13, 1, 2.383e-05, 0.618, -0.439, 6.56, 0.271, 6.5, "same VSG as XMP, 1/500 of its width"),
+    Device("pass_array", ("XMS",), 10e-3, "tt", 0.13, 1, 2.294e-05, 0.778, -0.610, 7.46, 0.239, 7.5, "same VSG as XMP, 1/500 of its width"),
+    Device("pass_array", ("XMS",), 0.1e-3, "tt", 0.13, 1, 3.167e-07, 1.008, -0.610, 21.49, 0.131, 21.5, "same VSG as XMP at light load"),
+    # well bias
+    Device("well_bias", ("XMP_BIAS",), 10e-3, "tt", 4, 8, 9.968e-07, 0.424, 0.000, 15.38, 0.139, 15.5, "PMOS diode of the 1 uA from the reference"),
+    Device("well_bias", ("XMP_FEED",), 10e-3, "tt", 4, 4, 5.059e-07, 1.023, 0.000, 15.38, 0.139, 15.5, "copy of XMP_BIAS into the NMOS mirror"),
+    Device("well_bias", ("XMP_SOURCE",), 10e-3, "tt", 4, 2, 2.508e-07, 0.610, 0.000, 15.38, 0.139, 15.5, "standing current of the well driver"),
+    Device("well_bias", ("XMN_BIAS",), 10e-3, "tt", 8, 24, 5.059e-07, 0.177, 0.000, 26.90, 0.112, 27, "NMOS mirror diode in weak inversion, long against DIBL"),
+    Device("well_bias", ("XMN_REPLICA",), 10e-3, "tt", 8, 2, 4.866e-08, 0.433, 0.000, 26.49, 0.112, 26.5, "replica sink at the XMN_BIAS density"),
+    Device("well_bias", REPLICAS, 10e-3, "tt", 0.13, 4, 0, 0.000, -0.608, 0.00, 0.124, None, "junction replicas with no channel current"),
+    Device("well_bias", ("XMP_LEVEL",), 10e-3, "tt", 0.35, 100, 4.876e-08, 0.159, 0.000, 30.27, 0.107, 29, "level shift in weak inversion at the XMP_DRIVE density"),
+    Device("well_bias", ("XMP_DRIVE",), 10e-3, "tt", 0.35, 1250, 6.062e-07, 0.590, 0.000, 30.28, 0.107, 29, "well driver in weak inversion, wide for headroom at slow"),
+    # current reference
+    Device("reference", ("xmp_load",), 10e-3, "tt", 2, 4, 1.938e-06, 0.482, 0.000, 11.74, 0.165, 11.5, "PMOS mirror diode, moderate inversion for matching"),
+    Device("reference", ("xmp_feed",), 10e-3, "tt", 2, 4, 1.976e-06, 0.989, 0.000, 11.72, 0.165, 11.5, "PMOS mirror output, matches xmp_load"),
+    Device("reference", ("xmp_bias",), 10e-3, "tt", 2, 2, 9.81e-07, 0.757, 0.000, 11.73, 0.165, 11.5, "half-current copy for the cascode stack"),
+    Device("reference", ("xmn_diode",), 10e-3, "tt", 2, 16, 1.976e-06, 0.211, 0.000, 25.26, 0.114, 25, "weak inversion so the resistor sees Ut ln 8"),
+    Device("reference", ("xmn_wide",), 10e-3, "tt", 2, 128, 1.938e-06, 0.216, 0.093, 31.11, 0.109, 30, "wide side at 1/8 of the diode density, deep weak inversion"),
+    Device("reference", ("xmc_wide",), 10e-3, "tt", 1, 128, 1.938e-06, 0.410, 0.309, 31.93, 0.109, 30, "cascode of the wide side, deep weak inversion"),
+    Device("reference", ("xmb_top",), 10e-3, "tt", 1, 8, 9.81e-07, 0.232, 0.211, 27.91, 0.112, 28, "cascode bias diode at the output cascode density"),
+    Device("reference", ("xmb_bottom",), 10e-3, "tt", 2, 8, 9.81e-07, 0.211, 0.000, 25.29, 0.114, 25, "bias diode at the xmn_diode density"),
+    Device("reference", ("xmn_ea",), 10e-3, "tt", 2, 16, 1.991e-06, 0.219, 0.000, 25.24, 0.114, 25, "2 uA sink, 1:1 with xmn_diode"),
+    Device("reference", ("xmc_ea",), 10e-3, "tt", 1, 16, 1.991e-06, 0.493, 0.219, 28.19, 0.111, 28, "cascode of the 2 uA sink"),
+    Device("reference", ("xmn_well",), 10e-3, "tt", 2, 8, 9.968e-07, 0.221, 0.000, 25.23, 0.114, 25, "1 uA sink, 1:2 with xmn_diode"),
+    Device("reference", ("xmc_well",), 10e-3, "tt", 1, 8, 9.968e-07, 0.555, 0.221, 28.28, 0.111, 28, "cascode of the 1 uA sink"),
+    Device("reference", ("xms_pull",), 10e-3, "tt", 40, 0.15, 8.342e-08, 1.193, 0.000, 3.00, 0.508, 3, "start-up pull-up, current set by its length"),
+    Device("reference", ("xms_sense",), 10e-3, "tt", 2, 4, 8.338e-08, 0.007, 0.000, 22.50, 0.114, None, "start-up switch, in triode at 7 mV once the reference runs"),
+    Device("reference", ("xms_kick",), 10e-3, "tt", 1, 1, 2.725e-10, 0.718, 0.000, 31.41, 0.108, None, "start-up kick, off once the reference runs"),
 ]
 
-MIN_WIDTH = 0.15
+# fingers of the swept devices in design/gmid_*.sp, both 10 um wide
+SWEPT_FINGER = {"nmos": 10.0, "pmos": 5.0}
+
+VOLTAGE_SLACK = 0.05
+RATIO_LIMIT = 2.0
+# weak inversion, where ID/W at a given gm/ID is steep
+PLATEAU = 0.92
 
 
-def table_width(table):
-    return next(iter(table.curves.values()))[0]["w"]
+# netlist reader
+Transistor = namedtuple("Transistor", "block name kind drain gate source body width length fingers multiplier")
+
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)", re.I)
+MODEL = re.compile(r"sg13_lv_(nmos|pmos)", re.I)
+CANDIDATE = re.compile(r"sg13_\w*mos", re.I)
+PARAMETERS = ("w", "l", "ng", "m")
 
 
-def size(device, tables):
-    table = tables[device.kind, device.corner]
-    point = gmid.at_gmid(table, device.length, device.vds, device.vsb, device.gmid)
-    width = gmid.width_for(table, device.current, device.gmid, device.length, device.vds, device.vsb)
-    notes = [device.note] if device.note else []
-    for name, wanted, used in (("L", device.length, point["l"]), ("VDS", device.vds, point["vds"]),
-                               ("VSB", device.vsb, point["vsb"])):
-        if abs(wanted - used) > 1e-6:
-            notes.append(f"table {name} {used:g}")
-    if width < table_width(table):
-        notes.append("narrower than the swept device")
-    if width < MIN_WIDTH:
-        notes.append(f"below the {MIN_WIDTH} um minimum")
-    return {
-        "width": width,
-        "gm": point["gm_per_um"] * width,
-        "gds": point["gds_per_um"] * width,
-        "cgg": point["cgg_per_um"] * width,
-        "vdsat": point["vdsat"],
-        "vgs": point["vgs"],
-        "note": ", ".join(notes),
-    }
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def parse_transistor(line, block=None, where="line"):
+    """One kit MOS instance line, widths and lengths in um. W is the total over the fingers."""
+    fields = line.split(";", 1)[0].split()
+    if len(fields) < 6 or fields[0][0] not in "xX" or not MODEL.fullmatch(fields[5]):
+        raise ValueError(f"{where}: cannot read transistor line {line.strip()!r}")
+
+    values = {}
+    for field in fields[6:]:
+        name, equals, text = field.partition("=")
+        name = name.lower()
+        if not equals or name not in PARAMETERS:
+            raise ValueError(f"{where}: {fields[0]}: cannot read {field!r}")
+        if name in values:
+            raise ValueError(f"{where}: {fields[0]}: {name} given twice")
+        try:
+            values[name] = spice_number(text)
+        except ValueError:
+            raise ValueError(f"{where}: {fields[0]}: {name} is not a number: {text!r}") from None
+    for name in ("w", "l"):
+        if name not in values:
+            raise ValueError(f"{where}: {fields[0]}: no {name}")
+    for name in ("ng", "m"):
+        count = values.get(name, 1)
+        if count < 1 or count != int(count):
+            raise ValueError(f"{where}: {fields[0]}: {name} must be a positive integer")
+
+    return Transistor(block, fields[0], MODEL.fullmatch(fields[5]).group(1).lower(), *fields[1:5],
+                      round(values["w"] * 1e6, 6), round(values["l"] * 1e6, 6),
+                      int(values.get("ng", 1)), int(values.get("m", 1)))
+
+
+def logical_lines(path):
+    """Lines with continuations joined and comment lines dropped, with their first line number."""
+    lines = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise ValueError(f"{path}:{number}: continuation without a line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        else:
+            lines.append((number, text))
+    return lines
+
+
+def read_transistors(folder):
+    transistors = []
+    for path in sorted(Path(folder).glob("budrail_*.spice")):
+        block = None
+        for number, line in logical_lines(path):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                block = words[1].lower().removeprefix("budrail_")
+            elif words[0].lower() == ".ends":
+                block = None
+            elif CANDIDATE.search(line):
+                transistors.append(parse_transistor(line, block, f"{path.name}:{number}"))
+    return transistors
+
+
+def check_coverage(devices, transistors):
+    drawn = {(item.block, item.name): item for item in transistors}
+    listed = {(device.block, name) for device in devices for name in device.instances}
+    missing = sorted(set(drawn) - listed)
+    if missing:
+        raise ValueError("no operating point for " + ", ".join(f"{block} {name}" for block, name in missing))
+    unknown = sorted(listed - set(drawn))
+    if unknown:
+        raise ValueError("not in the netlist: " + ", ".join(f"{block} {name}" for block, name in unknown))
+    return drawn
+
+
+def stale(device, transistor):
+    """Where the drawn device no longer matches the one the operating point was taken on."""
+    changes = []
+    if abs(transistor.length - device.length) > 1e-6:
+        changes.append(f"L {device.length:g}")
+    if abs(drawn_width(transistor) - device.width) > 1e-6:
+        changes.append(f"W {device.width:g}")
+    return changes
+
+
+# sizing
+def drawn_width(transistor):
+    return transistor.width * transistor.multiplier
+
+
+def size(device, transistor, tables):
+    changes = stale(device, transistor)
+    notes = [f"op point taken at {' and '.join(changes)}, rerun it"] if changes else []
+    if device.current > 0 and device.vds < device.vdsat:
+        notes.append("VDS below VDsat")
+    if device.target is None:
+        return {"width": None, "ratio": None, "note": ", ".join(notes)}
+
+    table = tables[transistor.kind, device.corner]
+    (length, vds, vsb), curve = table.curve(device.length, device.vds, device.vsb)
+    point = gmid.at_gmid(table, device.length, device.vds, device.vsb, device.target)
+
+    # Off-grid lengths are scaled by L over the table L, which holds for ID/W at
+    # a fixed gm/ID in the long-channel model.
+    stretch = device.length / length
+    width = round(gmid.round_up(device.current / point["id_per_um"] * stretch), 2)
+    ratio = drawn_width(transistor) / width
+
+    peak = gmid.falling_branch(curve)[0][0]
+    if device.target > PLATEAU * peak:
+        notes.append(f"near the table peak of {peak:.1f}")
+    if abs(length - device.length) > 1e-6:
+        notes.append(f"table L {length:g}, W scaled by {stretch:.3g}")
+    if abs(vds - device.vds) > VOLTAGE_SLACK:
+        notes.append(f"table VDS {vds:g}")
+    if abs(vsb - device.vsb) > VOLTAGE_SLACK:
+        notes.append(f"table VSB {vsb:g}")
+    finger = transistor.width / transistor.fingers
+    if finger < SWEPT_FINGER[transistor.kind] / 2:
+        notes.append(f"{finger:g} um fingers against {SWEPT_FINGER[transistor.kind]:g} um swept")
+    if not 1 / RATIO_LIMIT <= ratio <= RATIO_LIMIT:
+        notes.append(f"drawn more than {RATIO_LIMIT:g}x off the table")
+    return {"width": width, "ratio": ratio, "note": ", ".join(notes), "vdsat": point["vdsat"]}
 
 
 def siunit(value, unit):
@@ -64,53 +260,121 @@ def siunit(value, unit):
     return f"{value:.3g} {unit}"
 
 
-def report(results):
+def instance_names(names):
+    return names[0] if len(names) == 1 else f"{names[0]} to {names[-1]}"
+
+
+def block_table(rows):
     lines = [
-        "Generated by design/size.py from the gm/ID tables in build/gmid/. Edit the device list in the script, not this file.",
-        "",
-        "| Block | Instance | Type | Corner | L (um) | ID | gm/ID (1/V) | VDS (V) | VSB (V) | W (um) | gm | gds | Cgg | VDsat (V) | VGS (V) | Note |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target "
+        "| W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for device, result in results:
+    for device, transistor, result in rows:
+        target = "-" if device.target is None else f"{device.target:g}"
+        sized = "-" if result["width"] is None else f"{result['width']:.2f}"
+        ratio = "-" if result["ratio"] is None else f"{result['ratio']:.2f}"
+        simulated = f"{device.gmid:.2f}" if device.current > 0 else "-"
+        drawn = drawn_width(transistor)
+        if len(device.instances) > 1:
+            drawn_text = f"{len(device.instances)} x {drawn:g}"
+        else:
+            drawn_text = f"{drawn:g}"
         lines.append(
-            f"| {device.block} | {device.instance} | {device.kind} | {device.corner} | {device.length:g} "
-            f"| {siunit(device.current, 'A')} | {device.gmid:g} | {device.vds:g} | {device.vsb:g} "
-            f"| {result['width']:.2f} | {siunit(result['gm'], 'S')} | {siunit(result['gds'], 'S')} "
-            f"| {siunit(result['cgg'], 'F')} | {result['vdsat']:.3f} | {result['vgs']:.3f} | {result['note']} |")
+            f"| {instance_names(device.instances)} | {siunit(device.load, 'A')} | {device.corner} "
+            f"| {device.length:g} | {siunit(device.current, 'A')} | {device.vds:.3f} | {device.vsb:.3f} "
+            f"| {simulated} | {target} | {sized} | {drawn_text} | {ratio} | {device.reason} | {result['note']} |")
+    return lines
+
+
+def pass_summary(rows, tables):
+    sizing = next(row for row in rows if row[0].instances == ("XMP",) and row[0].corner == "ss_hot_low")
+    device, transistor, result = sizing
+    drawn = drawn_width(transistor)
+    table = tables[transistor.kind, device.corner]
+    predicted = gmid.gmid_at_density(table, device.length, device.vds, device.vsb, device.current / drawn)
+    return [
+        f"The pass array is sized at ss_hot_low, where 10 mA must pass with {device.vds:.2f} V of VSD. "
+        f"At a gm/ID of {device.target:g} the table asks for {result['width']:.0f} um. The drawn "
+        f"{transistor.multiplier} units of w={transistor.width:g}u ng={transistor.fingers} give "
+        f"{drawn:g} um, which runs at a gm/ID of {device.gmid:.2f} in the regulator simulation "
+        f"(VDsat {device.vdsat:.3f} V), and the table predicts {predicted:.2f} for that width.",
+    ]
+
+
+def report(results, tables):
+    lines = [
+        "# Device sizes",
+        "",
+        "Generated by design/size.py from the gm/ID tables in build/gmid/ and the drawn sizes in spice/. "
+        "Edit the device list in the script, not this file.",
+        "",
+        "Each row is one transistor at the operating point it shows in an op run of the whole regulator "
+        "at 10 mA, and also at 0.1 mA where its current follows the load. The sized width is what the "
+        "table needs to carry the simulated current at the stated gm/ID target, and the ratio is the drawn "
+        "width over that. A ratio outside 0.5 to 2 is noted, and so is a device whose VDS is below the "
+        "VDsat the simulation reports for it.",
+    ]
+    for block, title in BLOCKS.items():
+        rows = [row for row in results if row[0].block == block]
+        lines += ["", f"## {title}", ""] + block_table(rows)
+        if block == "pass_array":
+            lines += [""] + pass_summary(rows, tables)
 
     lines += [
         "",
-        "For the PMOS, VGS, VDS and VSB are read as VSG, VSD and VBS, so a negative VSB is a forward-biased well "
-        "on both types. L, VDS and VSB are taken at the nearest table point and the table is interpolated "
-        "linearly in gm/ID. The width is rounded up to 0.01 um, and gm, gds and Cgg are the table values per um "
-        "scaled to that width. VDsat is the saturation voltage reported by the PSP model.",
+        "## Method",
         "",
-        "A device narrower than the swept 10 um device is flagged. The narrow-width effect of the kit changes "
-        "its current per um, so its bias must be checked by simulation at the drawn width.",
+        "Currents are whole instances including m, and W drawn is w times m, where w already covers every "
+        "finger. For the PMOS, VDS and VSB are VSD and VBS, so a negative VSB is a forward-biased well on "
+        "both types.",
+        "",
+        "The tables hold L 0.13 to 2 um, VDS 0.05 to 0.6 V and, for the NMOS, VSB 0 only. L, VDS and VSB "
+        "are taken at the nearest table point and the table is interpolated linearly in gm/ID. A length "
+        "off the grid (4 and 8 um in the amplifier and well bias, 0.35 um in the well driver, 40 um in the "
+        "start-up pull-up) is sized at the nearest table length and scaled by L over that length. "
+        "VDS and VSB are noted when the table point is more than 0.05 V away.",
+        "",
+        "The swept devices have 10 um fingers (NMOS) and 5 um fingers (PMOS). Narrower fingers change the "
+        "current per um through the narrow-width model of the kit, which is part of any ratio away from 1. "
+        "Near the weak-inversion plateau the width needed for a given gm/ID changes fast, so a target just "
+        "under the plateau can give a sized width well below the drawn one.",
     ]
-
-    passes = [(device, result) for device, result in results if device.block == "pass"]
-    if passes:
-        widths = ", ".join(f"{result['width']:.2f} um at {device.corner}" for device, result in passes)
-        lines += ["", f"The pass array needs a total width of {widths}."]
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=ROOT / "build" / "gmid", type=Path)
+    parser.add_argument("--spice", default=ROOT / "spice", type=Path)
     parser.add_argument("--out", default=ROOT / "design" / "sizes.md", type=Path)
     args = parser.parse_args()
 
+    drawn = check_coverage(DEVICES, read_transistors(args.spice))
+
     tables = {}
     for device in DEVICES:
-        key = (device.kind, device.corner)
+        key = (drawn[device.block, device.instances[0]].kind, device.corner)
         if key not in tables:
             tables[key] = gmid.read_table(gmid.table_path(args.tables, *key))
 
-    results = [(device, size(device, tables)) for device in DEVICES]
-    args.out.write_text(report(results))
-    print(f"{args.out}: {len(results)} devices", file=sys.stderr)
+    results = []
+    for device in DEVICES:
+        transistor = drawn[device.block, device.instances[0]]
+        results.append((device, transistor, size(device, transistor, tables)))
+    args.out.write_text(report(results, tables))
+
+    for device, transistor, _ in results:
+        changes = stale(device, transistor)
+        if changes:
+            print(f"warning: {device.block} {instance_names(device.instances)} has changed since its "
+                  f"operating point was taken ({', '.join(changes)})", file=sys.stderr)
+    off = [f"{instance_names(device.instances)} at {siunit(device.load, 'A')} {device.corner}"
+           for device, _, result in results
+           if result["ratio"] is not None and not 1 / RATIO_LIMIT <= result["ratio"] <= RATIO_LIMIT]
+    print(f"{args.out}: {len(results)} rows, {len(drawn)} transistors", file=sys.stderr)
+    if off:
+        print(f"drawn more than {RATIO_LIMIT:g}x off the table: " + ", ".join(off), file=sys.stderr)
 
 
 if __name__ == "__main__":

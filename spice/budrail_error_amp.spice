@@ -31,20 +31,20 @@ XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=10u l=0.5u
 XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=10u l=0.5u
 
 * NMOS cascode mirror, low-voltage form
-XMN5 MIRROR NCAS SRC1 VSS sg13_lv_nmos w=4u l=0.5u
-XMN3 SRC1 MIRROR VSS VSS sg13_lv_nmos w=4u l=2u
-XMN6 GATE NCAS SRC2 VSS sg13_lv_nmos w=4u l=0.5u
-XMN4 SRC2 MIRROR VSS VSS sg13_lv_nmos w=4u l=2u
+XMN5 MIRROR NCAS SRC1 VSS sg13_lv_nmos w=16u l=0.5u
+XMN3 SRC1 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
+XMN6 GATE NCAS SRC2 VSS sg13_lv_nmos w=16u l=0.5u
+XMN4 SRC2 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
 
 * adaptive bias from the sense unit
 * tail grows by the sense current, each fold source by 1.25 times it
 XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=4u l=1u
-XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=4u l=1u
-XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=1u l=1u
+XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=12u l=1u
+XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=3u l=1u
 XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=2u l=1u
 XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 
 * cascode compensation into the output-side fold node
-XCC COMP FOLD2 cap_cmim w=73u l=73u
+XCC COMP GATE cap_cmim w=68.3u l=68.3u
 .ends budrail_error_amp

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 
 import gmid  # noqa: E402
+import size  # noqa: E402
 
 SMALL = ROOT / "tests" / "cases" / "gmid_small.csv"
 
@@ -112,6 +113,12 @@ class LookupTest(TableCase):
         with self.assertRaises(ValueError):
             gmid.gmid_at_vgs(self.table, 0.5, 0.1, 0, 0.65)
 
+    def test_gmid_at_density(self):
+        self.assertAlmostEqual(gmid.gmid_at_density(self.table, 0.5, 0.1, 0, 0.3e-6), 12.5, places=9)
+        self.assertAlmostEqual(gmid.gmid_at_density(self.table, 0.5, 0.1, 0, 0.8e-6), 5.0, places=9)
+        with self.assertRaises(ValueError):
+            gmid.gmid_at_density(self.table, 0.5, 0.1, 0, 0.9e-6)
+
     def test_width(self):
         self.assertEqual(gmid.width_for(self.table, 6e-6, 12.5, 0.5, 0.1, 0), 20.0)
         self.assertEqual(gmid.width_for(self.table, 5e-6, 12.5, 0.5, 0.1, 0), 16.67)
@@ -170,6 +177,45 @@ class ConvertTest(TableCase):
         raw.write_text("0 1 2\n")
         with self.assertRaisesRegex(ValueError, r"sweep\.dat:1: 3 fields"):
             gmid.convert(raw, Path(self.folder.name) / "out.csv")
+
+
+class NetlistTest(unittest.TestCase):
+    def test_known_line(self):
+        line = "XMP VOUT GATE VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=125 ; pass units"
+        device = size.parse_transistor(line, "pass_array")
+        self.assertEqual(device.block, "pass_array")
+        self.assertEqual(device.name, "XMP")
+        self.assertEqual(device.kind, "pmos")
+        self.assertEqual((device.drain, device.gate, device.source, device.body), ("VOUT", "GATE", "VIN", "WELL"))
+        self.assertEqual((device.width, device.length, device.fingers, device.multiplier), (4.0, 0.13, 2, 125))
+        self.assertEqual(size.drawn_width(device), 500.0)
+
+    def test_defaults(self):
+        device = size.parse_transistor("xm1 d g s b sg13_lv_nmos w=0.5u l=8e-6")
+        self.assertEqual((device.kind, device.width, device.length, device.fingers, device.multiplier),
+                         ("nmos", 0.5, 8.0, 1, 1))
+
+    def test_garbled_line(self):
+        with self.assertRaisesRegex(ValueError, r"cannot read transistor line"):
+            size.parse_transistor("XM1 FOLD1 FB TAIL sg13_lv_nmos w=10u l=0.5u")
+        with self.assertRaisesRegex(ValueError, r"w is not a number"):
+            size.parse_transistor("XM1 FOLD1 FB TAIL VSS sg13_lv_nmos w=1O0u l=0.5u")
+        with self.assertRaisesRegex(ValueError, r"cannot read 'nf=2'"):
+            size.parse_transistor("XM1 FOLD1 FB TAIL VSS sg13_lv_nmos w=10u l=0.5u nf=2")
+
+    def test_missing_parameter(self):
+        with self.assertRaisesRegex(ValueError, r"XM2: no l"):
+            size.parse_transistor("XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=10u")
+
+    def test_file_fails_on_a_bad_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "budrail_test.spice"
+            path.write_text(".subckt budrail_test A B\n"
+                            "XM1 A B B B sg13_lv_nmos w=1u l=1u\n"
+                            "XM2 A B B sg13_lv_pmos w=1u l=1u\n"
+                            ".ends budrail_test\n")
+            with self.assertRaisesRegex(ValueError, r"budrail_test\.spice:3: cannot read"):
+                size.read_transistors(folder)
 
 
 if __name__ == "__main__":
