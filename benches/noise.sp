@@ -5,9 +5,10 @@ vsupply vin 0 dc {vdd} ac 1
 vreference reference_source 0 0.6
 rreference reference_source vref 10k
 xdut vin vout vref 0 budrail
-iload vout 0 {iload}
+* load sink, fading out below 0.1 V so the operating point cannot park VOUT below ground
+bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 
-* steers the operating point away from the unpowered state, which the ideal load sink also satisfies
+* steers the operating point away from the unpowered state
 .nodeset v(vout)=0.8 v(xdut.fb)=0.6
 
 .noise v(vout) vsupply dec 50 100 100k

@@ -4,9 +4,10 @@ Budrail well-bias current into the pass well
 vsupply vin 0 {vdd}
 vreference reference_source 0 0.6
 rreference reference_source vref 10k
-iload vout 0 {iload}
+* load sink, fading out below 0.1 V so the operating point cannot park VOUT below ground
+bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 
-* steers the operating point away from the unpowered state, which the ideal load sink also satisfies
+* steers the operating point away from the unpowered state
 .nodeset v(vout)=0.8 v(fb)=0.6
 
 * the regulator wired as in spice/budrail.spice, with a meter on WELL

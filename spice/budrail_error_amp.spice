@@ -14,7 +14,7 @@ XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u
 XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u
 
 * tail, 5 uA at light load
-XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=5u l=2u
+XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=2.5u l=2u
 
 * input pair
 * FB drives the mirror side, so a rising VOUT raises GATE
@@ -23,8 +23,8 @@ XM1 FOLD1 FB TAIL VSS sg13_lv_nmos w=10u l=0.5u
 XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=10u l=0.5u
 
 * fold sources, 6 uA each at light load
-XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=12u l=2u
-XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=12u l=2u
+XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
+XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 
 * PMOS cascodes
 XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=10u l=0.5u
@@ -46,5 +46,5 @@ XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 
 * cascode compensation into the output-side fold node
-XCC COMP GATE cap_cmim w=68.3u l=68.3u
+XCC COMP GATE cap_cmim w=53u l=53u
 .ends budrail_error_amp

@@ -1,0 +1,125 @@
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# probe elements of the two benches that wire the blocks themselves: each joins two nets
+PROBES = {
+    "stability.sp": {"vouter", "rhold", "vinner"},
+    "well_current.sp": {"vwell"},
+}
+TOP_PORTS = {"vin": "vin", "vout": "vout", "vref": "vref", "vss": "0"}
+
+
+def logical_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines()[1:]:
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def top_instances(root=ROOT):
+    lines = logical_lines(root / "spice" / "budrail.spice")
+    body = [line for line in lines if not line.lower().startswith((".subckt", ".ends"))]
+    instances = []
+    for line in body:
+        fields = line.lower().split()
+        nodes = [TOP_PORTS.get(node, node) for node in fields[1:-1] if "=" not in node]
+        instances.append(instance(fields, nodes))
+    return Counter(instances)
+
+
+def instance(fields, nodes):
+    """(cell, nodes, parameters) of an X line whose nodes are already mapped."""
+    words = [field for field in fields[1:] if "=" not in field]
+    cell = words[-1]
+    parameters = tuple(sorted(field for field in fields if "=" in field))
+    return cell, tuple(nodes[:len(words) - 1]), parameters
+
+
+def bench_instances(name, root=ROOT):
+    lines = logical_lines(root / "benches" / name)
+    joined = {}
+
+    def find(node):
+        while node in joined:
+            node = joined[node]
+        return node
+
+    for line in lines:
+        fields = line.lower().split()
+        if fields[0] in PROBES[name]:
+            first, second = find(fields[1]), find(fields[2])
+            if first != second:
+                joined[second] = first
+    found = Counter()
+    for line in lines:
+        fields = line.lower().split()
+        if fields[0].startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            found[instance(fields, [find(node) for node in words[:-1]])] += 1
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(PROBES))
+def test_bench_wires_the_blocks_as_the_top_level(name):
+    assert bench_instances(name) == top_instances()
+
+
+@pytest.mark.parametrize("name", sorted(PROBES))
+def test_every_probe_is_in_the_bench(name):
+    names = {line.lower().split()[0] for line in logical_lines(ROOT / "benches" / name)}
+    assert PROBES[name] <= names
+
+
+def test_a_wiring_slip_is_seen(tmp_path):
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    slipped = text.replace("Xpass vin gate vout well sense", "Xpass vin gate vout well fb_amp")
+    assert slipped != text
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "stability.sp").write_text(slipped)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "budrail.spice").write_text((ROOT / "spice" / "budrail.spice").read_text())
+    assert bench_instances("stability.sp", tmp_path) != top_instances(tmp_path)
+
+
+def seconds(expression, ramp_us):
+    value = expression.strip("{}").replace("ramp_us", repr(ramp_us))
+    value = re.sub(r"(\d+(?:\.\d+)?)n", r"(\1e-9)", value)
+    value = re.sub(r"(\d+(?:\.\d+)?)u", r"(\1e-6)", value)
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", value):
+        raise ValueError(f"cannot evaluate {expression}")
+    return eval(value)  # arithmetic only, checked above
+
+
+def startup_tran():
+    lines = [line for line in logical_lines(ROOT / "benches" / "startup.sp")
+             if line.lower().startswith(".tran")]
+    assert len(lines) == 1
+    fields = lines[0].split()
+    assert len(fields) == 5, "the start-up .tran gives step, stop, start and maximum step"
+    return fields[1:]
+
+
+@pytest.mark.parametrize("ramp_us", [10, 1000])
+def test_startup_time_step_follows_the_ramp(ramp_us):
+    step, stop, start, maximum = startup_tran()
+    assert seconds(stop, ramp_us) == pytest.approx(ramp_us * 1e-6 + 50e-6)
+    assert seconds(maximum, ramp_us) == pytest.approx(ramp_us * 1e-6 / 200)
+    assert seconds(step, ramp_us) <= seconds(maximum, ramp_us)
+
+
+def test_time_step_evaluation_catches_a_fixed_step():
+    assert seconds("{ramp_us*5n}", 1000) == pytest.approx(5e-6)
+    assert seconds("{5n}", 1000) != pytest.approx(1000e-6 / 200)
+    with pytest.raises(ValueError):
+        seconds("{ramp*5n}", 10)

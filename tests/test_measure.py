@@ -1,0 +1,233 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def two_pole(freq, dc=50.0, first=100e3, second=10e6):
+    s = 2j * np.pi * freq
+    return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def analytic_margin(dc, first, second):
+    freq = np.logspace(3, 9, 200001)
+    gain = two_pole(freq, dc, first, second)
+    index = np.argmin(np.abs(np.abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[index])), freq[index]
+
+
+# wrdata files
+
+def test_reader_splits_complex_and_real(tmp_path):
+    path = write(tmp_path / "a.txt", ["frequency", "v(a)", "v(a)", "i(b)"],
+                 [[1.0, 0.5, -0.25, 3.0], [10.0, 0.1, 0.2, 4.0]])
+    scale, vectors = measure.read_wrdata(path)
+    assert list(scale) == [1.0, 10.0]
+    assert vectors["v(a)"][0] == pytest.approx(0.5 - 0.25j)
+    assert vectors["i(b)"][1] == 4.0
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n", "time v(a)\n0 1.0.1\n", "time v(a)\n0 1 2\n",
+                                  "time v(a)\n0 nan\n"])
+def test_reader_refuses_empty_or_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_reader_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+# waveforms
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.window_mean(time, time * 1e5, 2e-6, 4e-6) == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 9e-6, 11e-6)
+
+
+def step_waveform(undershoot, overshoot, up=40e-6, down=70e-6):
+    time = np.linspace(0, 100e-6, 20001)
+    load = np.interp(time, [0, up - 0.5e-6, up + 0.5e-6, down - 0.5e-6, down + 0.5e-6, 100e-6],
+                     [0.5e-3, 0.5e-3, 10e-3, 10e-3, 0.5e-3, 0.5e-3])
+    vout = np.full_like(time, 0.800)
+    dip = np.exp(-((time - up - 1e-6) / 0.5e-6) ** 2)
+    bump = np.exp(-((time - down - 1e-6) / 0.5e-6) ** 2)
+    vout = vout - 0.003 * ((time > up) & (time <= down)) - undershoot * dip + overshoot * bump
+    return time, vout, load
+
+
+def test_load_step_known_answer():
+    time, vout, load = step_waveform(0.030, 0.020)
+    undershoot, overshoot = measure.load_step(time, vout, load)
+    # each is taken against the level just before its edge, and the 10 mA level is 3 mV lower
+    assert undershoot == pytest.approx(0.033, abs=2e-4)
+    assert overshoot == pytest.approx(0.023, abs=2e-4)
+
+
+def test_load_step_tells_edges_apart():
+    time, vout, load = step_waveform(0.010, 0.040)
+    undershoot, overshoot = measure.load_step(time, vout, load)
+    assert undershoot == pytest.approx(0.013, abs=2e-4)
+    assert overshoot == pytest.approx(0.043, abs=2e-4)
+
+
+def test_load_step_refuses_a_falling_edge_first():
+    time, vout, load = step_waveform(0.030, 0.020)
+    with pytest.raises(MeasureError):
+        measure.load_step(time, vout, 11e-3 - load)
+
+
+def test_regulation_levels_in_order(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
+                     [0, 0, 1e-4, 1e-4, 1e-3, 1e-3, 1e-2, 1e-2])
+    vout = np.select([time < 41e-6, time < 71e-6], [0.8030, 0.8012], 0.7990)
+    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+    figures = measure.regulation(tmp_path)
+    assert [value for name, value in figures if name == "vout_v"] == pytest.approx([0.8030, 0.8012, 0.7990])
+    assert dict(figures)["load_reg_mv"] == pytest.approx(4.0)
+
+
+def test_regulation_spread_does_not_depend_on_order(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
+                     [0, 0, 1e-4, 1e-4, 1e-3, 1e-3, 1e-2, 1e-2])
+    vout = np.select([time < 41e-6, time < 71e-6], [0.7990, 0.8030], 0.8012)
+    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+    assert dict(measure.regulation(tmp_path))["load_reg_mv"] == pytest.approx(4.0)
+
+
+def test_regulation_needs_three_levels(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    load = np.where(time > 50e-6, 1e-3, 1e-4)
+    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"],
+          np.column_stack([time, np.full_like(time, 0.8), load]))
+    with pytest.raises(MeasureError):
+        measure.regulation(tmp_path)
+
+
+def test_quiescent_subtracts_the_load(tmp_path):
+    time = np.linspace(0, 80e-6, 801)
+    write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)"],
+          np.column_stack([time, np.full_like(time, 160e-6), np.full_like(time, 100e-6),
+                           np.full_like(time, 0.8)]))
+    assert measure.quiescent(tmp_path)["iq_ua"] == pytest.approx(60.0)
+
+
+# small-signal
+
+def test_phase_margin_of_a_two_pole_loop():
+    freq = np.logspace(3, 9, 1201)
+    expected, crossing = analytic_margin(50, 100e3, 10e6)
+    margin, ugb = measure.phase_margin(freq, two_pole(freq))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert ugb == pytest.approx(crossing, rel=0.01)
+
+
+def test_phase_margin_goes_negative_past_180():
+    freq = np.logspace(3, 9, 1201)
+    s = 2j * np.pi * freq
+    gain = two_pole(freq, 1000, 100e3, 1e6) / (1 + s / (2 * np.pi * 2e6))
+    margin, _ = measure.phase_margin(freq, gain)
+    assert margin < 0
+
+
+def test_phase_margin_of_a_loop_that_starts_below_one():
+    # a band-pass loop, as the compensation loop is: rises through 1, then falls
+    freq = np.logspace(2, 9, 1401)
+    s = 2j * np.pi * freq
+    gain = (s / (2 * np.pi * 1e4)) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    gain *= 20
+    margin, ugb = measure.phase_margin(freq, gain)
+    magnitude = np.abs(gain)
+    index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
+    assert ugb == pytest.approx(freq[index], rel=0.02)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
+
+
+def test_phase_margin_refuses_a_loop_that_never_falls_through_one():
+    freq = np.logspace(3, 9, 601)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, np.full(freq.shape, 0.5 + 0j))
+
+
+def test_tian_probe_on_a_known_loop(tmp_path):
+    deck = ROOT / "tests" / "cases" / "tian_two_pole.sp"
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    freq, run_a = measure.read_wrdata(tmp_path / "outer_voltage.txt")
+    _, run_b = measure.read_wrdata(tmp_path / "outer_current.txt")
+    gain = measure.tian_loop_gain(run_a["v_x"], run_a["i_x"], run_b["v_x"], run_b["i_x"])
+    assert np.max(np.abs(gain / two_pole(freq) - 1)) < 2e-3
+    assert measure.phase_margin(freq, gain)[0] == pytest.approx(analytic_margin(50, 100e3, 10e6)[0], abs=0.3)
+
+
+def psrr_file(path, dip_at):
+    freq = np.logspace(1, 7, 121)
+    rejection = np.full(freq.shape, 45.0)
+    rejection[np.argmin(np.abs(freq - dip_at))] = 15.0
+    vout = 10 ** (-rejection / 20)
+    ones = np.ones_like(freq)
+    zeros = np.zeros_like(freq)
+    columns = [freq, vout, zeros, ones, zeros, 0.9 * ones, zeros, 0.95 * ones, zeros]
+    write(path / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)", "v(xdut.gate)",
+                              "v(xdut.gate)", "v(xdut.well)", "v(xdut.well)"], np.column_stack(columns))
+
+
+@pytest.mark.parametrize("dip_at", [100.0, 1e6])
+def test_psrr_worst_is_the_smallest_in_band(tmp_path, dip_at):
+    psrr_file(tmp_path, dip_at)
+    figures = measure.psrr(tmp_path)
+    assert figures["worst_to_1meg_db"] == pytest.approx(15.0)
+    assert figures["gate_tracking_1meg"] == pytest.approx(0.9)
+    assert figures["well_tracking_1k"] == pytest.approx(0.95)
+
+
+def test_psrr_ignores_a_dip_above_1meg(tmp_path):
+    psrr_file(tmp_path, 5e6)
+    figures = measure.psrr(tmp_path)
+    assert figures["worst_to_1meg_db"] == pytest.approx(45.0)
+    assert figures["psrr_1k_db"] == pytest.approx(45.0)
+
+
+def test_white_noise_integral():
+    freq = np.logspace(2, 5, 151)
+    density = np.full(freq.shape, 10e-9)
+    rms = measure.integrated_noise(freq, density, 100, 100e3)
+    assert rms == pytest.approx(10e-9 * np.sqrt(100e3 - 100), rel=1e-9)
+
+
+def test_flicker_noise_integral():
+    freq = np.logspace(2, 5, 3001)
+    density = np.sqrt(1e-12 / freq)
+    rms = measure.integrated_noise(freq, density, 100, 100e3)
+    assert rms == pytest.approx(np.sqrt(1e-12 * np.log(1000)), rel=1e-4)
+
+
+def test_noise_band_outside_the_sweep_fails():
+    freq = np.logspace(3, 5, 51)
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(freq, np.ones_like(freq), 100, 100e3)
+
+
+def test_main_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 1
+    assert measure.main(["measure.py", "nobench"]) == 2

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table  # noqa: E402
+
+BAND = {"name": "vout", "min": 0.775, "max": 0.825, "unit": "V"}
+FLOOR = {"name": "psrr_1k", "min": 40, "unit": "dB"}
+CEILING = {"name": "noise", "max": 60, "unit": "uVrms"}
+
+
+@pytest.mark.parametrize("entries", [[("tt", 0.80), ("fast", 0.822)], [("fast", 0.822), ("tt", 0.80)]])
+def test_worst_of_a_band_is_nearest_an_edge(entries):
+    assert results_table.worst(BAND, entries) == (0.822, "fast")
+
+
+@pytest.mark.parametrize("entries", [[("tt", 0.777), ("fast", 0.822)], [("fast", 0.822), ("tt", 0.777)]])
+def test_worst_of_a_band_looks_at_both_edges(entries):
+    assert results_table.worst(BAND, entries) == (0.777, "tt")
+
+
+@pytest.mark.parametrize("entries", [[("slow", 41.0), ("fast", 45.0)], [("fast", 45.0), ("slow", 41.0)]])
+def test_worst_of_a_floor_is_the_smallest(entries):
+    assert results_table.worst(FLOOR, entries) == (41.0, "slow")
+
+
+@pytest.mark.parametrize("entries", [[("slow", 41.0), ("fast", 45.0)], [("fast", 45.0), ("slow", 41.0)]])
+def test_worst_of_a_ceiling_is_the_largest(entries):
+    assert results_table.worst(CEILING, entries) == (45.0, "fast")
+
+
+def test_table_marks_misses_and_unmeasured_rows():
+    values = [("psrr_1k", "tt iload=0.01", 45.0, "schematic"), ("psrr_1k", "slow iload=0.01", 38.0, "schematic"),
+              ("noise", "tt iload=0.01", 50.0, "schematic")]
+    lines = results_table.table([FLOOR, CEILING, BAND], values)
+    assert "| psrr_1k | at least 40 dB | 45 | 38 at slow iload=0.01 | missed | schematic |" in lines
+    assert "| noise | at most 60 uVrms | 50 | 50 at tt iload=0.01 | met | schematic |" in lines
+    assert "| vout | 0.775 to 0.825 V | | | not measured | |" in lines
+
+
+def test_values_reader_refuses_garbled_input(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nvout,tt,0.8x,V,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(path)
+    path.write_text("row,where,value\nvout,tt,0.8\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        results_table.read_values(path)
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# no table here\n")
+    with pytest.raises(ValueError):
+        results_table.update(readme, ["| a |"], "stamp")

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Write the results table of README.md from the values of a signoff run."""
+import argparse
+import csv
+import datetime
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- results: written by tools/results_table.py, do not edit by hand -->"
+END = "<!-- end of results -->"
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+def read_rows(configuration):
+    """[[spec]] rows of a configuration and the files it includes, in order."""
+    rows = []
+    data = tomllib.loads(Path(configuration).read_text())
+    include = data.get("include")
+    for path in [include] if isinstance(include, str) else include or []:
+        rows += read_rows(ROOT / path)
+    rows += data.get("spec", [])
+    return rows
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
+            raise ValueError(f"{path}: expected columns {', '.join(COLUMNS)}")
+        values = []
+        for number, record in enumerate(reader, start=2):
+            try:
+                values.append((record["row"], record["where"], float(record["value"]),
+                               record["netlist"]))
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}:{number}: cannot read {record}") from None
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearer limit, negative outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
+def worst(row, entries):
+    """(value, where) with the least margin."""
+    return min(((value, where) for where, value in entries), key=lambda item: margin(row, item[0]))
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']} {unit}".strip()
+    return f"at most {row['max']} {unit}".strip()
+
+
+def table(rows, values):
+    lines = ["| Row | Limit | Typical | Worst corner | Status | Source |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        entries = [(where, value) for name, where, value, _ in values if name == row["name"]]
+        sources = sorted({netlist for name, _, _, netlist in values if name == row["name"]})
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if not entries:
+            lines.append(f"| {name} | {limit_text(row)} | | | not measured | |")
+            continue
+        typical = [(where, value) for where, value in entries if where.split()[0] == "tt"]
+        typical_text = f"{worst(row, typical)[0]:.4g}" if typical else ""
+        value, where = worst(row, entries)
+        met = all(margin(row, value) >= 0 for _, value in entries)
+        lines.append(f"| {name} | {limit_text(row)} | {typical_text} | {value:.4g} at {where} | "
+                     f"{'met' if met else 'missed'} | {', '.join(sources)} |")
+    return lines
+
+
+def update(readme, lines, stamp):
+    text = Path(readme).read_text()
+    if BEGIN not in text or END not in text:
+        raise ValueError(f"{readme}: no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    block = [BEGIN, "", stamp, ""] + lines + ["", END]
+    Path(readme).write_text(head + "\n".join(block) + tail)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default="build/signoff/budrail/spec/values.csv")
+    parser.add_argument("--config", default="signoff/budrail.toml")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+    try:
+        values = read_values(args.values)
+        rows = read_rows(args.config)
+        when = datetime.datetime.fromtimestamp(Path(args.values).stat().st_mtime, datetime.timezone.utc)
+        stamp = (f"Figures from `signoff run {args.config}` on {when:%Y-%m-%d %H:%M} UTC, "
+                 "on the schematic netlists (no layout is extracted yet). Typical is the worst "
+                 "value at tt, and the worst corner is the value nearest to or furthest past a limit.")
+        update(args.readme, table(rows, values), stamp)
+    except (OSError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
