@@ -1,28 +1,28 @@
 * Budrail error amplifier: NMOS-input folded cascode with adaptive bias
 .subckt budrail_error_amp VIN VSS VREF FB GATE COMP SENSE IBIAS
 
-* bias master, IBIAS sunk by the reference
-XMPB IBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u
-XMPN NBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u
+* bias master, IBIAS sunk by the reference (2 uA)
+XMPB IBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u       ; long, so the fold sources copy it well
+XMPN NBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u       ; 2 uA into the NMOS side
 XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
 
 * cascode gate biases
-* long thin diodes, so each cascode gate sits one saturation voltage above its source device
-XMNPC PCAS NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
-XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=1u l=4u
-XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u
-XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u
+XMNPC PCAS NBIAS VSS VSS sg13_lv_nmos w=1u l=2u       ; 1 uA
+XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=1u l=4u         ; about 40 times the cascode density, PCAS near VIN - 0.64 V
+XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u       ; 1 uA
+XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u       ; NCAS near 0.52 V, 0.15 V of VDS for the mirror
 
-* tail, 5 uA at light load
+* tail, 2.5 uA at light load
 XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=2.5u l=2u
 
 * input pair
-* FB drives the mirror side, so a rising VOUT raises GATE
-* weak inversion at 2.5 uA for gm/ID near 25
-XM1 FOLD1 FB TAIL VSS sg13_lv_nmos w=10u l=0.5u
+* FB drives the mirror side, so a rising VOUT raises GATE.
+XM1 FOLD1 FB TAIL VSS sg13_lv_nmos w=10u l=0.5u       ; weak inversion at light load, tail node above 0.3 V at slow
 XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=10u l=0.5u
 
-* fold sources, 6 uA each at light load
+* fold sources, 3 uA each at light load
+* They stay just above the tail current, so a saturated amplifier sinks little from GATE
+* and the gate can rise close to VIN when the pass device leaks (fast corner, 0.1 mA).
 XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 
@@ -31,13 +31,15 @@ XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=10u l=0.5u
 XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=10u l=0.5u
 
 * NMOS cascode mirror, low-voltage form
-XMN5 MIRROR NCAS SRC1 VSS sg13_lv_nmos w=16u l=0.5u
-XMN3 SRC1 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
+XMN5 MIRROR NCAS SRC1 VSS sg13_lv_nmos w=16u l=0.5u   ; wide, so GATE reaches 0.45 V at slow and 10 mA
+XMN3 SRC1 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u      ; long for matching, 50 uA without leaving saturation
 XMN6 GATE NCAS SRC2 VSS sg13_lv_nmos w=16u l=0.5u
 XMN4 SRC2 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
 
-* adaptive bias from the sense unit
-* tail grows by the sense current, each fold source by 1.25 times it
+* adaptive bias from the sense unit (1/500 of the pass current)
+* The tail grows by 3 times the sense current and each fold source by 3.75 times it
+* in the netlist ratios. At 10 mA the added fold sources reach the edge of triode
+* and deliver about 2 times, which still keeps each fold above half the tail.
 XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=4u l=1u
 XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=12u l=1u
 XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=3u l=1u
@@ -45,6 +47,10 @@ XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=2u l=1u
 XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
 
-* cascode compensation into the output-side fold node
-XCC COMP GATE cap_cmim w=53u l=53u
+* compensation from VOUT (COMP) to GATE
+* A Miller capacitor is used, not a capacitor into the fold node. Above gm/C of the
+* 3 uA cascode the fold-node path acts as a transconductance and the compensation
+* loop rings near 3 MHz. The right-half-plane zero of the Miller form sits at
+* gm(pass)/C, above 90 MHz at 0.1 mA.
+XCC COMP GATE cap_cmim w=57.7u l=57.7u                ; 5 pF, 45 degrees at 0.1 mA down to ff and -20 C
 .ends budrail_error_amp

@@ -2,16 +2,18 @@
 .subckt budrail_pass_array VIN GATE VOUT WELL SENSE
 
 * pass units on one n-well
-* 125 units of 2 x 2 um fingers: 10 mA near VSG 0.65 V at slow, and under 110 uA leakage
-* at VSG 0.12 V when fast and hot, where the amplifier output tops out
+* 125 units of 2 x 2 um fingers carry 10 mA at VSG 0.63 V at slow (gate near 0.45 V).
+* A wider array leaks more at fast and 0.1 mA, where even this one needs the gate
+* within 0.11 V of VIN.
 XMP VOUT GATE VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=125
 
-* sense unit, 1/500 of the pass width
+* sense unit, one 1 um finger against 250 fingers of 2 um
 XMS SENSE GATE VIN WELL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * gate-to-VIN capacitor
-* 2 pF against about 2.5 pF of gate capacitance, so the gate follows VIN ripple at 1 MHz
-XCGV GATE VIN cap_cmim w=36.5u l=36.5u
+* With the Miller capacitor on GATE it moves the 1 MHz rejection by about 1 dB
+* between 0 and 10 pF, so it is kept small.
+XCGV GATE VIN cap_cmim w=36.5u l=36.5u                ; 2 pF
 
 * wire loads across the array
 XCWG GATE VIN cparasitic c=60f

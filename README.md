@@ -1,0 +1,94 @@
+# Budrail
+
+Budrail is a capacitor-less 0.8 V low-dropout regulator for IHP SG13G2. It feeds the analog rail of a wearable ECG and EEG front end from a noisy 1.08 to 1.32 V supply, delivers up to 10 mA into 200 pF of on-chip cap_cmim, and is meant to reject supply ripple by 20 dB out to 1 MHz. The pass PMOS runs with its n-well forward biased below VIN, which lowers its threshold and raises gm and gmb. The forward bias comes from a replica p+/n-well junction held at a fixed current, so it follows temperature instead of being a fixed 0.5 V.
+
+Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. This first cut is schematic only. The control core is not drawn yet, and the numpy model is not built yet.
+
+## Block diagram
+
+```
+ VIN ─────┬──────────────────┬───────────────────────┬──────────────────
+          │                  │                       │ source
+   ┌──────┴──────┐ IEA ┌─────┴───────┐  GATE  ┌──────┴───────┐
+   │  reference  ├────►│  error amp  ├───────►│  pass array  ├─┬─ VOUT ─┬─ 200 pF
+   │ beta mult.  │     │ folded casc.│◄───────┤ units + sense│ │        │  cap_cmim
+   └──────┬──────┘     └──┬──┬──┬────┘ SENSE  └──────┬───────┘ │        │
+          │ IWELL   VREF ─┘  │  └── COMP ◄── VOUT    │ WELL    │    ┌───┴────┐
+   ┌──────┴──────┐           └── FB ◄────────────────┼─────────┼────┤divider │
+   │  well bias  ├─── WELL ──────────────────────────┘         │    │ rppd   │
+   │ replica + follower                                        │    └───┬────┘
+   └─────────────┘                                    VSS ─────┴────────┘
+```
+
+| Cell | File | Function |
+|---|---|---|
+| budrail | spice/budrail.spice | top level: the five blocks and 200 pF of cap_cmim on VOUT |
+| budrail_reference | spice/budrail_reference.spice | beta-multiplier current reference on rppd with start-up, sinks 2 uA (IEA) and 1 uA (IWELL) |
+| budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail and fold sources adapted from SENSE, Miller capacitor from VOUT to GATE |
+| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, a 1/500 sense unit and a gate-to-VIN capacitor |
+| budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 50 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
+| budrail_divider | spice/budrail_divider.spice | four 25 kOhm rppd segments, FB = 0.75 VOUT |
+
+The design is explained in doc/datasheet.rst, the failures met on the way in doc/design_notes.rst, and the findings of the plan review with their covering runs in doc/design_review.rst.
+
+## Results
+
+Each row of the specification is run by `signoff` at the three locked corners (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), with 30 fixed-seed mismatch samples for the vout row. The rows below the specification's own come from signoff/budrail.toml and hold the bias blocks inside a range. A row that is missed is listed with its reason in signoff/pending, and doc/crossings.md gives the same benches at the crossings of the ranges (outside CI).
+
+<!-- results: written by tools/results_table.py, do not edit by hand -->
+
+Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:13 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+
+| Row | Limit | Typical | Worst corner | Status | Source |
+|---|---|---|---|---|---|
+| function_typical | 0.775 to 0.825 V | 0.8028 | 0.8028 at tt ramp_us=10 | met | schematic |
+| function | 0.775 to 0.825 V | 0.8028 | 0.8136 at fast ramp_us=10 | met | schematic |
+| bias_startup | 0.775 to 0.825 V | 0.8028 | 0.8136 at fast ramp_us=1000 | met | schematic |
+| vout | 0.775 to 0.825 V | 0.814 | 0.8477 at fast sample 7 | missed | schematic |
+| load_regulation (stretch) | at most 5 mV | 4.027 | 31 at fast | missed | schematic |
+| psrr_1k | at least 40 dB | 45.36 | 43.35 at fast iload=0.01 | met | schematic |
+| psrr_1meg | at least 20 dB | 13.68 | 11.41 at slow iload=0.01 | missed | schematic |
+| psrr_1meg_stretch (stretch) | at least 30 dB | 13.68 | 11.41 at slow iload=0.01 | missed | schematic |
+| phase_margin | at least 45 deg | 49.2 | 49.2 at tt iload=0.0001 | met | schematic |
+| undershoot | at most 60 mV | 42.27 | 49.37 at fast | met | schematic |
+| overshoot | at most 60 mV | 42.58 | 52.65 at fast | met | schematic |
+| well_current | at most 2 uA | 0.3556 | 0.6144 at fast iload=0.01 | met | schematic |
+| noise | at most 60 uVrms | 42.46 | 49.49 at fast iload=0.0001 | met | schematic |
+| quiescent | at most 120 uA | 30.92 | 30.92 at tt iload=0.0001 | met | schematic |
+| model_noise | at most 20 % | | | not measured | |
+| startup_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow ramp_us=10 | met | schematic |
+| startup_reference_current | 1.2 to 3.0 uA | 1.991 | 1.612 at slow ramp_us=10 | met | schematic |
+| well_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow iload=0.01 | met | schematic |
+| well_current_floor | at least 0.05 uA | 0.3556 | 0.2377 at slow iload=0.01 | met | schematic |
+| well_replica_headroom | at least 0 mV | 321 | 28.56 at slow iload=0.01 | met | schematic |
+| well_driver_headroom | at least 0 mV | 483.3 | 295.1 at slow iload=0.01 | met | schematic |
+| well_source_headroom | at least 0 mV | 470.9 | 294.6 at fast iload=0.01 | met | schematic |
+| startup_vout_floor | at least -0.05 V | 5.323e-13 | 4.784e-13 at slow ramp_us=10 | met | schematic |
+
+<!-- end of results -->
+
+## Tools and commands
+
+`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the eight regulator benches at the typical corner and prints their figures |
+| `make check` | runs the tests (pytest), then `signoff run signoff/budrail.toml`, then prints signoff/pending; CI calls this through .ci/run |
+| `make sizing` | reruns the gm/ID sweeps of design/ and writes design/sizes.md |
+| `make crossings` | runs the benches at the crossing corners and writes doc/crossings.md |
+| `make datasheet` | rewrites the results table above from the last sign-off run |
+
+`make layout` and `make model` fail with a message until the drawn core and the model exist.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | the blocks and the top level |
+| benches/ | the eight regulator testbenches, benches/measure.py (their figures), and the block benches in benches/blocks/ |
+| design/ | gm/ID sweep decks and the sizing script |
+| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
+| tools/ | ngrun.py (one deck at any corner, outside signoff), the crossings runner, the results-table writer |
+| tests/ | pytest suite, with inputs written here in tests/cases/ |
+| doc/ | datasheet, design notes, design review table, crossings report |
