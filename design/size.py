@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Size every Budrail transistor from the gm/ID tables and write design/sizes.md."""
 import argparse
+import math
 import re
 import sys
 from collections import namedtuple
@@ -107,6 +108,9 @@ VOLTAGE_SLACK = 0.05
 RATIO_LIMIT = 2.0
 # weak inversion, where ID/W at a given gm/ID is steep
 PLATEAU = 0.92
+# below this a device counts as carrying no channel current
+CURRENT_FLOOR = 1e-12
+LOAD_TOLERANCE = 0.01
 
 
 # netlist reader
@@ -188,26 +192,130 @@ def read_transistors(folder):
     return transistors
 
 
+def top_instances(folder):
+    """Tag of every block instance in budrail.spice, its name less the X (Xamp gives amp)."""
+    path = Path(folder) / "budrail.spice"
+    tags = {}
+    for number, line in logical_lines(path):
+        words = line.split()
+        if words[0][0] not in "xX" or not words[-1].lower().startswith("budrail_"):
+            continue
+        block = words[-1].lower().removeprefix("budrail_")
+        tag = words[0].lower()[1:]
+        if not tag or "_" in tag:
+            raise ValueError(f"{path}:{number}: {words[0]} must be X and a name without underscores")
+        if block in tags:
+            raise ValueError(f"{path}:{number}: budrail_{block} is placed twice")
+        tags[block] = tag
+    if not tags:
+        raise ValueError(f"{path}: no budrail_* instances")
+    return tags
+
+
 def check_coverage(devices, transistors):
     drawn = {(item.block, item.name): item for item in transistors}
     listed = {(device.block, name) for device in devices for name in device.instances}
     missing = sorted(set(drawn) - listed)
     if missing:
-        raise ValueError("no operating point for " + ", ".join(f"{block} {name}" for block, name in missing))
+        raise ValueError("no row for " + ", ".join(f"{block} {name}" for block, name in missing))
     unknown = sorted(listed - set(drawn))
     if unknown:
         raise ValueError("not in the netlist: " + ", ".join(f"{block} {name}" for block, name in unknown))
     return drawn
 
 
-def stale(device, transistor):
-    """Where the drawn device no longer matches the one the operating point was taken on."""
-    changes = []
-    if abs(transistor.length - device.length) > 1e-6:
-        changes.append(f"L {device.length:g}")
-    if abs(drawn_width(transistor) - device.width) > 1e-6:
-        changes.append(f"W {device.width:g}")
-    return changes
+# op runs of design/op_points.sp
+OP_PARAMETERS = ("ids", "vds", "vgs", "vsb", "gm", "vdss")
+OUTPUT_FIGURE = "output"
+LOAD_FIGURE = "sink"
+OP_LINE = re.compile(r"(\S+) ([a-z0-9_]+) = (\S+)")
+
+OpRun = namedtuple("OpRun", "path corner load output devices")
+OpPoint = namedtuple("OpPoint", "current vds vsb gmid vdsat")
+
+
+def op_name(tag, instance, parameter):
+    return f"{tag}_{instance.lower()}_{parameter}"
+
+
+def load_label(load):
+    return f"{load * 1e3:g}m"
+
+
+def op_path(folder, corner, load):
+    return Path(folder) / f"op_{corner}_{load_label(load)}.txt"
+
+
+def read_op_run(path, corner, load):
+    """Figures of one op run as printed by tools/ngrun.py, every line `corner name = value`."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: op run missing, run make sizing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}:1: empty file")
+
+    figures = {}
+    devices = {}
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}:{number}"
+        match = OP_LINE.fullmatch(line)
+        if not match:
+            raise ValueError(f"{where}: cannot read {line!r}")
+        run_corner, name, text = match.groups()
+        if run_corner != corner:
+            raise ValueError(f"{where}: corner {run_corner}, expected {corner}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{where}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{where}: {name} is not finite: {text!r}")
+
+        if name in (OUTPUT_FIGURE, LOAD_FIGURE):
+            values, key = figures, name
+        else:
+            tag, _, rest = name.partition("_")
+            instance, _, parameter = rest.rpartition("_")
+            if not tag or not instance or parameter not in OP_PARAMETERS:
+                raise ValueError(f"{where}: unknown figure {name}")
+            values, key = devices.setdefault((tag, instance), {}), parameter
+        if key in values:
+            raise ValueError(f"{where}: {name} given twice")
+        values[key] = value
+
+    for name in (OUTPUT_FIGURE, LOAD_FIGURE):
+        if name not in figures:
+            raise ValueError(f"{path}: no {name}")
+    for (tag, instance), values in devices.items():
+        missing = [parameter for parameter in OP_PARAMETERS if parameter not in values]
+        if missing:
+            raise ValueError(f"{path}: {tag} {instance} has no {', '.join(missing)}")
+    if abs(figures[LOAD_FIGURE] - load) > LOAD_TOLERANCE * load:
+        raise ValueError(f"{path}: load {figures[LOAD_FIGURE]:.4g} A, expected {load:g} A")
+    return OpRun(path, corner, load, figures[OUTPUT_FIGURE], devices)
+
+
+def check_reported(runs, transistors, tags):
+    """Every run reports exactly the transistors of the netlist."""
+    drawn = {(tags[item.block], item.name.lower()): item for item in transistors}
+    for run in runs:
+        missing = sorted(set(drawn) - set(run.devices))
+        if missing:
+            raise ValueError(f"{run.path}: no operating point for "
+                             + ", ".join(f"{drawn[key].block} {drawn[key].name}" for key in missing)
+                             + ", run design/op_points.py and make sizing")
+        unknown = sorted(set(run.devices) - set(drawn))
+        if unknown:
+            raise ValueError(f"{run.path}: not in the netlist: "
+                             + ", ".join(f"{tag} {instance}" for tag, instance in unknown))
+
+
+def operating_point(run, tag, transistor):
+    values = run.devices[tag, transistor.name.lower()]
+    current = values["ids"]
+    gm_over_id = values["gm"] / current if current > CURRENT_FLOOR else None
+    return OpPoint(current, values["vds"], values["vsb"], gm_over_id, values["vdss"])
 
 
 # sizing
@@ -215,39 +323,41 @@ def drawn_width(transistor):
     return transistor.width * transistor.multiplier
 
 
-def size(device, transistor, tables):
-    changes = stale(device, transistor)
-    notes = [f"op point taken at {' and '.join(changes)}, rerun it"] if changes else []
-    if device.current > 0 and device.vds < device.vdsat:
+def size(device, transistor, point, tables):
+    notes = []
+    if point.gmid is not None and point.vds < point.vdsat:
         notes.append("VDS below VDsat")
     if device.target is None:
         return {"width": None, "ratio": None, "note": ", ".join(notes)}
+    if point.gmid is None:
+        raise ValueError(f"{device.block} {transistor.name}: no channel current at "
+                         f"{load_label(device.load)} {device.corner}, so it cannot be sized")
 
     table = tables[transistor.kind, device.corner]
-    (length, vds, vsb), curve = table.curve(device.length, device.vds, device.vsb)
-    point = gmid.at_gmid(table, device.length, device.vds, device.vsb, device.target)
+    (length, vds, vsb), curve = table.curve(transistor.length, point.vds, point.vsb)
+    table_point = gmid.at_gmid(table, transistor.length, point.vds, point.vsb, device.target)
 
     # Off-grid lengths are scaled by L over the table L, which holds for ID/W at
     # a fixed gm/ID in the long-channel model.
-    stretch = device.length / length
-    width = round(gmid.round_up(device.current / point["id_per_um"] * stretch), 2)
+    stretch = transistor.length / length
+    width = round(gmid.round_up(point.current / table_point["id_per_um"] * stretch), 2)
     ratio = drawn_width(transistor) / width
 
     peak = gmid.falling_branch(curve)[0][0]
     if device.target > PLATEAU * peak:
         notes.append(f"near the table peak of {peak:.1f}")
-    if abs(length - device.length) > 1e-6:
+    if abs(length - transistor.length) > 1e-6:
         notes.append(f"table L {length:g}, W scaled by {stretch:.3g}")
-    if abs(vds - device.vds) > VOLTAGE_SLACK:
+    if abs(vds - point.vds) > VOLTAGE_SLACK:
         notes.append(f"table VDS {vds:g}")
-    if abs(vsb - device.vsb) > VOLTAGE_SLACK:
+    if abs(vsb - point.vsb) > VOLTAGE_SLACK:
         notes.append(f"table VSB {vsb:g}")
     finger = transistor.width / transistor.fingers
     if finger < SWEPT_FINGER[transistor.kind] / 2:
         notes.append(f"{finger:g} um fingers against {SWEPT_FINGER[transistor.kind]:g} um swept")
     if not 1 / RATIO_LIMIT <= ratio <= RATIO_LIMIT:
         notes.append(f"drawn more than {RATIO_LIMIT:g}x off the table")
-    return {"width": width, "ratio": ratio, "note": ", ".join(notes), "vdsat": point["vdsat"]}
+    return {"width": width, "ratio": ratio, "note": ", ".join(notes), "vdsat": table_point["vdsat"]}
 
 
 def siunit(value, unit):
@@ -267,11 +377,12 @@ def block_table(rows):
         "| W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for device, transistor, result in rows:
+    for device, transistor, point, result in rows:
         target = "-" if device.target is None else f"{device.target:g}"
         sized = "-" if result["width"] is None else f"{result['width']:.2f}"
         ratio = "-" if result["ratio"] is None else f"{result['ratio']:.2f}"
-        simulated = f"{device.gmid:.2f}" if device.current > 0 else "-"
+        simulated = "-" if point.gmid is None else f"{point.gmid:.2f}"
+        current = siunit(point.current, "A") if point.gmid is not None else "0 A"
         drawn = drawn_width(transistor)
         if len(device.instances) > 1:
             drawn_text = f"{len(device.instances)} x {drawn:g}"
@@ -279,39 +390,48 @@ def block_table(rows):
             drawn_text = f"{drawn:g}"
         lines.append(
             f"| {instance_names(device.instances)} | {siunit(device.load, 'A')} | {device.corner} "
-            f"| {device.length:g} | {siunit(device.current, 'A')} | {device.vds:.3f} | {device.vsb:.3f} "
+            f"| {transistor.length:g} | {current} | {point.vds:.3f} | {point.vsb:.3f} "
             f"| {simulated} | {target} | {sized} | {drawn_text} | {ratio} | {device.reason} | {result['note']} |")
     return lines
 
 
 def pass_summary(rows, tables):
     sizing = next(row for row in rows if row[0].instances == ("XMP",) and row[0].corner == "ss_hot_low")
-    device, transistor, result = sizing
+    device, transistor, point, result = sizing
     drawn = drawn_width(transistor)
     table = tables[transistor.kind, device.corner]
-    predicted = gmid.gmid_at_density(table, device.length, device.vds, device.vsb, device.current / drawn)
+    predicted = gmid.gmid_at_density(table, transistor.length, point.vds, point.vsb, point.current / drawn)
     return [
-        f"The pass array is sized at ss_hot_low, where 10 mA must pass with {device.vds:.2f} V of VSD. "
-        f"At a gm/ID of {device.target:g} the table asks for {result['width']:.0f} um. The drawn "
-        f"{transistor.multiplier} units of w={transistor.width:g}u ng={transistor.fingers} give "
-        f"{drawn:g} um, which runs at a gm/ID of {device.gmid:.2f} in the regulator simulation "
-        f"(VDsat {device.vdsat:.3f} V), and the table predicts {predicted:.2f} for that width.",
+        f"The pass array is sized at ss_hot_low, where {siunit(device.load, 'A')} must pass with "
+        f"{point.vds:.2f} V of VSD. At a gm/ID of {device.target:g} the table asks for "
+        f"{result['width']:.0f} um. The drawn {transistor.multiplier} units of w={transistor.width:g}u "
+        f"ng={transistor.fingers} give {drawn:g} um, which runs at a gm/ID of {point.gmid:.2f} in the "
+        f"regulator simulation (VDsat {point.vdsat:.3f} V), and the table predicts {predicted:.2f} "
+        f"for that width.",
     ]
 
 
-def report(results, tables):
+def run_table(runs):
+    lines = ["| Run | Corner | Load | VOUT (V) |", "| --- | --- | --- | --- |"]
+    for run in runs:
+        lines.append(f"| {run.path.name} | {run.corner} | {siunit(run.load, 'A')} | {run.output:.4f} |")
+    return lines
+
+
+def report(results, runs, tables):
     lines = [
         "# Device sizes",
         "",
-        "Generated by design/size.py from the gm/ID tables in build/gmid/ and the drawn sizes in spice/. "
-        "Edit the device list in the script, not this file.",
+        "Generated by design/size.py from the gm/ID tables and op runs in build/gmid/ and the drawn "
+        "sizes in spice/. Edit the device list in the script, not this file.",
         "",
         "Each row is one transistor at the operating point it shows in an op run of the whole regulator "
-        "at 10 mA, and also at 0.1 mA where its current follows the load. The sized width is what the "
-        "table needs to carry the simulated current at the stated gm/ID target, and the ratio is the drawn "
-        "width over that. A ratio outside 0.5 to 2 is noted, and so is a device whose VDS is below the "
-        "VDsat the simulation reports for it.",
-    ]
+        "(design/op_points.sp) at 10 mA, and also at 0.1 mA where its current follows the load. The sized "
+        "width is what the table needs to carry the simulated current at the stated gm/ID target, and the "
+        "ratio is the drawn width over that. A ratio outside 0.5 to 2 is noted, and so is a device whose "
+        "VDS is below the VDsat the simulation reports for it.",
+        "",
+    ] + run_table(runs)
     for block, title in BLOCKS.items():
         rows = [row for row in results if row[0].block == block]
         lines += ["", f"## {title}", ""] + block_table(rows)
@@ -322,9 +442,13 @@ def report(results, tables):
         "",
         "## Method",
         "",
+        "The op deck places budrail.spice with VIN at the corner supply, VREF at 0.6 V through 10 kOhm "
+        "and a current sink on VOUT. It is generated from the netlists by design/op_points.py, and "
+        "design/size.py stops when a run misses a transistor of the netlist or reports one that is gone.",
+        "",
         "Currents are whole instances including m, and W drawn is w times m, where w already covers every "
         "finger. For the PMOS, VDS and VSB are VSD and VBS, so a negative VSB is a forward-biased well on "
-        "both types.",
+        "both types. A row that covers several identical instances shows the first of them.",
         "",
         "The tables hold L 0.13 to 2 um, VDS 0.05 to 0.6 V and, for the NMOS, VSB 0 only. L, VDS and VSB "
         "are taken at the nearest table point and the table is interpolated linearly in gm/ID. A length "
@@ -343,33 +467,44 @@ def report(results, tables):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=ROOT / "build" / "gmid", type=Path)
+    parser.add_argument("--ops", default=ROOT / "build" / "gmid", type=Path,
+                        help="folder of the op_CORNER_LOAD.txt runs")
     parser.add_argument("--spice", default=ROOT / "spice", type=Path)
     parser.add_argument("--out", default=ROOT / "design" / "sizes.md", type=Path)
     args = parser.parse_args()
 
-    drawn = check_coverage(DEVICES, read_transistors(args.spice))
+    try:
+        transistors = read_transistors(args.spice)
+        tags = top_instances(args.spice)
+        drawn = check_coverage(DEVICES, transistors)
 
-    tables = {}
-    for device in DEVICES:
-        key = (drawn[device.block, device.instances[0]].kind, device.corner)
-        if key not in tables:
-            tables[key] = gmid.read_table(gmid.table_path(args.tables, *key))
+        runs = {}
+        for device in DEVICES:
+            key = (device.corner, device.load)
+            if key not in runs:
+                runs[key] = read_op_run(op_path(args.ops, *key), *key)
+        check_reported(runs.values(), transistors, tags)
 
-    results = []
-    for device in DEVICES:
-        transistor = drawn[device.block, device.instances[0]]
-        results.append((device, transistor, size(device, transistor, tables)))
-    args.out.write_text(report(results, tables))
+        tables = {}
+        for device in DEVICES:
+            key = (drawn[device.block, device.instances[0]].kind, device.corner)
+            if key not in tables:
+                tables[key] = gmid.read_table(gmid.table_path(args.tables, *key))
 
-    for device, transistor, _ in results:
-        changes = stale(device, transistor)
-        if changes:
-            print(f"warning: {device.block} {instance_names(device.instances)} has changed since its "
-                  f"operating point was taken ({', '.join(changes)})", file=sys.stderr)
+        results = []
+        for device in DEVICES:
+            transistor = drawn[device.block, device.instances[0]]
+            point = operating_point(runs[device.corner, device.load], tags[device.block], transistor)
+            results.append((device, transistor, point, size(device, transistor, point, tables)))
+    except ValueError as error:
+        sys.exit(f"size.py: {error}")
+
+    args.out.write_text(report(results, runs.values(), tables))
+
     off = [f"{instance_names(device.instances)} at {siunit(device.load, 'A')} {device.corner}"
-           for device, _, result in results
+           for device, _, _, result in results
            if result["ratio"] is not None and not 1 / RATIO_LIMIT <= result["ratio"] <= RATIO_LIMIT]
-    print(f"{args.out}: {len(results)} rows, {len(drawn)} transistors", file=sys.stderr)
+    print(f"{args.out}: {len(results)} rows, {len(drawn)} transistors, {len(runs)} op runs", file=sys.stderr)
     if off:
         print(f"drawn more than {RATIO_LIMIT:g}x off the table: " + ", ".join(off), file=sys.stderr)
 

@@ -1,0 +1,92 @@
+Budrail datasheet
+=================
+
+Budrail is a capacitor-less 0.8 V LDO for IHP SG13G2, for the analog rail of a wearable ECG and EEG front end. It runs from 1.08 to 1.32 V, delivers 0.1 to 10 mA into 200 pF of on-chip cap_cmim, and needs no external capacitor. All figures here are from the schematic netlists (no layout is extracted yet) and come from ``signoff run signoff/budrail.toml``. The results table of README.md is the current one, and rows that are still missed are listed in signoff/pending.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VIN
+     - supply
+     - 1.08 to 1.32 V, the noisy battery-side rail
+   * - VOUT
+     - output
+     - regulated 0.8 V, 200 pF of cap_cmim to VSS inside the cell
+   * - VREF
+     - input
+     - 0.6 V reference, driven through 10 kOhm (its noise counts)
+   * - VSS
+     - ground
+     - substrate and return
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VIN
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs (rppd 286 ohm/sq, cap_cmim 1.1 times)
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs (rppd 234 ohm/sq, cap_cmim 0.9 times)
+
+The same benches also run at ten crossings of these ranges (ss or ff with the other temperature and supply, sf and fs, passives at their own corners), outside CI. doc/crossings.md has the results.
+
+How it works
+------------
+
+The error amplifier compares FB, which the rppd divider sets to 0.75 VOUT, with VREF. Its NMOS input pair suits a 0.6 V reference on a 1.08 V supply, and its single-ended output drives the gate of the pass device. Part of the pass current is copied by a sense unit (one 1 um finger against 250 fingers of 2 um) and added to the tail and the fold sources, so the amplifier gets faster as the load grows. At 0.1 mA the tail is 2.5 uA and the whole regulator draws 31 uA at tt. The loop is compensated by a 5 pF Miller capacitor from VOUT to GATE, which gives at least 49 degrees of phase margin at 0.1 mA and about 80 degrees at 10 mA.
+
+The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Its well sits below VIN by the forward voltage of a replica junction: eleven pass units with their gates on VIN, source and drain joined as the anode, carry about 50 nA out of their own well (REP). A PMOS at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject (0.24 uA at slow to 0.61 uA at fast). The forward bias is 0.70 V at -20 C, 0.61 V at 27 C and 0.46 V at 85 C, so the junction current stays near the replica's density over temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
+
+The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
+
+Changes from the 90-nm design
+-----------------------------
+
+The starting point is the bulk-modulated LDO of 'High PSRR LDO Regulator by Varying Substrate Voltage on 90-nm CMOS Technology' (section IV, The Proposed LDO Structure), which holds the substrate of a 70 um / 90 nm pass PMOS at 0.5 V below a 1 V source and regulates 0.9 V with a folded-cascode amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - well at VIN minus a replica junction voltage instead of a fixed 0.5 V
+     - a fixed forward bias conducts strongly when hot on SG13G2 and ignores VIN; the replica holds the junction current near 0.5 uA
+   * - 1.2 V to 0.8 V, 10 mA, 200 pF
+     - the front end's rail and load
+   * - adaptive bias from a sense unit and a Miller capacitor on the gate
+     - stability from 0.1 to 10 mA with 200 pF at the output
+   * - gate-to-VIN and WELL-to-VIN capacitors
+     - the gate and the well follow supply ripple at high frequency
+   * - ngspice on SG13G2 with corners, mismatch and crossings
+     - the 90-nm results were given at one corner
+
+The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V, Experimental Results). Budrail has 200 pF and reaches 11.4 to 14.9 dB at 1 MHz so far, which misses its own 20 dB limit (signoff/pending).
+
+Estimates and limits of the models
+----------------------------------
+
+The forward-biased p+/n-well junction of the pass sources also forms a vertical PNP to the substrate, which PSP does not model. With the beta near 1 of the kit's pnpMPA, the substrate current is estimated to be about equal to the well current (0.24 to 0.61 uA). The n-well capacitance of the pass array to the substrate is not in the netlist, because the pass array has no VSS port. The well-bias block carries 0.15 pF of estimated well capacitance on WELL.

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
+     - blocking
+     - The sense current feeds the tail and both fold sources. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. Each cascode still carries only about 10 uA against 44 uA in each input device at 10 mA, because the added fold sources reach triode.
+     - stability at 0.01 at every corner (77 to 80 degrees), with inner_pm_deg (98 to 103 degrees)
+   * - 2
+     - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
+     - blocking
+     - Not reproduced: the simulated undershoot is at most 49 mV and the overshoot at most 53 mV. The Miller capacitor couples a fast drop of VOUT straight into GATE, which probably carries the first part of the edge. The fast path of the plan is not built (signoff/pending).
+     - load_step at every corner; stability at 0.0003 and 0.001
+   * - 3
+     - The planned forward bias of 0.3 to 0.45 V passes picoamperes to a nanoampere, so a single-unit replica would need pA. The 0.5 uA design current needs 0.58 to 0.72 V, which puts WELL near 0.36 to 0.43 V at slow, and pnpMPA adds about as much current into the substrate.
+     - serious
+     - Replica of 11 pass units at 31 to 74 nA, area ratio 7.3, forward bias 0.46 V (fast) to 0.70 V (slow), well current 0.24 to 0.61 uA. The follower pair was replaced (case 14). The substrate current of the parasitic PNP is not simulated; by the kit's pnpMPA it is about equal to the well current.
+     - well_current at every corner with forward_v, replica_na and the headroom rows; make crossings (ss_hot_low)
+   * - 4
+     - With Cgs/(Cgs + Cgd) alone the gate follows about 0.77 of the ripple at 1 MHz, the open loop is about +10 dB, and psrr_1meg lands near 10 dB.
+     - blocking
+     - Gate-to-VIN capacitor and WELL-to-VIN bypass are built (gate tracking 1.08 to 1.13, well 0.92 to 0.93 at 1 MHz). The row is still missed (11.4 to 14.9 dB) and listed in signoff/pending with four attempts.
+     - psrr at every corner, printing gate_tracking and well_tracking at 1 kHz and 1 MHz
+   * - 5
+     - The NMOS cascode mirror forms the output, so at low frequency the pass device sees most of the ripple as VSG, and 60 dB of loop gain leaves psrr_1k at 32 to 38 dB.
+     - serious
+     - The loop holds the gate at 1.06 to 1.12 of VIN at 1 kHz and psrr_1k is 43.4 to 46.2 dB.
+     - psrr_1k at every corner, with gate_tracking_1k
+   * - 6
+     - Fold sources of 15 uA against 2.5 uA input devices put fold and mirror gm 4 to 5 times above the input pair, about 8 mV rms at VOUT.
+     - serious
+     - Fold sources of 3 uA against 1.25 uA input devices at light load. The 30 samples at tt give 3.6 mV rms at VOUT.
+     - vout, 30 samples at every corner at 0.1, 1 and 10 mA
+   * - 7
+     - At 0.1 mA and 85 C the input pair gm is capped by the light-load margin, and fold-source noise referred to the input gives 42 to 94 uVrms.
+     - serious
+     - Smaller fold currents (case 6). The noise is 49.5 uVrms at fast and 0.1 mA.
+     - noise at 0.0001 and 0.01 at every corner
+   * - 8
+     - A 1 mA sink on VOUT while VIN is still 0 V drags VOUT volts below VSS.
+     - serious
+     - The start-up bench loads VOUT with 800 ohm and prints the lowest VOUT.
+     - startup at both ramps, project row startup_vout_floor (above -50 mV)
+   * - 9
+     - A 1 ms ramp with a step sized for 10 us and 500 separate PSP units takes 25 to 50 minutes a corner.
+     - serious
+     - The time step follows the ramp, the run ends 50 us after it, and the pass array is the kit's device with m. The whole sign-off run takes under a minute.
+     - tests/test_benches.py reads the start-up time step; .ci/run prints its wall time
+   * - 10
+     - The quiescent table summed to 60 uA, not 65 uA, and gave the sense unit 2 uA where 1/500 of 0.1 mA is 0.2 uA.
+     - minor
+     - Budget corrected in the plan. The simulated quiescent current is 30.9 uA.
+     - quiescent at tt
+   * - 11
+     - 1.08 V occurs in the locked corners only at -20 C and 85 C only at 1.32 V. A pass device sized at slow and cold loses its saturation margin at ss, 85 C and 1.08 V, and nothing runs there.
+     - serious
+     - The pass array is sized at ss_hot_low (design/sizes.md). ``make crossings`` runs every regulator bench and both block benches at ten crossings. Its misses are psrr_1meg at every crossing and vout at ff_hot_low. With a 4.2 pF capacitor the margin at 0.1 mA was 42.9 to 44.5 degrees at ff_cold_low, sf_cold_low and tt_res_bcs; 5 pF gives 46.7 to 48.4 degrees there. The failing cases are listed in signoff/pending.
+     - make crossings (doc/crossings.md)
+   * - 12
+     - A reference that stays at zero current can still pass bias_startup, because the adaptive bias from SENSE starts the loop, and a dead well-bias generator gives well_ua = 0, which passes a row with only a maximum.
+     - serious
+     - Held in part. With both reference outputs cut the regulator reached 0.789 V after the 10 us ramp (the function rows pass) and 1.16 V after the 1 ms ramp. With only IWELL cut VOUT was 0.803 V, the well floated to 0.46 to 0.52 V of forward bias (the forward-bias rows pass) and well_ua was 0.006 uA. Project rows now hold the reference current at 1.2 to 3.0 uA and the well current above 0.05 uA, and the forward bias at 0.35 to 0.75 V.
+     - project rows startup_reference_current and startup_forward_bias at both ramps, well_current_floor and well_forward_bias, at every corner
