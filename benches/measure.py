@@ -129,8 +129,10 @@ def phase_margin(freq, gain):
     """Phase margin in degrees and unity-gain frequency at the first fall of |gain| through 1.
 
     The phase is unwrapped along the sweep and referred to the start of the band in
-    which |gain| is above 1, where it is taken within +-180 degrees. A loop that lags
-    past -180 degrees at the crossing therefore gets a negative margin.
+    which |gain| is above 1. There it must lie within 135 degrees of zero, or the loop
+    is not a negative-feedback loop and no margin is given. The margin is 180 degrees
+    less the phase turned at the crossing, either way, so a loop that has turned past
+    180 degrees gets a negative margin.
     """
     magnitude = np.abs(gain)
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
@@ -140,14 +142,18 @@ def phase_margin(freq, gain):
     start = index - 1
     while start > 0 and magnitude[start - 1] >= 1:
         start -= 1
+    reference = np.degrees(np.angle(gain[start]))
+    if abs(reference) > 135:
+        raise MeasureError(f"loop gain has a phase of {reference:.0f} degrees where it rises above 1, "
+                           "so the feedback is not negative")
     log_f = np.log10(freq[index - 1:index + 1])
     log_m = np.log10(magnitude[index - 1:index + 1])
     fraction = -log_m[0] / (log_m[1] - log_m[0])
     ugb = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round((phase[start] - np.degrees(np.angle(gain[start]))) / 360)
+    phase += reference - phase[start]
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return float(180 + phase_at), float(ugb)
+    return float(180 - abs(phase_at)), float(ugb)
 
 
 def at_frequency(freq, values, target):

@@ -34,12 +34,12 @@ DEVICES = [
     Device("error_amp", ("XMPC",), 10e-3, "tt", 6.5, "long diode, strong inversion to set PCAS one VDsat below the fold"),
     Device("error_amp", ("XMPNC",), 10e-3, "tt", 11.5, "copy of XMPB into the NCAS diode"),
     Device("error_amp", ("XMNC",), 10e-3, "tt", 6, "long diode, strong inversion to set NCAS one VDsat above the mirror"),
-    Device("error_amp", ("XMT",), 10e-3, "tt", 13.5, "fixed tail at the XMNB density"),
+    Device("error_amp", ("XMT",), 10e-3, "tt", 14.5, "fixed tail at the XMNB density"),
     # error amplifier signal path
     Device("error_amp", ("XM1",), 10e-3, "tt", 13.5, "input pair at full load, gm for the loop bandwidth"),
-    Device("error_amp", ("XM1",), 0.1e-3, "tt", 26, "input pair at light load, weak inversion"),
+    Device("error_amp", ("XM1",), 0.1e-3, "tt", 28, "input pair at light load, weak inversion"),
     Device("error_amp", ("XM2",), 10e-3, "tt", 13.5, "input pair at full load, gm for the loop bandwidth"),
-    Device("error_amp", ("XM2",), 0.1e-3, "tt", 26, "input pair at light load, weak inversion"),
+    Device("error_amp", ("XM2",), 0.1e-3, "tt", 28, "input pair at light load, weak inversion"),
     Device("error_amp", ("XMF1",), 10e-3, "tt", 11, "fixed fold source at the XMPB density"),
     Device("error_amp", ("XMF2",), 10e-3, "tt", 11, "fixed fold source at the XMPB density"),
     Device("error_amp", ("XMC1",), 10e-3, "tt", 14.5, "PMOS cascode, low VDsat to leave room for the fold source"),
@@ -97,7 +97,7 @@ DEVICES = [
     Device("reference", ("xmn_well",), 10e-3, "tt", 25, "1 uA sink, 1:2 with xmn_diode"),
     Device("reference", ("xmc_well",), 10e-3, "tt", 28, "cascode of the 1 uA sink"),
     Device("reference", ("xms_pull",), 10e-3, "tt", 3, "start-up pull-up, current set by its length"),
-    Device("reference", ("xms_sense",), 10e-3, "tt", None, "start-up switch, in triode at 7 mV once the reference runs"),
+    Device("reference", ("xms_sense",), 10e-3, "tt", None, "start-up switch, in triode once the reference runs"),
     Device("reference", ("xms_kick",), 10e-3, "tt", None, "start-up kick, off once the reference runs"),
 ]
 
@@ -367,6 +367,11 @@ def siunit(value, unit):
     return f"{value:.3g} {unit}"
 
 
+def volts(value):
+    # adding zero turns a rounded -0.000 into 0.000
+    return f"{round(value, 3) + 0.0:.3f}"
+
+
 def instance_names(names):
     return names[0] if len(names) == 1 else f"{names[0]} to {names[-1]}"
 
@@ -390,7 +395,7 @@ def block_table(rows):
             drawn_text = f"{drawn:g}"
         lines.append(
             f"| {instance_names(device.instances)} | {siunit(device.load, 'A')} | {device.corner} "
-            f"| {transistor.length:g} | {current} | {point.vds:.3f} | {point.vsb:.3f} "
+            f"| {transistor.length:g} | {current} | {volts(point.vds)} | {volts(point.vsb)} "
             f"| {simulated} | {target} | {sized} | {drawn_text} | {ratio} | {device.reason} | {result['note']} |")
     return lines
 

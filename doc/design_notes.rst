@@ -35,6 +35,11 @@ False operating points with an ideal load sink
 
 A DC operating point with an ideal 10 mA sink on VOUT can settle with VOUT at -8 V, the sink fed through forward-biased junctions, and ngspice reports it without error. One regulation sample gave -7.81 V this way, and the psrr bench gave -2.9 dB at slow. The regulation bench now steps its load in a transient after a VIN ramp. The small-signal benches use a sink that fades out below 0.1 V, which is ideal at the operating point, and a nodeset of 0.8 V on VOUT.
 
+Negative return ratio at mid loads
+----------------------------------
+
+At 3 mA (tt) and at 1 and 3 mA (slow) the Tian return ratio at FB is about -2400 at 100 Hz and its phase rises from -177 to -90 degrees near 2 kHz, which is the mark of a right-half-plane pole in the open loop. The sense current feeds both fold sources and the tail, and any difference between the two fold branches makes the output current grow with the sense current. With GATE at several megaohms that local loop through the pass device and SENSE has a gain well above one, so the amplifier alone latches when FB is held. The whole loop still settles: a 0.3 mA step at 3 mA recovers in about 4 us without ringing (transient at tt and slow), and the crossover lies 75 degrees from -1. An earlier measurement referred the phase to its value at the lowest frequency and printed 69 to 77 degrees for these loads, but the same rule printed 320 degrees for a compensation capacitor returned to FOLD1 (positive feedback). The bench now gives no margin when the phase is more than 135 degrees from zero where the gain rises above one, so phase_margin is not measured at those three points and stays in signoff/pending. The adaptive bias must be rearranged so that the output current does not depend on the sense current, for example by adding the sense current to the tail alone and keeping the fold sources fixed.
+
 Phase unwrapping on a resonant loop
 -----------------------------------
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
      - blocking
      - The sense current feeds the tail and both fold sources. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. Each cascode still carries only about 10 uA against 44 uA in each input device at 10 mA, because the added fold sources reach triode.
-     - stability at 0.01 at every corner (77 to 80 degrees), with inner_pm_deg (98 to 103 degrees)
+     - stability at 0.01 at every corner (77 to 80 degrees), with inner_pm_deg (98 to 103 degrees). The adaptive bias also turns the return ratio negative at 1 to 3 mA, so phase_margin is not measured there (design notes, signoff/pending).
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
      - blocking

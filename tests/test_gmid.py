@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 
 import gmid  # noqa: E402
+import op_points  # noqa: E402
 import size  # noqa: E402
 
 SMALL = ROOT / "tests" / "cases" / "gmid_small.csv"
@@ -216,6 +217,100 @@ class NetlistTest(unittest.TestCase):
                             ".ends budrail_test\n")
             with self.assertRaisesRegex(ValueError, r"budrail_test\.spice:3: cannot read"):
                 size.read_transistors(folder)
+
+
+def op_lines(corner="tt", load=0.01):
+    lines = [f"{corner} output = 0.803006", f"{corner} sink = {load:g}"]
+    values = {"ids": 1.99056e-06, "vds": 0.488092, "vgs": 0.488092, "vsb": -0, "gm": 2.2766e-05, "vdss": 0.168062}
+    for tag, instance in (("amp", "xmpb"), ("reference", "xmp_load")):
+        lines += [f"{corner} {tag}_{instance}_{name} = {value:g}" for name, value in values.items()]
+    return lines
+
+
+class OpRunTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def read(self, lines, corner="tt", load=0.01):
+        path = Path(self.folder.name) / "op_tt_10m.txt"
+        path.write_text("".join(line + "\n" for line in lines))
+        return size.read_op_run(path, corner, load)
+
+    def test_known_lines(self):
+        run = self.read(op_lines())
+        self.assertEqual(run.output, 0.803006)
+        self.assertEqual(sorted(run.devices), [("amp", "xmpb"), ("reference", "xmp_load")])
+        self.assertEqual(run.devices["reference", "xmp_load"]["vdss"], 0.168062)
+        transistor = size.parse_transistor("XMPB IBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u", "error_amp")
+        point = size.operating_point(run, "amp", transistor)
+        self.assertAlmostEqual(point.gmid, 2.2766e-05 / 1.99056e-06, places=9)
+        self.assertEqual((point.vds, point.vdsat), (0.488092, 0.168062))
+
+    def test_no_current(self):
+        lines = [line.replace("1.99056e-06", "0") for line in op_lines()]
+        transistor = size.parse_transistor("XMPB IBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u", "error_amp")
+        self.assertIsNone(size.operating_point(self.read(lines), "amp", transistor).gmid)
+
+    def test_garbled_line(self):
+        lines = op_lines()
+        lines[3] = "tt amp_xmpb_vds 0.488092"
+        with self.assertRaisesRegex(ValueError, r"op_tt_10m\.txt:4: cannot read"):
+            self.read(lines)
+        lines[3] = "tt amp_xmpb_vds = 0.48x"
+        with self.assertRaisesRegex(ValueError, r":4: amp_xmpb_vds is not a number"):
+            self.read(lines)
+        lines[3] = "tt amp_xmpb_vth = 0.35"
+        with self.assertRaisesRegex(ValueError, r":4: unknown figure amp_xmpb_vth"):
+            self.read(lines)
+        with self.assertRaisesRegex(ValueError, r":1: empty file"):
+            self.read([])
+
+    def test_wrong_run(self):
+        with self.assertRaisesRegex(ValueError, r":1: corner ss_hot_low, expected tt"):
+            self.read(op_lines("ss_hot_low"))
+        with self.assertRaisesRegex(ValueError, r"load 0\.0001 A, expected 0\.01 A"):
+            self.read(op_lines(load=1e-4))
+        with self.assertRaisesRegex(ValueError, r"op run missing"):
+            size.read_op_run(Path(self.folder.name) / "op_tt_0.1m.txt", "tt", 1e-4)
+
+    def test_repeated_and_short(self):
+        with self.assertRaisesRegex(ValueError, r":15: amp_xmpb_ids given twice"):
+            self.read(op_lines() + [op_lines()[2]])
+        with self.assertRaisesRegex(ValueError, r"amp xmpb has no vdss"):
+            self.read([line for line in op_lines() if "xmpb_vdss" not in line])
+        with self.assertRaisesRegex(ValueError, r"no sink"):
+            self.read([line for line in op_lines() if " sink " not in line])
+
+    def test_missing_device(self):
+        run = self.read(op_lines())
+        tags = {"error_amp": "amp", "reference": "reference"}
+        known = [size.parse_transistor("XMPB IBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u", "error_amp"),
+                 size.parse_transistor("xmp_load pg pg VIN VIN sg13_lv_pmos w=2u l=2u m=2", "reference")]
+        size.check_reported([run], known, tags)
+        extra = size.parse_transistor("XMPN NBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u", "error_amp")
+        with self.assertRaisesRegex(ValueError, r"no operating point for error_amp XMPN"):
+            size.check_reported([run], known + [extra], tags)
+        with self.assertRaisesRegex(ValueError, r"not in the netlist: reference xmp_load"):
+            size.check_reported([run], known[:1], tags)
+
+
+class NetlistCoverageTest(unittest.TestCase):
+    def test_every_transistor_has_a_row(self):
+        size.check_coverage(size.DEVICES, size.read_transistors(ROOT / "spice"))
+
+    def test_deck_reports_every_transistor(self):
+        transistors = size.read_transistors(ROOT / "spice")
+        tags = size.top_instances(ROOT / "spice")
+        self.assertEqual(tags["error_amp"], "amp")
+        text = op_points.deck(transistors, tags)
+        self.assertTrue(text.startswith("Budrail operating points"))
+        self.assertIn("let reference_xmp_load_vdss = @n.xdut.xreference.xmp_load.nsg13_lv_pmos[vdss]", text)
+        for transistor in transistors:
+            for parameter in size.OP_PARAMETERS:
+                self.assertIn(size.op_name(tags[transistor.block], transistor.name, parameter) + " = ", text)
 
 
 if __name__ == "__main__":

@@ -163,6 +163,21 @@ def test_phase_margin_of_a_loop_that_starts_below_one():
     assert margin == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
 
 
+def test_phase_margin_refuses_positive_feedback():
+    freq = np.logspace(3, 9, 1201)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, -two_pole(freq))
+
+
+def test_phase_margin_of_a_leading_loop_counts_the_turn_either_way():
+    # a loop that still leads by 30 degrees at the crossing is 150 degrees from -1
+    freq = np.logspace(3, 9, 1201)
+    gain = (1e6 / freq) * np.exp(1j * np.radians(30))
+    margin, ugb = measure.phase_margin(freq, gain)
+    assert margin == pytest.approx(150, abs=0.1)
+    assert ugb == pytest.approx(1e6, rel=0.01)
+
+
 def test_phase_margin_refuses_a_loop_that_never_falls_through_one():
     freq = np.logspace(3, 9, 601)
     with pytest.raises(MeasureError):

@@ -37,7 +37,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:13 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:21 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:13 UTC, on the 
 | psrr_1k | at least 40 dB | 45.36 | 43.35 at fast iload=0.01 | met | schematic |
 | psrr_1meg | at least 20 dB | 13.68 | 11.41 at slow iload=0.01 | missed | schematic |
 | psrr_1meg_stretch (stretch) | at least 30 dB | 13.68 | 11.41 at slow iload=0.01 | missed | schematic |
-| phase_margin | at least 45 deg | 49.2 | 49.2 at tt iload=0.0001 | met | schematic |
+| phase_margin | at least 45 deg | | | not measured | |
 | undershoot | at most 60 mV | 42.27 | 49.37 at fast | met | schematic |
 | overshoot | at most 60 mV | 42.58 | 52.65 at fast | met | schematic |
 | well_current | at most 2 uA | 0.3556 | 0.6144 at fast iload=0.01 | met | schematic |
@@ -75,7 +75,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:13 UTC, on the 
 |---|---|
 | `make sim` | runs the eight regulator benches at the typical corner and prints their figures |
 | `make check` | runs the tests (pytest), then `signoff run signoff/budrail.toml`, then prints signoff/pending; CI calls this through .ci/run |
-| `make sizing` | reruns the gm/ID sweeps of design/ and writes design/sizes.md |
+| `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator, then writes design/sizes.md |
 | `make crossings` | runs the benches at the crossing corners and writes doc/crossings.md |
 | `make datasheet` | rewrites the results table above from the last sign-off run |
 
