@@ -25,9 +25,10 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# results table of the README, from the last sign-off run
+# results table of the README and the datasheet curves, from the last sign-off run
 datasheet:
 	$(PYTHON) tools/results_table.py --values build/signoff/budrail/spec/values.csv --readme README.md
+	$(PYTHON) tools/plots.py
 
 layout model:
 	@echo "make $@: the $@ is not built yet, see signoff/pending" >&2; exit 1

@@ -63,6 +63,27 @@ The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on 
 
 The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
 
+Curves
+------
+
+The curves are drawn by ``make datasheet`` (tools/plots.py) from the runs of the last ``signoff run signoff/budrail.toml``, on the schematic netlists, at the three locked corners.
+
+.. figure:: plots/psrr.png
+
+   Supply rejection at 10 mA. The row asks for 20 dB up to 1 MHz, which is missed at every corner.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain broken between the divider tap and FB, tt, at 0.1 and 10 mA.
+
+.. figure:: plots/load_step.png
+
+   Load step from 0.5 to 10 mA and back with 1 us edges. At fast VOUT sits 18 mV high at 0.5 mA, where the pass device leaks.
+
+.. figure:: plots/startup.png
+
+   Start-up from a 10 us VIN ramp into 800 ohm, with VIN drawn lighter.
+
 Changes from the 90-nm design
 -----------------------------
 

@@ -77,7 +77,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:21 UTC, on the 
 | `make check` | runs the tests (pytest), then `signoff run signoff/budrail.toml`, then prints signoff/pending; CI calls this through .ci/run |
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator, then writes design/sizes.md |
 | `make crossings` | runs the benches at the crossing corners and writes doc/crossings.md |
-| `make datasheet` | rewrites the results table above from the last sign-off run |
+| `make datasheet` | rewrites the results table above and the curves in doc/plots/ from the last sign-off run (needs matplotlib) |
 
 `make layout` and `make model` fail with a message until the drawn core and the model exist.
 
