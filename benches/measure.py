@@ -241,14 +241,54 @@ def loop(folder, probe):
         raise MeasureError(f"{probe}: the two runs have different frequencies")
     gain = tian_loop_gain(vector(run_a, "v_x"), vector(run_a, "i_x"),
                           vector(run_b, "v_x"), vector(run_b, "i_x"))
-    return phase_margin(freq, gain)
+    return freq, gain
+
+
+def crossing_margin(freq, gain):
+    """180 degrees less the wrapped phase at the first fall of |gain| through 1, and that frequency."""
+    magnitude = np.abs(gain)
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through 1")
+    index = falls[0] + 1
+    fraction = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
+    between = gain[index - 1] * (gain[index] / gain[index - 1]) ** fraction
+    ugb = 10 ** (np.log10(freq[index - 1]) + fraction * np.log10(freq[index] / freq[index - 1]))
+    return float(180 - abs(np.degrees(np.angle(between)))), float(ugb)
+
+
+def outer_margin(freq, outer, gate):
+    """Margin of the regulation loop broken at FB, checked against the loop broken at GATE.
+
+    Every loop of the regulator passes through GATE, so the loop gain there has no
+    right-half-plane pole and its margin tells whether the closed loop is stable.
+    An unstable closed loop gets the (negative) margin at GATE, because a Bode margin
+    at FB means nothing then. The adaptive bias can make the return ratio at FB
+    negative at low frequency (a right-half-plane pole of the loop opened at FB);
+    for a stable closed loop the margin at FB is then the distance of its crossing
+    from -1.
+    """
+    gate_margin, gate_ugb = phase_margin(freq, gate)
+    if gate_margin <= 0:
+        return gate_margin, gate_ugb
+    try:
+        return phase_margin(freq, outer)
+    except MeasureError as error:
+        if "not negative" not in str(error):
+            raise
+    return crossing_margin(freq, outer)
 
 
 def stability(folder):
-    margin, ugb = loop(folder, "outer")
-    inner_margin, inner_ugb = loop(folder, "inner")
+    freq, outer = loop(folder, "outer")
+    freq_gate, gate = loop(folder, "gate")
+    if len(freq) != len(freq_gate) or not np.allclose(freq, freq_gate):
+        raise MeasureError("outer and gate runs have different frequencies")
+    margin, ugb = outer_margin(freq, outer, gate)
+    inner_margin, inner_ugb = phase_margin(*loop(folder, "inner"))
+    gate_margin, gate_ugb = phase_margin(freq, gate)
     return {"pm_deg": margin, "ugb_hz": ugb, "inner_pm_deg": inner_margin,
-            "inner_ugb_hz": inner_ugb}
+            "inner_ugb_hz": inner_ugb, "gate_pm_deg": gate_margin, "gate_ugb_hz": gate_ugb}
 
 
 def load_step_bench(folder):

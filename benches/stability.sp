@@ -12,7 +12,7 @@ bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 
 * the regulator wired as in spice/budrail.spice, with the two probes cut in
 Xreference vin 0 iea iwell budrail_reference
-Xamp vin 0 vref fb_amp gate comp_amp sense iea budrail_error_amp
+Xamp vin 0 vref fb_amp gate_amp comp_amp sense iea budrail_error_amp
 Xpass vin gate vout well sense budrail_pass_array
 Xwell vin 0 iwell well budrail_well_bias
 Xdivider vout fb 0 budrail_divider
@@ -26,6 +26,10 @@ iouter 0 fb dc 0 ac 0
 * The capacitor is switched between runs. With 1 ohm and 1 F the corner sits at 0.16 Hz.
 rhold fb_probe fb_amp 1
 chold fb_amp 0 1e-18
+
+* gate probe: amplifier output to the pass gate, which every loop passes through
+vgate gate_amp gate dc 0 ac 0
+igate 0 gate_amp dc 0 ac 0
 
 * inner probe: output to the compensation capacitor
 vinner vout comp_amp dc 0 ac 0
@@ -60,5 +64,19 @@ ac dec 200 100 1g
 let v_x = v(vout)
 let i_x = i(vinner)
 wrdata inner_current.txt v_x i_x
+alter iinner ac = 0
+alter chold = 1e-18
+
+alter vgate ac = 1
+ac dec 200 100 1g
+let v_x = v(gate_amp)
+let i_x = i(vgate)
+wrdata gate_voltage.txt v_x i_x
+alter vgate ac = 0
+alter igate ac = 1
+ac dec 200 100 1g
+let v_x = v(gate_amp)
+let i_x = i(vgate)
+wrdata gate_current.txt v_x i_x
 .endc
 .end

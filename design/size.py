@@ -31,6 +31,7 @@ DEVICES = [
     Device("error_amp", ("XMPN",), 10e-3, "tt", 11.5, "copy of XMPB into the NMOS bias diode"),
     Device("error_amp", ("XMNB",), 10e-3, "tt", 14.5, "NMOS bias diode for the tail and PCAS"),
     Device("error_amp", ("XMNPC",), 10e-3, "tt", 14, "copy of XMNB into the PCAS diode"),
+    Device("error_amp", ("XMPCA",), 10e-3, "tt", 10, "sense copy into the PCAS diode, lowers PCAS as the fold current grows"),
     Device("error_amp", ("XMPC",), 10e-3, "tt", 6.5, "long diode, strong inversion to set PCAS one VDsat below the fold"),
     Device("error_amp", ("XMPNC",), 10e-3, "tt", 11.5, "copy of XMPB into the NCAS diode"),
     Device("error_amp", ("XMNC",), 10e-3, "tt", 6, "long diode, strong inversion to set NCAS one VDsat above the mirror"),

@@ -7,8 +7,11 @@ XMPN NBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u       ; 2 uA into the NMOS side
 XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
 
 * cascode gate biases
+* PCAS takes a share of the sense current as well, so it falls from VIN - 0.56 V
+* at light load to VIN - 0.75 V at 10 mA and the fold sources keep their headroom.
+XMPCA PCAS SENSE VSS VSS sg13_lv_nmos w=0.5u l=1u     ; 1/8 of the sense current
 XMNPC PCAS NBIAS VSS VSS sg13_lv_nmos w=1u l=2u       ; 1 uA
-XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=1u l=4u         ; about 40 times the cascode density, PCAS near VIN - 0.64 V
+XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=2u l=4u         ; long diode, 1.1 to 3.5 uA
 XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u       ; 1 uA
 XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u       ; NCAS near 0.52 V, 0.15 V of VDS for the mirror
 
@@ -26,9 +29,9 @@ XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=10u l=0.5u
 XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 
-* PMOS cascodes
-XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=10u l=0.5u
-XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=10u l=0.5u
+* PMOS cascodes, 2 uA at light load to 40 uA at 10 mA
+XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=20u l=0.5u ng=2
+XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=20u l=0.5u ng=2
 
 * NMOS cascode mirror, low-voltage form
 XMN5 MIRROR NCAS SRC1 VSS sg13_lv_nmos w=16u l=0.5u   ; wide, so GATE reaches 0.45 V at slow and 10 mA
@@ -37,15 +40,16 @@ XMN6 GATE NCAS SRC2 VSS sg13_lv_nmos w=16u l=0.5u
 XMN4 SRC2 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
 
 * adaptive bias from the sense unit (1/500 of the pass current)
-* The tail grows by 3 times the sense current and each fold source by 3.75 times it
-* in the netlist ratios. At 10 mA the added fold sources reach the edge of triode
-* and deliver about 2 times, which still keeps each fold above half the tail.
+* The tail grows by 3 times the sense current (about 80 uA at 10 mA) and each fold
+* source by 3.5 times it, so every fold carries more than the whole tail and each
+* cascode keeps about as much current as an input device. The added fold sources
+* are drawn in 10 um fingers, because one wide PMOS finger loses current in the model.
 XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=4u l=1u
 XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=12u l=1u
 XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=3u l=1u
-XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=2u l=1u
-XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
-XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=10u l=1u
+XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=8u l=1u
+XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4   ; 0.2 V of VSD at 10 mA, at the edge of saturation
+XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4
 
 * compensation from VOUT (COMP) to GATE
 * A Miller capacitor is used, not a capacitor into the fold node. Above gm/C of the

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # probe elements of the two benches that wire the blocks themselves: each joins two nets
 PROBES = {
-    "stability.sp": {"vouter", "rhold", "vinner"},
+    "stability.sp": {"vouter", "rhold", "vinner", "vgate"},
     "well_current.sp": {"vwell"},
 }
 TOP_PORTS = {"vin": "vin", "vout": "vout", "vref": "vref", "vss": "0"}
@@ -46,8 +46,13 @@ def instance(fields, nodes):
     return cell, tuple(nodes[:len(words) - 1]), parameters
 
 
+def top_nodes(root=ROOT):
+    return {node for _, nodes, _ in top_instances(root) for node in nodes}
+
+
 def bench_instances(name, root=ROOT):
     lines = logical_lines(root / "benches" / name)
+    known = top_nodes(root)
     joined = {}
 
     def find(node):
@@ -59,6 +64,8 @@ def bench_instances(name, root=ROOT):
         fields = line.lower().split()
         if fields[0] in PROBES[name]:
             first, second = find(fields[1]), find(fields[2])
+            if second in known:
+                first, second = second, first
             if first != second:
                 joined[second] = first
     found = Counter()

@@ -246,3 +246,36 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "psrr"]) == 1
     assert measure.main(["measure.py", "nobench"]) == 2
+
+
+def test_outer_margin_of_a_stable_loop_is_the_margin_at_fb():
+    freq = np.logspace(3, 9, 1201)
+    expected, _ = analytic_margin(50, 100e3, 10e6)
+    margin, _ = measure.outer_margin(freq, two_pole(freq), two_pole(freq, 200, 50e3, 20e6))
+    assert margin == pytest.approx(expected, abs=0.3)
+
+
+def test_outer_margin_with_a_right_half_plane_pole_at_fb():
+    # -K / (1 - s/p) / (1 + s/p2): phase -180 at DC, -90 in mid band, crossing lag set by p2
+    freq = np.logspace(2, 9, 1401)
+    s = 2j * np.pi * freq
+    outer = -2000 / (1 - s / (2 * np.pi * 2e3)) / (1 + s / (2 * np.pi * 10e6))
+    crossing = freq[np.argmin(np.abs(np.abs(outer) - 1))]
+    expected = 180 - abs(np.degrees(np.angle(outer[np.argmin(np.abs(np.abs(outer) - 1))])))
+    margin, ugb = measure.outer_margin(freq, outer, two_pole(freq))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert ugb == pytest.approx(crossing, rel=0.02)
+
+
+def test_outer_margin_of_an_unstable_loop_is_negative_whatever_fb_shows():
+    freq = np.logspace(3, 9, 1201)
+    s = 2j * np.pi * freq
+    unstable_gate = two_pole(freq, 1000, 100e3, 1e6) / (1 + s / (2 * np.pi * 2e6))
+    margin, _ = measure.outer_margin(freq, two_pole(freq), unstable_gate)
+    assert margin < 0
+
+
+def test_outer_margin_refuses_positive_feedback_at_gate():
+    freq = np.logspace(3, 9, 1201)
+    with pytest.raises(MeasureError):
+        measure.outer_margin(freq, two_pole(freq), -two_pole(freq))
