@@ -35,10 +35,12 @@ False operating points with an ideal load sink
 
 A DC operating point with an ideal 10 mA sink on VOUT can settle with VOUT at -8 V, the sink fed through forward-biased junctions, and ngspice reports it without error. One regulation sample gave -7.81 V this way, and the psrr bench gave -2.9 dB at slow. The regulation bench now steps its load in a transient after a VIN ramp. The small-signal benches use a sink that fades out below 0.1 V, which is ideal at the operating point, and a nodeset of 0.8 V on VOUT.
 
-Negative return ratio at mid loads
-----------------------------------
+Negative return ratio at FB
+---------------------------
 
-At 3 mA (tt) and at 1 and 3 mA (slow) the Tian return ratio at FB is about -2400 at 100 Hz and its phase rises from -177 to -90 degrees near 2 kHz, which is the mark of a right-half-plane pole in the open loop. The sense current feeds both fold sources and the tail, and any difference between the two fold branches makes the output current grow with the sense current. With GATE at several megaohms that local loop through the pass device and SENSE has a gain well above one, so the amplifier alone latches when FB is held. The whole loop still settles: a 0.3 mA step at 3 mA recovers in about 4 us without ringing (transient at tt and slow), and the crossover lies 75 degrees from -1. An earlier measurement referred the phase to its value at the lowest frequency and printed 69 to 77 degrees for these loads, but the same rule printed 320 degrees for a compensation capacitor returned to FOLD1 (positive feedback). The bench now gives no margin when the phase is more than 135 degrees from zero where the gain rises above one, so phase_margin is not measured at those three points and stays in signoff/pending. The adaptive bias must be rearranged so that the output current does not depend on the sense current, for example by adding the sense current to the tail alone and keeping the fold sources fixed.
+At some loads (3 mA at tt and 1 and 3 mA at slow with the earlier bias, 10 mA at tt and fast and 3 mA at slow now) the Tian return ratio at FB is about -2400 at 100 Hz and its phase rises from -177 to -90 degrees near 2 kHz, which is the mark of a right-half-plane pole in the loop opened at FB. The sense current feeds both fold sources and the tail, and any difference between the two fold branches makes the output current grow with the sense current. With GATE at several megaohms the local loop through the pass device and SENSE has a gain well above one, so the amplifier alone latches when FB is held. The whole loop still settles: a 0.3 mA step at 3 mA recovers in about 4 us without ringing (transient at tt and slow).
+
+A Bode margin at FB is not a stability test for such a loop. The first measurement referred the phase to its value at the lowest frequency and printed 69 to 77 degrees for these loads, but the same rule printed 320 degrees for a compensation capacitor returned to FOLD1, and with the DC phase near zero it printed 44 to 58 degrees for that same unstable circuit at other loads. The stability bench now also breaks the loop at GATE, which every loop of the regulator passes through, so the loop opened there has no right-half-plane pole. An unstable loop at GATE makes pm_deg negative. When the loop at GATE is stable and the return ratio at FB is negative at low frequency, pm_deg is the distance of the FB crossing from -1. The margin at GATE is printed as gate_pm_deg and held to 45 degrees by a project row. The planted fault tests/faults/compensation_to_fold1.patch gives -22 to -108 degrees and is caught.
 
 Phase unwrapping on a resonant loop
 -----------------------------------
@@ -53,7 +55,7 @@ One 32 um finger of sg13_lv_pmos carries less current than one 8 um finger in th
 Adaptive bias latches when the fold sources grow
 ------------------------------------------------
 
-Making the adaptive fold sources stronger, so that the cascodes keep their share at 10 mA, latched the amplifier with VOUT near VIN in three tries (full runs): fold 1.5 times the sense current with 48 um sources (B), 3.75 times with 40 um sources (C), and 2.5 times with a PCAS that also followed the sense current (D). In B and C the regulator settled with the pass device fully on. The tail took more current than either fold source, the cascodes were off and nothing pulled GATE up, which keeps the pass device on. In D the adaptive PCAS sink pulled the cascode gates to 0.1 V. Each fold source must carry more than the whole tail in every state, including start-up, and the PCAS diode must be sized for the adaptive current. The build keeps the weaker fold sources, which reach the edge of triode at 10 mA.
+Making the adaptive fold sources stronger, so that the cascodes keep their share at 10 mA, first latched the amplifier with VOUT near VIN in three tries (full runs): fold 1.5 times the sense current with 48 um sources (B), 3.75 times with 40 um sources (C), and 2.5 times with a PCAS that also followed the sense current (D). In B and C the regulator settled with the pass device fully on. The tail took more current than either fold source, the cascodes were off and nothing pulled GATE up, which keeps the pass device on. In D the adaptive PCAS sink pulled the cascode gates to 0.1 V. Each fold source must carry more than the whole tail in every state, including start-up, and the PCAS diode must be sized for the adaptive current. The fourth try (psrr attempt 5 below) does both, with a 2 um by 4 um PCAS diode taking 1/8 of the sense current.
 
 Fast path upset the DC balance of GATE
 --------------------------------------
@@ -73,11 +75,12 @@ The replica was first 22 units, set against 250 pass units. When the array went 
 Supply rejection at 1 MHz
 -------------------------
 
-psrr_1meg is missed at every corner and stays in signoff/pending. At 10 mA the loop crosses over at 3.7 to 5.7 MHz, so only about 12 dB of loop gain is left at 1 MHz, and the pass device alone rejects nothing there because the output pole of 200 pF is below its output conductance. The gate follows VIN by 1.08 to 1.13 at 1 MHz and the well by 0.92 to 0.93. The attempts:
+psrr_1meg was missed at every corner and is still missed at slow, so it stays in signoff/pending. The rejection at 1 MHz is about the loop gain there, because the pass device alone rejects nothing at 1 MHz (the output pole of 200 pF is below its output conductance). The gate follows VIN by 1.08 to 1.13 at 1 MHz and the well by 0.92 to 0.93. The attempts:
 
 1. Miller capacitor of 6.9 pF, tail 5 uA, fold sources 6 uA: 9.2 dB at slow, 11.3 dB at tt, 12.6 dB at fast (full run).
 2. Gate-to-VIN capacitor of 0, 5 and 10 pF on a 6 pF version of attempt 1: 12.7, 12.2 and 11.7 dB at tt (psrr bench). It does not help while the Miller capacitor ties the gate to VOUT.
 3. Adaptive fold sources in 8 um fingers (four times 8 um) and 20 um cascodes in two fingers: 11.1 dB at slow (full run), with the overshoot up to 83 mV.
 4. Tail 2.5 uA and fold sources 3 uA at light load, so that the capacitor can shrink to 4.2 pF at the same light-load margin: 12.7 dB at slow, 15.0 dB at tt, 16.2 dB at fast (full run). With 5 pF, needed for 45 degrees at the cold crossings, it is 11.4, 13.7 and 14.9 dB.
+5. The added fold sources in triode shunted about 70% of the input-pair signal current away from the cascodes at 10 mA (VSD 0.14 V against 0.31 V of VDsat at slow), which held the crossover at 3.7 to 5.7 MHz. They are now 40 um in 10 um fingers, PCAS falls with the sense current (1/8 of it into a 2 um by 4 um diode), and the cascodes are 20 um in two fingers: 18.9 dB at slow, 20.1 dB at tt, 20.3 dB at fast (full run), with the crossover at 8.6 to 10.2 MHz at 10 mA.
 
-The high-load margin is 77 to 80 degrees, so the loop could cross over three times higher at 10 mA. That needs a transconductance that grows with load without moving the light-load crossover, and the fold sources must then stay in saturation at 10 mA.
+At slow the fold sources still sit 40 mV inside triode at 10 mA.
