@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 1
      - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
      - blocking
-     - The sense current feeds the tail and both fold sources. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. Each cascode still carries only about 10 uA against 44 uA in each input device at 10 mA, because the added fold sources reach triode.
-     - stability at 0.01 at every corner (77 to 80 degrees), with inner_pm_deg (98 to 103 degrees). The adaptive bias also turns the return ratio negative at 1 to 3 mA, so phase_margin is not measured there (design notes, signoff/pending).
+     - The sense current feeds the tail and both fold sources, and PCAS follows it. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. At 10 mA each cascode carries 31 uA (slow) to 40 uA (tt) against 42 uA in each input device, below the 1.5 times half the tail that the fix asks for.
+     - stability at 0.01 at every corner (69 to 70 degrees), with inner_pm_deg and gate_pm_deg
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
      - blocking
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 4
      - With Cgs/(Cgs + Cgd) alone the gate follows about 0.77 of the ripple at 1 MHz, the open loop is about +10 dB, and psrr_1meg lands near 10 dB.
      - blocking
-     - Gate-to-VIN capacitor and WELL-to-VIN bypass are built (gate tracking 1.08 to 1.13, well 0.92 to 0.93 at 1 MHz). The row is still missed (11.4 to 14.9 dB) and listed in signoff/pending with four attempts.
+     - Gate-to-VIN capacitor and WELL-to-VIN bypass are built (gate tracking 1.08 to 1.13, well 0.92 to 0.93 at 1 MHz), and the crossover at 10 mA is 8.6 to 10 MHz. The row is met at tt and fast (20.1 and 20.3 dB) and missed at slow (18.9 dB) and at six crossings, all listed in signoff/pending.
      - psrr at every corner, printing gate_tracking and well_tracking at 1 kHz and 1 MHz
    * - 5
      - The NMOS cascode mirror forms the output, so at low frequency the pass device sees most of the ripple as VSG, and 60 dB of loop gain leaves psrr_1k at 32 to 38 dB.
@@ -72,3 +72,33 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Held in part. With both reference outputs cut the regulator reached 0.789 V after the 10 us ramp (the function rows pass) and 1.16 V after the 1 ms ramp. With only IWELL cut VOUT was 0.803 V, the well floated to 0.46 to 0.52 V of forward bias (the forward-bias rows pass) and well_ua was 0.006 uA. Project rows now hold the reference current at 1.2 to 3.0 uA and the well current above 0.05 uA, and the forward bias at 0.35 to 0.75 V.
      - project rows startup_reference_current and startup_forward_bias at both ramps, well_current_floor and well_forward_bias, at every corner
+   * - 13
+     - Compensation moved from the fold node to a Miller capacitor on GATE. Checked by simulation at 13 corners and four loads: at least 45 degrees everywhere, thinnest 46.7 degrees at ff_cold_low and 0.1 mA. The right-half-plane zero costs about 0.6 degrees at a 1 MHz crossover.
+     - none found
+     - The change stands, with the reason in the design notes.
+     - stability and gate_phase_margin at every corner; make crossings
+   * - 14
+     - The added fold sources sat in triode at 10 mA (VSD 0.137 V against 0.313 V of VDsat at slow, 229 uS each), so only about 29% of the input-pair signal current reached the cascodes. The crossover stayed at 3.3 to 5.8 MHz over 13 corners and psrr_1meg at 11.4 to 14.9 dB.
+     - blocking
+     - Wider added fold sources in 10 um fingers, PCAS lowered by a share of the sense current, wider cascodes. The crossover at 10 mA is now 8.6 to 10 MHz and psrr_1meg 18.9 to 20.3 dB. The sources are still 40 mV inside triode at slow.
+     - psrr at every corner, stability at 0.01 (ugb_hz), design/sizes.md (op run at 10 mA)
+   * - 15
+     - The adaptive bias makes the return ratio at FB negative at low frequency at some loads (a right-half-plane pole of the loop opened at FB), and a Bode margin taken from the lowest-frequency phase printed 320 degrees for an unstable circuit (capacitor to FOLD1).
+     - serious (the check could pass an unstable loop)
+     - The bench also breaks the loop at GATE, where no loop is left closed. An unstable loop there makes pm_deg negative. The margin at GATE has its own project row.
+     - stability; planted fault tests/faults/compensation_to_fold1.patch (caught at every corner and load); tests/test_measure.py
+   * - 16
+     - Well-bias generator with a PMOS level diode and a PMOS driver at equal density instead of the follower pair. Checked: replica-sink headroom 28.6 mV at slow, about 10 mV less with rppd at bcs, WELL settled within about 10 us of the ramp at slow, well current 0.24 to 0.61 uA.
+     - none found
+     - The headroom is small at slow and is held above zero by a project row.
+     - well_current and the headroom rows at every corner
+   * - 17
+     - No fast path on GATE. The load step passes at 13 corners, with the least room at ff, 85 C, 1.08 V with cap_cmim and rppd at wcs (56.2 mV undershoot, 58.7 mV overshoot, simulated on the previous bias). The step is not run with mismatch.
+     - minor
+     - Listed in signoff/pending (fast_path). A mismatch run of load_step is not set up yet.
+     - load_step at every corner; make crossings
+   * - 18
+     - The crossing report was written before the last netlist change, so two phase-margin misses in it no longer held.
+     - minor
+     - make crossings was run again on the current netlists; the report carries the date of its run.
+     - doc/crossings.md
