@@ -7,11 +7,11 @@ XMPN NBIAS IBIAS VIN VIN sg13_lv_pmos w=4u l=2u       ; 2 uA into the NMOS side
 XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
 
 * cascode gate biases
-* PCAS takes a share of the sense current as well, so it falls from VIN - 0.56 V
-* at light load to VIN - 0.75 V at 10 mA and the fold sources keep their headroom.
-XMPCA PCAS SENSE VSS VSS sg13_lv_nmos w=0.5u l=1u     ; 1/8 of the sense current
+* PCAS takes a share of the sense current as well, so it falls from VIN - 0.57 V
+* at light load to VIN - 0.86 V at 10 mA and the fold sources keep their headroom.
+XMPCA PCAS SENSE VSS VSS sg13_lv_nmos w=1u l=1u       ; 1/4 of the sense current
 XMNPC PCAS NBIAS VSS VSS sg13_lv_nmos w=1u l=2u       ; 1 uA
-XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=2u l=4u         ; long diode, 1.1 to 3.5 uA
+XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=2u l=4u         ; long diode, 1.2 to 5.7 uA
 XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u       ; 1 uA
 XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u       ; NCAS near 0.52 V, 0.15 V of VDS for the mirror
 
@@ -29,7 +29,7 @@ XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=10u l=0.5u
 XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=6u l=2u
 
-* PMOS cascodes, 2 uA at light load to 40 uA at 10 mA
+* PMOS cascodes, 2 uA at light load to 37 to 53 uA at 10 mA
 XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=20u l=0.5u ng=2
 XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=20u l=0.5u ng=2
 
@@ -48,7 +48,7 @@ XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=4u l=1u
 XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=12u l=1u
 XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=3u l=1u
 XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=8u l=1u
-XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4   ; 0.2 V of VSD at 10 mA, at the edge of saturation
+XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4   ; 45 mV above VDsat at slow and 10 mA
 XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4
 
 * compensation from VOUT (COMP) to GATE

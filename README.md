@@ -37,24 +37,24 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:32 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:35 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | 0.775 to 0.825 V | 0.8025 | 0.8025 at tt ramp_us=10 | met | schematic |
-| function | 0.775 to 0.825 V | 0.8025 | 0.811 at fast ramp_us=10 | met | schematic |
-| bias_startup | 0.775 to 0.825 V | 0.8025 | 0.811 at fast ramp_us=1000 | met | schematic |
-| vout | 0.775 to 0.825 V | 0.8122 | 0.8444 at fast sample 9 | missed | schematic |
-| load_regulation (stretch) | at most 5 mV | 3.643 | 31.49 at fast | missed | schematic |
-| psrr_1k | at least 40 dB | 44.63 | 42.29 at slow iload=0.01 | met | schematic |
-| psrr_1meg | at least 20 dB | 20.14 | 18.88 at slow iload=0.01 | missed | schematic |
-| psrr_1meg_stretch (stretch) | at least 30 dB | 20.14 | 18.88 at slow iload=0.01 | missed | schematic |
-| phase_margin | at least 45 deg | 48.49 | 48.49 at tt iload=0.0001 | met | schematic |
-| undershoot | at most 60 mV | 41.6 | 48.46 at fast | met | schematic |
-| overshoot | at most 60 mV | 42.31 | 54.07 at fast | met | schematic |
+| function | 0.775 to 0.825 V | 0.8025 | 0.8118 at fast ramp_us=10 | met | schematic |
+| bias_startup | 0.775 to 0.825 V | 0.8025 | 0.8118 at fast ramp_us=1000 | met | schematic |
+| vout | 0.775 to 0.825 V | 0.8122 | 0.8445 at fast sample 9 | missed | schematic |
+| load_regulation (stretch) | at most 5 mV | 3.911 | 30.75 at fast | missed | schematic |
+| psrr_1k | at least 40 dB | 45.48 | 42.73 at slow iload=0.01 | met | schematic |
+| psrr_1meg | at least 20 dB | 21.1 | 20.37 at slow iload=0.01 | met | schematic |
+| psrr_1meg_stretch (stretch) | at least 30 dB | 21.1 | 20.37 at slow iload=0.01 | missed | schematic |
+| phase_margin | at least 45 deg | 48.48 | 48.48 at tt iload=0.0001 | met | schematic |
+| undershoot | at most 60 mV | 41.48 | 48.22 at fast | met | schematic |
+| overshoot | at most 60 mV | 42.23 | 53.75 at fast | met | schematic |
 | well_current | at most 2 uA | 0.3556 | 0.6144 at fast iload=0.01 | met | schematic |
-| noise | at most 60 uVrms | 42.03 | 47.84 at fast iload=0.01 | met | schematic |
-| quiescent | at most 120 uA | 31.36 | 31.36 at tt iload=0.0001 | met | schematic |
+| noise | at most 60 uVrms | 43.12 | 49.72 at fast iload=0.01 | met | schematic |
+| quiescent | at most 120 uA | 31.4 | 31.4 at tt iload=0.0001 | met | schematic |
 | model_noise | at most 20 % | | | not measured | |
 | startup_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow ramp_us=10 | met | schematic |
 | startup_reference_current | 1.2 to 3.0 uA | 1.991 | 1.612 at slow ramp_us=10 | met | schematic |
@@ -63,8 +63,8 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:32 UTC, on the 
 | well_replica_headroom | at least 0 mV | 321 | 28.56 at slow iload=0.01 | met | schematic |
 | well_driver_headroom | at least 0 mV | 483.3 | 295.1 at slow iload=0.01 | met | schematic |
 | well_source_headroom | at least 0 mV | 470.9 | 294.6 at fast iload=0.01 | met | schematic |
-| startup_vout_floor | at least -0.05 V | 9.87e-13 | 8.923e-13 at slow ramp_us=10 | met | schematic |
-| gate_phase_margin | at least 45 deg | 49.94 | 49.94 at tt iload=0.0001 | met | schematic |
+| startup_vout_floor | at least -0.05 V | 9.87e-13 | 8.927e-13 at slow ramp_us=10 | met | schematic |
+| gate_phase_margin | at least 45 deg | 49.91 | 49.91 at tt iload=0.0001 | met | schematic |
 
 <!-- end of results -->
 
