@@ -57,7 +57,7 @@ The same benches also run at ten crossings of these ranges (ss or ff with the ot
 How it works
 ------------
 
-The error amplifier compares FB, which the rppd divider sets to 0.75 VOUT, with VREF. Its NMOS input pair suits a 0.6 V reference on a 1.08 V supply, and its single-ended output drives the gate of the pass device. Part of the pass current is copied by a sense unit (one 1 um finger against 250 fingers of 2 um) and added to the tail and the fold sources, so the amplifier gets faster as the load grows. At 0.1 mA the tail is 2.5 uA and the whole regulator draws 31 uA at tt. The loop is compensated by a 5 pF Miller capacitor from VOUT to GATE, which gives 48 to 58 degrees of phase margin at 0.1 mA and about 70 degrees at 10 mA, where the crossover reaches 8.6 to 10 MHz. The cascode bias PCAS also follows the sense current, so the added fold sources keep their headroom at full load.
+The error amplifier compares FB, which the rppd divider sets to 0.75 VOUT, with VREF. Its NMOS input pair suits a 0.6 V reference on a 1.08 V supply, and its single-ended output drives the gate of the pass device. Part of the pass current is copied by a sense unit (one 1 um finger against 250 fingers of 2 um) and added to the tail and the fold sources, so the amplifier gets faster as the load grows. At 0.1 mA the tail is 2.5 uA and the whole regulator draws 31 uA at tt. The loop is compensated by a 5 pF Miller capacitor from VOUT to GATE, which gives 48 to 58 degrees of phase margin at 0.1 mA and 67 to 68 degrees at 10 mA, where the crossover reaches 10 to 11 MHz. The cascode bias PCAS also follows the sense current, so the added fold sources keep their headroom at full load.
 
 The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Its well sits below VIN by the forward voltage of a replica junction: eleven pass units with their gates on VIN, source and drain joined as the anode, carry about 50 nA out of their own well (REP). A PMOS at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject (0.24 uA at slow to 0.61 uA at fast). The forward bias is 0.70 V at -20 C, 0.61 V at 27 C and 0.46 V at 85 C, so the junction current stays near the replica's density over temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
 
@@ -70,7 +70,7 @@ The curves are drawn by ``make datasheet`` (tools/plots.py) from the runs of the
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 10 mA. The row asks for 20 dB up to 1 MHz, which is missed at slow.
+   Supply rejection at 10 mA. The row asks for 20 dB up to 1 MHz, which is met at the three corners with little room.
 
 .. figure:: plots/loop_gain.png
 
@@ -105,7 +105,7 @@ The starting point is the bulk-modulated LDO of 'High PSRR LDO Regulator by Vary
    * - ngspice on SG13G2 with corners, mismatch and crossings
      - the 90-nm results were given at one corner
 
-The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V, Experimental Results). Budrail has 200 pF and reaches 18.9 dB at 1 MHz at slow and 20.1 to 20.3 dB at tt and fast, so its own 20 dB limit is still missed at slow (signoff/pending).
+The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V, Experimental Results). Budrail has 200 pF and reaches 20.4 to 21.1 dB at 1 MHz at the three corners, just above its own 20 dB limit. The hot crossings at 1.08 V give 17.4 to 18.8 dB (signoff/pending).
 
 Estimates and limits of the models
 ----------------------------------

@@ -13,6 +13,9 @@ The vout row is still missed at fast and 0.1 mA, so it stays in signoff/pending.
 1. Array from 250 to 125 units: 0.912 V to 0.835 V nominal (scratch bench with the well held by a source, then full run with the well-bias generator, 0.847 V worst mismatch sample).
 2. Fold sources and PMOS cascodes four times wider, to lower the top of the output swing: the bias diodes were scaled with them, the tail current then exceeded the fold current and the amplifier latched with VOUT near VIN. This attempt says nothing about the swing and must be repeated with the tail left alone.
 3. Fold base current from 6 uA to 3 uA, so that a saturated amplifier sinks less from GATE: 0.848 V worst sample (full run, unchanged). The output top is set by the fold sources, which leave weak inversion about 0.1 V below VIN at 85 C.
+4. Array from 125 to 100 units, with the replica cut to 9 units to keep its ratio: 0.841 V worst sample (full run), but psrr_1k at slow fell from 42.7 to 37.1 dB because the smaller array runs deeper in triode at 1.08 V. Taken back.
+
+With the final bias the figure is 0.836 V nominal and 0.845 V in the worst sample (full run).
 
 The loop runs out of gain before the gate reaches the leakage point. A lower forward bias when hot, or a gate pull-up that acts only near the top of the swing, are the next candidates.
 
@@ -75,12 +78,11 @@ The replica was first 22 units, set against 250 pass units. When the array went 
 Supply rejection at 1 MHz
 -------------------------
 
-psrr_1meg was missed at every corner and is still missed at slow, so it stays in signoff/pending. The rejection at 1 MHz is about the loop gain there, because the pass device alone rejects nothing at 1 MHz (the output pole of 200 pF is below its output conductance). The gate follows VIN by 1.08 to 1.13 at 1 MHz and the well by 0.92 to 0.93. The attempts:
+psrr_1meg was missed at every corner and is now met at the three corners with little room. The rejection at 1 MHz is about the loop gain there, because the pass device alone rejects nothing at 1 MHz (the output pole of 200 pF is below its output conductance). The gate follows VIN by 1.08 to 1.13 at 1 MHz and the well by 0.92 to 0.93. The attempts:
 
 1. Miller capacitor of 6.9 pF, tail 5 uA, fold sources 6 uA: 9.2 dB at slow, 11.3 dB at tt, 12.6 dB at fast (full run).
 2. Gate-to-VIN capacitor of 0, 5 and 10 pF on a 6 pF version of attempt 1: 12.7, 12.2 and 11.7 dB at tt (psrr bench). It does not help while the Miller capacitor ties the gate to VOUT.
 3. Adaptive fold sources in 8 um fingers (four times 8 um) and 20 um cascodes in two fingers: 11.1 dB at slow (full run), with the overshoot up to 83 mV.
 4. Tail 2.5 uA and fold sources 3 uA at light load, so that the capacitor can shrink to 4.2 pF at the same light-load margin: 12.7 dB at slow, 15.0 dB at tt, 16.2 dB at fast (full run). With 5 pF, needed for 45 degrees at the cold crossings, it is 11.4, 13.7 and 14.9 dB.
-5. The added fold sources in triode shunted about 70% of the input-pair signal current away from the cascodes at 10 mA (VSD 0.14 V against 0.31 V of VDsat at slow), which held the crossover at 3.7 to 5.7 MHz. They are now 40 um in 10 um fingers, PCAS falls with the sense current (1/8 of it into a 2 um by 4 um diode), and the cascodes are 20 um in two fingers: 18.9 dB at slow, 20.1 dB at tt, 20.3 dB at fast (full run), with the crossover at 8.6 to 10.2 MHz at 10 mA.
-
-At slow the fold sources still sit 40 mV inside triode at 10 mA.
+5. The added fold sources in triode shunted about 70% of the input-pair signal current away from the cascodes at 10 mA (VSD 0.14 V against 0.31 V of VDsat at slow), which held the crossover at 3.7 to 5.7 MHz. They are now 40 um in 10 um fingers, PCAS falls with the sense current (1/8 of it into a 2 um by 4 um diode), and the cascodes are 20 um in two fingers: 18.9 dB at slow, 20.1 dB at tt, 20.3 dB at fast (full run), with the crossover at 8.6 to 10.2 MHz at 10 mA. The fold sources still sat 40 mV inside triode at slow.
+6. A quarter of the sense current into the PCAS diode instead of an eighth, so PCAS falls to VIN - 0.86 V at 10 mA and the fold sources are 45 mV above VDsat at slow: 20.4 dB at slow, 21.1 dB at tt, 20.8 dB at fast (full run). The row is met at the three corners, with little room. At the hot low-supply crossings it is still missed (17.4 dB at ss_hot_low, 18.7 and 18.8 dB at sf_hot_low and fs_hot_low), and those cases are listed in signoff/pending.

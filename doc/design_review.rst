@@ -16,11 +16,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
      - blocking
      - The sense current feeds the tail and both fold sources, and PCAS follows it. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. At 10 mA each cascode carries 31 uA (slow) to 40 uA (tt) against 42 uA in each input device, below the 1.5 times half the tail that the fix asks for.
-     - stability at 0.01 at every corner (69 to 70 degrees), with inner_pm_deg and gate_pm_deg
+     - stability at 0.01 at every corner (67 to 68 degrees), with inner_pm_deg and gate_pm_deg
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
      - blocking
-     - Not reproduced: the simulated undershoot is at most 49 mV and the overshoot at most 53 mV. The Miller capacitor couples a fast drop of VOUT straight into GATE, which probably carries the first part of the edge. The fast path of the plan is not built (signoff/pending).
+     - Not reproduced: the simulated undershoot is at most 48 mV and the overshoot at most 54 mV. The Miller capacitor couples a fast drop of VOUT straight into GATE, which probably carries the first part of the edge. The fast path of the plan is not built (signoff/pending).
      - load_step at every corner; stability at 0.0003 and 0.001
    * - 3
      - The planned forward bias of 0.3 to 0.45 V passes picoamperes to a nanoampere, so a single-unit replica would need pA. The 0.5 uA design current needs 0.58 to 0.72 V, which puts WELL near 0.36 to 0.43 V at slow, and pnpMPA adds about as much current into the substrate.
@@ -30,22 +30,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 4
      - With Cgs/(Cgs + Cgd) alone the gate follows about 0.77 of the ripple at 1 MHz, the open loop is about +10 dB, and psrr_1meg lands near 10 dB.
      - blocking
-     - Gate-to-VIN capacitor and WELL-to-VIN bypass are built (gate tracking 1.08 to 1.13, well 0.92 to 0.93 at 1 MHz), and the crossover at 10 mA is 8.6 to 10 MHz. The row is met at tt and fast (20.1 and 20.3 dB) and missed at slow (18.9 dB) and at six crossings, all listed in signoff/pending.
+     - Gate-to-VIN capacitor and WELL-to-VIN bypass are built (gate tracking 1.08 to 1.13, well 0.92 to 0.93 at 1 MHz), and the crossover at 10 mA is 10 to 11 MHz. The row is met at the three corners (20.4 to 21.1 dB) and missed at three hot crossings at 1.08 V (17.4 to 18.8 dB), which are listed in signoff/pending.
      - psrr at every corner, printing gate_tracking and well_tracking at 1 kHz and 1 MHz
    * - 5
      - The NMOS cascode mirror forms the output, so at low frequency the pass device sees most of the ripple as VSG, and 60 dB of loop gain leaves psrr_1k at 32 to 38 dB.
      - serious
-     - The loop holds the gate at 1.06 to 1.12 of VIN at 1 kHz and psrr_1k is 43.4 to 46.2 dB.
+     - The loop holds the gate at 1.06 to 1.12 of VIN at 1 kHz and psrr_1k is 42.7 to 45.5 dB.
      - psrr_1k at every corner, with gate_tracking_1k
    * - 6
      - Fold sources of 15 uA against 2.5 uA input devices put fold and mirror gm 4 to 5 times above the input pair, about 8 mV rms at VOUT.
      - serious
-     - Fold sources of 3 uA against 1.25 uA input devices at light load. The 30 samples at tt give 3.6 mV rms at VOUT.
+     - Fold sources of 3 uA against 1.25 uA input devices at light load. The 30 samples at tt give 4.2 mV rms at VOUT at each load.
      - vout, 30 samples at every corner at 0.1, 1 and 10 mA
    * - 7
      - At 0.1 mA and 85 C the input pair gm is capped by the light-load margin, and fold-source noise referred to the input gives 42 to 94 uVrms.
      - serious
-     - Smaller fold currents (case 6). The noise is 49.5 uVrms at fast and 0.1 mA.
+     - Smaller fold currents (case 6). The noise is 46.8 uVrms at fast and 0.1 mA (49.7 uVrms at 10 mA).
      - noise at 0.0001 and 0.01 at every corner
    * - 8
      - A 1 mA sink on VOUT while VIN is still 0 V drags VOUT volts below VSS.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 10
      - The quiescent table summed to 60 uA, not 65 uA, and gave the sense unit 2 uA where 1/500 of 0.1 mA is 0.2 uA.
      - minor
-     - Budget corrected in the plan. The simulated quiescent current is 30.9 uA.
+     - Budget corrected in the plan. The simulated quiescent current is 31.4 uA.
      - quiescent at tt
    * - 11
      - 1.08 V occurs in the locked corners only at -20 C and 85 C only at 1.32 V. A pass device sized at slow and cold loses its saturation margin at ss, 85 C and 1.08 V, and nothing runs there.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 14
      - The added fold sources sat in triode at 10 mA (VSD 0.137 V against 0.313 V of VDsat at slow, 229 uS each), so only about 29% of the input-pair signal current reached the cascodes. The crossover stayed at 3.3 to 5.8 MHz over 13 corners and psrr_1meg at 11.4 to 14.9 dB.
      - blocking
-     - Wider added fold sources in 10 um fingers, PCAS lowered by a share of the sense current, wider cascodes. The crossover at 10 mA is now 8.6 to 10 MHz and psrr_1meg 18.9 to 20.3 dB. The sources are still 40 mV inside triode at slow.
+     - Wider added fold sources in 10 um fingers, PCAS lowered by a share of the sense current, wider cascodes. With a quarter of the sense current into the PCAS diode the sources are 45 mV above VDsat at slow and 10 mA, the crossover is 10 to 11 MHz and psrr_1meg 20.4 to 21.1 dB.
      - psrr at every corner, stability at 0.01 (ugb_hz), design/sizes.md (op run at 10 mA)
    * - 15
      - The adaptive bias makes the return ratio at FB negative at low frequency at some loads (a right-half-plane pole of the loop opened at FB), and a Bode margin taken from the lowest-frequency phase printed 320 degrees for an unstable circuit (capacitor to FOLD1).
