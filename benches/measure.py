@@ -310,6 +310,8 @@ def well_current(folder):
     _, headroom = read_wrdata(folder / "well_headroom.txt")
     for name, values in headroom.items():
         figures[f"{name}_mv"] = 1e3 * float(values[-1])
+    _, area = read_wrdata(folder / "well_area.txt")
+    figures["pass_source_area_um2"] = 1e12 * float(vector(area, "pass_source_area")[-1])
     return figures
 
 

@@ -34,6 +34,10 @@ let headroom_drive = abs(@n.xwell.xmp_drive.nsg13_lv_pmos[vds]) - abs(@n.xwell.x
 let headroom_drive_source = abs(@n.xwell.xmp_source.nsg13_lv_pmos[vds]) - abs(@n.xwell.xmp_source.nsg13_lv_pmos[vdss])
 wrdata well_headroom.txt headroom_replica_sink headroom_drive headroom_drive_source
 
+* forward-biased source junction of the pass array, as the model sees it
+let pass_source_area = @n.xpass.xmp.nsg13_lv_pmos[as] * @n.xpass.xmp.nsg13_lv_pmos[mult]
+wrdata well_area.txt pass_source_area
+
 run
 let irep = @n.xwell.xmn_replica.nsg13_lv_nmos[ids]
 wrdata well_current.txt v(vin) v(well) i(vwell) irep

@@ -279,3 +279,88 @@ def test_outer_margin_refuses_positive_feedback_at_gate():
     freq = np.logspace(3, 9, 1201)
     with pytest.raises(MeasureError):
         measure.outer_margin(freq, two_pole(freq), -two_pole(freq))
+
+
+def complex_columns(name, values):
+    return [name, name], [values.real, values.imag]
+
+
+def write_loop(path, probe, freq, gain):
+    # an ideal driver at x and an open input at y: the voltage run gives v_x = T / (1 + T)
+    # and no probe current, the injected current all goes into the driver
+    v_a = gain / (1 + gain)
+    i_a = np.zeros_like(gain)
+    v_b = np.zeros_like(gain)
+    i_b = np.zeros_like(gain)
+    for run, (v_x, i_x) in (("voltage", (v_a, i_a)), ("current", (v_b, i_b))):
+        names = ["frequency", "v_x", "v_x", "i_x", "i_x"]
+        columns = [freq, v_x.real, v_x.imag, i_x.real, i_x.imag]
+        write(path / f"{probe}_{run}.txt", names, np.column_stack(columns))
+
+
+def test_tian_formula_inverts_the_synthetic_runs():
+    freq = np.logspace(3, 9, 301)
+    gain = two_pole(freq)
+    v_a = gain / (1 + gain)
+    zero = np.zeros_like(gain)
+    rebuilt = measure.tian_loop_gain(v_a, zero, zero, zero)
+    assert np.max(np.abs(rebuilt / gain - 1)) < 1e-9
+
+
+def test_stability_bench_figures(tmp_path):
+    freq = np.logspace(2, 9, 1401)
+    outer = two_pole(freq, 50, 100e3, 10e6)
+    gate = two_pole(freq, 400, 50e3, 20e6)
+    s = 2j * np.pi * freq
+    inner = 20 * (s / (2 * np.pi * 1e4)) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    for probe, gain in (("outer", outer), ("gate", gate), ("inner", inner)):
+        write_loop(tmp_path, probe, freq, gain)
+    figures = measure.stability(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(analytic_margin(50, 100e3, 10e6)[0], abs=0.5)
+    assert figures["gate_pm_deg"] == pytest.approx(analytic_margin(400, 50e3, 20e6)[0], abs=0.5)
+    assert figures["inner_pm_deg"] == pytest.approx(measure.phase_margin(freq, inner)[0], abs=1e-6)
+    (tmp_path / "gate_current.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.stability(tmp_path)
+
+
+def test_startup_figures(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vin = np.minimum(time / 10e-6, 1) * 1.2
+    vout = np.where(time < 5e-6, -0.02, 0.8)
+    well = vin - 0.6
+    iref = np.full_like(time, 2e-6)
+    write(tmp_path / "startup.txt", ["time", "v(vin)", "v(vout)", "v(xdut.well)", "iref"],
+          np.column_stack([time, vin, vout, well, iref]))
+    figures = measure.startup(tmp_path)
+    assert figures["vout_v"] == pytest.approx(0.8)
+    assert figures["vout_min_v"] == pytest.approx(-0.02)
+    assert figures["forward_v"] == pytest.approx(0.6)
+    assert figures["iref_ua"] == pytest.approx(2.0)
+
+
+def test_well_current_figures(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    write(tmp_path / "well_current.txt", ["time", "v(vin)", "v(well)", "i(vwell)", "irep"],
+          np.column_stack([time, np.full_like(time, 1.2), np.full_like(time, 0.6),
+                           np.full_like(time, 0.4e-6), np.full_like(time, 50e-9)]))
+    write(tmp_path / "well_headroom.txt", ["vin", "headroom_drive"], [[1.2, 0.3]])
+    write(tmp_path / "well_area.txt", ["vin", "pass_source_area"], [[1.2, 170e-12]])
+    figures = measure.well_current(tmp_path)
+    assert figures["well_ua"] == pytest.approx(0.4)
+    assert figures["forward_v"] == pytest.approx(0.6)
+    assert figures["replica_na"] == pytest.approx(50.0)
+    assert figures["headroom_drive_mv"] == pytest.approx(300.0)
+    assert figures["pass_source_area_um2"] == pytest.approx(170.0)
+    (tmp_path / "well_area.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.well_current(tmp_path)
+
+
+def test_noise_figures(tmp_path):
+    freq = np.logspace(2, 5, 151)
+    write(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"],
+          np.column_stack([freq, np.full_like(freq, 100e-9)]))
+    figures = measure.noise(tmp_path)
+    assert figures["noise_uvrms"] == pytest.approx(100e-3 * np.sqrt(100e3 - 100), rel=1e-6)
+    assert figures["noise_10k_nv"] == pytest.approx(100.0)
