@@ -53,6 +53,17 @@ def nearest(grid, value):
     return best
 
 
+def finite_number(text, where, name):
+    """The float in text, or ValueError naming where and what."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {name} is not finite: {text!r}")
+    return value
+
+
 def read_table(path):
     path = Path(path)
     with open(path, newline="") as handle:
@@ -74,13 +85,7 @@ def read_table(path):
             raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
         row = {}
         for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise ValueError(f"{path}:{number}: {name} is not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: {name} is not finite: {field!r}")
-            row[name] = value
+            row[name] = finite_number(field, f"{path}:{number}", name)
         if row["w"] <= 0:
             raise ValueError(f"{path}:{number}: width must be positive")
         rows.append(row)

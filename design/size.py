@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Size every Budrail transistor from the gm/ID tables and write design/sizes.md."""
 import argparse
-import math
 import re
 import sys
 from collections import namedtuple
@@ -32,7 +31,7 @@ DEVICES = [
     Device("error_amp", ("XMNB",), 10e-3, "tt", 14.5, "NMOS bias diode for the tail and PCAS"),
     Device("error_amp", ("XMNPC",), 10e-3, "tt", 14, "copy of XMNB into the PCAS diode"),
     Device("error_amp", ("XMPCA",), 10e-3, "tt", 10, "sense copy into the PCAS diode, lowers PCAS as the fold current grows"),
-    Device("error_amp", ("XMPC",), 10e-3, "tt", 6.5, "long diode, strong inversion to set PCAS one VDsat below the fold"),
+    Device("error_amp", ("XMPC",), 10e-3, "tt", 3.7, "long diode in strong inversion, PCAS falls as the sense share grows"),
     Device("error_amp", ("XMPNC",), 10e-3, "tt", 11.5, "copy of XMPB into the NCAS diode"),
     Device("error_amp", ("XMNC",), 10e-3, "tt", 6, "long diode, strong inversion to set NCAS one VDsat above the mirror"),
     Device("error_amp", ("XMT",), 10e-3, "tt", 14.5, "fixed tail at the XMNB density"),
@@ -43,18 +42,18 @@ DEVICES = [
     Device("error_amp", ("XM2",), 0.1e-3, "tt", 28, "input pair at light load, weak inversion"),
     Device("error_amp", ("XMF1",), 10e-3, "tt", 11, "fixed fold source at the XMPB density"),
     Device("error_amp", ("XMF2",), 10e-3, "tt", 11, "fixed fold source at the XMPB density"),
-    Device("error_amp", ("XMC1",), 10e-3, "tt", 14.5, "PMOS cascode, low VDsat to leave room for the fold source"),
-    Device("error_amp", ("XMC1",), 0.1e-3, "tt", 22, "PMOS cascode at light load"),
-    Device("error_amp", ("XMC2",), 10e-3, "tt", 13.5, "PMOS cascode, low VDsat to leave room for the fold source"),
+    Device("error_amp", ("XMC1",), 10e-3, "tt", 10.5, "PMOS cascode at 40 uA, 0.3 V of VSD above the fold node"),
+    Device("error_amp", ("XMC1",), 0.1e-3, "tt", 26.5, "PMOS cascode at light load, weak inversion"),
+    Device("error_amp", ("XMC2",), 10e-3, "tt", 10, "PMOS cascode at 40 uA, matched to XMC1"),
     Device("error_amp", ("XMC2",), 0.1e-3, "tt", None, "in triode, GATE is near VIN at light load"),
     Device("error_amp", ("XMN5",), 10e-3, "tt", None, "in triode, MIRROR sits only tens of mV above SRC1"),
     Device("error_amp", ("XMN5",), 0.1e-3, "tt", None, "in triode, MIRROR sits only mV above SRC1"),
-    Device("error_amp", ("XMN6",), 10e-3, "tt", 24.0, "NMOS cascode of the mirror"),
+    Device("error_amp", ("XMN6",), 10e-3, "tt", 16, "NMOS cascode of the mirror at 40 uA"),
     Device("error_amp", ("XMN6",), 0.1e-3, "tt", 29.0, "NMOS cascode of the mirror at light load"),
-    Device("error_amp", ("XMN3",), 10e-3, "tt", 17.0, "mirror diode side, moderate inversion"),
-    Device("error_amp", ("XMN3",), 0.1e-3, "tt", 24.0, "mirror diode side at light load"),
-    Device("error_amp", ("XMN4",), 10e-3, "tt", 17.0, "mirror output side, moderate inversion"),
-    Device("error_amp", ("XMN4",), 0.1e-3, "tt", 23.5, "mirror output side at light load"),
+    Device("error_amp", ("XMN3",), 10e-3, "tt", 9.7, "mirror diode side, strong inversion at full load for matching"),
+    Device("error_amp", ("XMN3",), 0.1e-3, "tt", 25, "mirror diode side at light load"),
+    Device("error_amp", ("XMN4",), 10e-3, "tt", 9.7, "mirror output side, matched to XMN3"),
+    Device("error_amp", ("XMN4",), 0.1e-3, "tt", 25, "mirror output side at light load"),
     # error amplifier adaptive bias
     Device("error_amp", ("XMNS",), 10e-3, "tt", 9.5, "sense diode, takes the 1/500 copy of the pass current"),
     Device("error_amp", ("XMNS",), 0.1e-3, "tt", 28.5, "sense diode at light load, weak inversion"),
@@ -62,12 +61,12 @@ DEVICES = [
     Device("error_amp", ("XMTA",), 0.1e-3, "tt", 26.5, "adaptive tail at light load"),
     Device("error_amp", ("XMSF",), 10e-3, "tt", 10, "sense copy into the PMOS diode XMPS"),
     Device("error_amp", ("XMSF",), 0.1e-3, "tt", 28.5, "sense copy at light load"),
-    Device("error_amp", ("XMPS",), 10e-3, "tt", 4.5, "PMOS diode of the adaptive fold sources, strong inversion at full load"),
-    Device("error_amp", ("XMPS",), 0.1e-3, "tt", 20.5, "PMOS diode at light load"),
-    Device("error_amp", ("XMF1A",), 10e-3, "tt", None, "in triode at full load, XMPS sets a VDsat above the VSD of the fold node"),
-    Device("error_amp", ("XMF1A",), 0.1e-3, "tt", 20.5, "adaptive fold source at light load, weak inversion"),
-    Device("error_amp", ("XMF2A",), 10e-3, "tt", None, "in triode at full load, XMPS sets a VDsat above the VSD of the fold node"),
-    Device("error_amp", ("XMF2A",), 0.1e-3, "tt", 20.5, "adaptive fold source at light load, weak inversion"),
+    Device("error_amp", ("XMPS",), 10e-3, "tt", 8, "PMOS diode of the adaptive fold sources, same density as XMF1A"),
+    Device("error_amp", ("XMPS",), 0.1e-3, "tt", 26.5, "PMOS diode at light load"),
+    Device("error_amp", ("XMF1A",), 10e-3, "tt", 8, "adaptive fold source at 80 uA, just in saturation under the lowered PCAS"),
+    Device("error_amp", ("XMF1A",), 0.1e-3, "tt", 26.5, "adaptive fold source at light load, weak inversion"),
+    Device("error_amp", ("XMF2A",), 10e-3, "tt", 8, "adaptive fold source at 80 uA, matched to XMF1A"),
+    Device("error_amp", ("XMF2A",), 0.1e-3, "tt", 26.5, "adaptive fold source at light load, weak inversion"),
     # pass device and sense unit
     Device("pass_array", ("XMP",), 10e-3, "ss_hot_low", 6.5, "sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V"),
     Device("pass_array", ("XMP",), 10e-3, "tt", 7.5, "full load at tt"),
@@ -266,12 +265,7 @@ def read_op_run(path, corner, load):
         run_corner, name, text = match.groups()
         if run_corner != corner:
             raise ValueError(f"{where}: corner {run_corner}, expected {corner}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{where}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{where}: {name} is not finite: {text!r}")
+        value = gmid.finite_number(text, where, name)
 
         if name in (OUTPUT_FIGURE, LOAD_FIGURE):
             values, key = figures, name

@@ -22,6 +22,12 @@ def two_pole(freq, dc=50.0, first=100e3, second=10e6):
     return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
 
 
+def three_pole(freq):
+    """A loop that lags past 180 degrees before it falls through unity."""
+    s = 2j * np.pi * freq
+    return two_pole(freq, 1000, 100e3, 1e6) / (1 + s / (2 * np.pi * 2e6))
+
+
 def analytic_margin(dc, first, second):
     freq = np.logspace(3, 9, 200001)
     gain = two_pole(freq, dc, first, second)
@@ -144,9 +150,7 @@ def test_phase_margin_of_a_two_pole_loop():
 
 def test_phase_margin_goes_negative_past_180():
     freq = np.logspace(3, 9, 1201)
-    s = 2j * np.pi * freq
-    gain = two_pole(freq, 1000, 100e3, 1e6) / (1 + s / (2 * np.pi * 2e6))
-    margin, _ = measure.phase_margin(freq, gain)
+    margin, _ = measure.phase_margin(freq, three_pole(freq))
     assert margin < 0
 
 
@@ -269,9 +273,7 @@ def test_outer_margin_with_a_right_half_plane_pole_at_fb():
 
 def test_outer_margin_of_an_unstable_loop_is_negative_whatever_fb_shows():
     freq = np.logspace(3, 9, 1201)
-    s = 2j * np.pi * freq
-    unstable_gate = two_pole(freq, 1000, 100e3, 1e6) / (1 + s / (2 * np.pi * 2e6))
-    margin, _ = measure.outer_margin(freq, two_pole(freq), unstable_gate)
+    margin, _ = measure.outer_margin(freq, two_pole(freq), three_pole(freq))
     assert margin < 0
 
 
