@@ -2,8 +2,8 @@ budrail_reference start-up and output currents
 .include spice/budrail_reference.spice
 .options method=gear reltol=1e-4
 
-* ramp_us must be given on the command line (--param ramp_us=10). A .param
-* default in this deck would win over the runner's value, which comes first.
+* ramp_us must be given on the command line (--param ramp_us=10), so that a
+* run without it stops instead of taking a default ramp.
 
 * supply ramp from 0 V
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
