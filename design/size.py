@@ -15,6 +15,7 @@ BLOCKS = {
     "pass_array": "Pass array",
     "well_bias": "Well bias",
     "reference": "Current reference",
+    "divider": "Divider",
 }
 
 # Each row names the instances it covers, the op run it is sized from (load in A
@@ -99,6 +100,8 @@ DEVICES = [
     Device("reference", ("xms_pull",), 10e-3, "tt", 3, "start-up pull-up, current set by its length"),
     Device("reference", ("xms_sense",), 10e-3, "tt", None, "start-up switch, in triode once the reference runs"),
     Device("reference", ("xms_kick",), 10e-3, "tt", None, "start-up kick, off once the reference runs"),
+    # divider
+    Device("divider", ("XMBL",), 0.1e-3, "tt", None, "bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID"),
 ]
 
 # fingers of the swept devices in design/gmid_*.sp, both 10 um wide

@@ -8,16 +8,19 @@ Pass array leaks at the fast corner
 
 The first array had 250 units (1000 um). With the well held 0.42 V below VIN, the regulator sat at 0.912 V at fast and 0.1 mA, because the error amplifier cannot take GATE above about VIN - 0.1 V and the array still passed more than the 108 uA of minimum load there (load plus divider). The kit's PSP model gives 118 uA for 1000 um at VSG 0.1 V, ff, 85 C and 0.42 V of forward bias, and a longer channel helps little (84 uA at L = 0.18 um, 69 uA at 0.25 um). The array was halved to 125 units, which still carries 10 mA at VSG 0.63 V at slow.
 
-The vout row is still missed at fast and 0.1 mA, so it stays in signoff/pending. The attempts so far:
+The vout row was missed at fast and 0.1 mA. The attempts:
 
 1. Array from 250 to 125 units: 0.912 V to 0.835 V nominal (scratch bench with the well held by a source, then full run with the well-bias generator, 0.847 V worst mismatch sample).
 2. Fold sources and PMOS cascodes four times wider, to lower the top of the output swing: the bias diodes were scaled with them, the tail current then exceeded the fold current and the amplifier latched with VOUT near VIN. This attempt says nothing about the swing and must be repeated with the tail left alone.
 3. Fold base current from 6 uA to 3 uA, so that a saturated amplifier sinks less from GATE: 0.848 V worst sample (full run, unchanged). The output top is set by the fold sources, which leave weak inversion about 0.1 V below VIN at 85 C.
 4. Array from 125 to 100 units, with the replica cut to 9 units to keep its ratio: 0.841 V worst sample (full run), but psrr_1k at slow fell from 42.7 to 37.1 dB because the smaller array runs deeper in triode at 1.08 V. Taken back.
 
-With the final bias the figure is 0.836 V nominal and 0.845 V in the worst sample (full run).
+With the final amplifier bias the figure was 0.836 V nominal and 0.845 V in the worst sample (full run). The loop runs out of gain before the gate reaches the leakage point.
 
-The loop runs out of gain before the gate reaches the leakage point. A lower forward bias when hot, or a gate pull-up that acts only near the top of the swing, are the next candidates.
+5. A bleeder in the divider block: an NMOS from VOUT to VSS in weak inversion with its gate on a 0.1 V divider tap (the divider is now eight 12.5 kOhm segments, still 0.75). Its current rises with process and temperature much as the pass leakage does, 20 times from tt to ff at 85 C. With 600 um it draws about 7 uA at tt and 150 uA at fast (sweep of the device alone): 0.821 V nominal and 0.828 V in the worst sample (full run).
+6. The bleeder at 1800 um (23 uA at tt from the quiescent run, about 450 uA at fast from a sweep of the device alone): 0.815 V nominal and 0.822 V in the worst sample, and 0.8 V within 25 mV at the crossings as well (full run, make crossings). The quiescent current at tt rises from 31 to 55 uA against the 120 uA limit.
+
+The vout row is met. The bleeder costs 23 uA at tt and lowers the output resistance at light load, which raised the light-load margin from 48.5 to 52.5 degrees.
 
 Cascode compensation rang at light load
 ---------------------------------------

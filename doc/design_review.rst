@@ -60,12 +60,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 10
      - The quiescent table summed to 60 uA, not 65 uA, and gave the sense unit 2 uA where 1/500 of 0.1 mA is 0.2 uA.
      - minor
-     - Budget corrected in the plan. The simulated quiescent current is 31.4 uA.
+     - Budget corrected in the plan. The simulated quiescent current is 54.7 uA, 23 uA of it in the bleeder (case 19).
      - quiescent at tt
    * - 11
      - 1.08 V occurs in the locked corners only at -20 C and 85 C only at 1.32 V. A pass device sized at slow and cold loses its saturation margin at ss, 85 C and 1.08 V, and nothing runs there.
      - serious
-     - The pass array is sized at ss_hot_low (design/sizes.md). ``make crossings`` runs every regulator bench and both block benches at ten crossings. Its misses are psrr_1meg at every crossing and vout at ff_hot_low. With a 4.2 pF capacitor the margin at 0.1 mA was 42.9 to 44.5 degrees at ff_cold_low, sf_cold_low and tt_res_bcs; 5 pF gives 46.7 to 48.4 degrees there. The failing cases are listed in signoff/pending.
+     - The pass array is sized at ss_hot_low (design/sizes.md). ``make crossings`` runs every regulator bench and both block benches at ten crossings. Its remaining misses are psrr_1meg at ss_hot_low, sf_hot_low and fs_hot_low (17.4 to 18.9 dB), which are listed in signoff/pending. Earlier runs missed vout at ff_hot_low (fixed by the bleeder, case 19) and the light-load margin at three cold or bcs crossings with a 4.2 pF capacitor (fixed with 5 pF).
      - make crossings (doc/crossings.md)
    * - 12
      - A reference that stays at zero current can still pass bias_startup, because the adaptive bias from SENSE starts the loop, and a dead well-bias generator gives well_ua = 0, which passes a row with only a maximum.
@@ -102,3 +102,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - make crossings was run again on the current netlists; the report carries the date of its run.
      - doc/crossings.md
+   * - 19
+     - At fast and 0.1 mA the 500 um pass array passes the 108 uA minimum load at VSG 0.11 V, near the top of the amplifier's output swing, and VOUT rose to 0.836 V (0.845 V in the worst mismatch sample).
+     - serious (vout)
+     - A weak-inversion NMOS bleeder from VOUT to VSS with its gate on a 0.1 V divider tap, 1800 um. It draws 23 uA at tt and grows about 20 times at ff and 85 C, like the leakage. VOUT at fast is now 0.815 V nominal and 0.822 V in the worst sample. This change has not been through an independent review yet.
+     - vout, 30 samples at every corner; quiescent at tt; make crossings (ff_hot_low)

@@ -1,12 +1,22 @@
-* Budrail feedback divider, FB = 0.75 VOUT
+* Budrail feedback divider, FB = 0.75 VOUT, with the hot-corner bleeder
 .subckt budrail_divider VOUT FB VSS
 
-* four equal 25 kOhm segments
-* 96 squares of rppd at 1 um width: 100 kOhm in all, 8 uA at 0.8 V
-XR1 VOUT FB VSS rppd w=1u l=96u
-XR2 FB TAP1 VSS rppd w=1u l=96u
-XR3 TAP1 TAP2 VSS rppd w=1u l=96u
-XR4 TAP2 VSS VSS rppd w=1u l=96u
+* eight equal 12.5 kOhm segments
+* 48 squares of rppd at 1 um width: 100 kOhm in all, 8 uA at 0.8 V
+XR1 VOUT TAP7 VSS rppd w=1u l=48u
+XR2 TAP7 FB VSS rppd w=1u l=48u
+XR3 FB TAP5 VSS rppd w=1u l=48u
+XR4 TAP5 TAP4 VSS rppd w=1u l=48u
+XR5 TAP4 TAP3 VSS rppd w=1u l=48u
+XR6 TAP3 TAP2 VSS rppd w=1u l=48u
+XR7 TAP2 TAP1 VSS rppd w=1u l=48u
+XR8 TAP1 VSS VSS rppd w=1u l=48u
+
+* bleeder in weak inversion, gate on the 0.1 V tap
+* Its current follows the pass-device leakage over process and temperature: about
+* 23 uA at tt, 450 uA at ff and 85 C, well under 1 uA at slow. It raises the minimum
+* load where the pass array leaks most, so the gate need not reach VIN.
+XMBL VOUT TAP1 VSS VSS sg13_lv_nmos w=1800u l=0.5u ng=180
 
 * tap wire to the amplifier input
 XCWF FB VSS cparasitic c=20f

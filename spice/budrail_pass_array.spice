@@ -3,8 +3,8 @@
 
 * pass units on one n-well
 * 125 units of 2 x 2 um fingers carry 10 mA at VSG 0.63 V at slow (gate near 0.45 V).
-* A wider array leaks more at fast and 0.1 mA, where even this one needs the gate
-* within 0.11 V of VIN.
+* A wider array leaks more at fast and light load, where this one already passes
+* 108 uA at VSG 0.11 V and the divider's bleeder has to take up the rest.
 XMP VOUT GATE VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=125
 
 * sense unit, one 1 um finger against 250 fingers of 2 um

@@ -27,7 +27,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 | budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail and fold sources adapted from SENSE, Miller capacitor from VOUT to GATE |
 | budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, a 1/500 sense unit and a gate-to-VIN capacitor |
 | budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 50 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
-| budrail_divider | spice/budrail_divider.spice | four 25 kOhm rppd segments, FB = 0.75 VOUT |
+| budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, and a weak-inversion bleeder on VOUT that follows the pass leakage |
 
 The design is explained in doc/datasheet.rst, the failures met on the way in doc/design_notes.rst, and the findings of the plan review with their covering runs in doc/design_review.rst.
 
@@ -37,24 +37,24 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:37 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:49 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | 0.775 to 0.825 V | 0.8025 | 0.8025 at tt ramp_us=10 | met | schematic |
-| function | 0.775 to 0.825 V | 0.8025 | 0.8118 at fast ramp_us=10 | met | schematic |
-| bias_startup | 0.775 to 0.825 V | 0.8025 | 0.8118 at fast ramp_us=1000 | met | schematic |
-| vout | 0.775 to 0.825 V | 0.8122 | 0.8445 at fast sample 9 | missed | schematic |
-| load_regulation (stretch) | at most 5 mV | 3.911 | 30.75 at fast | missed | schematic |
-| psrr_1k | at least 40 dB | 45.48 | 42.73 at slow iload=0.01 | met | schematic |
-| psrr_1meg | at least 20 dB | 21.1 | 20.37 at slow iload=0.01 | met | schematic |
-| psrr_1meg_stretch (stretch) | at least 30 dB | 21.1 | 20.37 at slow iload=0.01 | missed | schematic |
-| phase_margin | at least 45 deg | 48.48 | 48.48 at tt iload=0.0001 | met | schematic |
-| undershoot | at most 60 mV | 41.48 | 48.22 at fast | met | schematic |
-| overshoot | at most 60 mV | 42.23 | 53.75 at fast | met | schematic |
+| function | 0.775 to 0.825 V | 0.8025 | 0.8101 at fast ramp_us=10 | met | schematic |
+| bias_startup | 0.775 to 0.825 V | 0.8025 | 0.8101 at fast ramp_us=1000 | met | schematic |
+| vout | 0.775 to 0.825 V | 0.8118 | 0.8222 at fast sample 15 | met | schematic |
+| load_regulation (stretch) | at most 5 mV | 3.549 | 9.8 at fast | missed | schematic |
+| psrr_1k | at least 40 dB | 45.44 | 42.73 at slow iload=0.01 | met | schematic |
+| psrr_1meg | at least 20 dB | 21.13 | 20.39 at slow iload=0.01 | met | schematic |
+| psrr_1meg_stretch (stretch) | at least 30 dB | 21.13 | 20.39 at slow iload=0.01 | missed | schematic |
+| phase_margin | at least 45 deg | 52.85 | 52.52 at slow iload=0.0001 | met | schematic |
+| undershoot | at most 60 mV | 39.71 | 39.71 at tt | met | schematic |
+| overshoot | at most 60 mV | 40.5 | 40.5 at tt | met | schematic |
 | well_current | at most 2 uA | 0.3556 | 0.6144 at fast iload=0.01 | met | schematic |
-| noise | at most 60 uVrms | 43.12 | 49.72 at fast iload=0.01 | met | schematic |
-| quiescent | at most 120 uA | 31.4 | 31.4 at tt iload=0.0001 | met | schematic |
+| noise | at most 60 uVrms | 43.13 | 50.1 at fast iload=0.01 | met | schematic |
+| quiescent | at most 120 uA | 54.73 | 54.73 at tt iload=0.0001 | met | schematic |
 | model_noise | at most 20 % | | | not measured | |
 | startup_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow ramp_us=10 | met | schematic |
 | startup_reference_current | 1.2 to 3.0 uA | 1.991 | 1.612 at slow ramp_us=10 | met | schematic |
@@ -63,8 +63,9 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:37 UTC, on the 
 | well_replica_headroom | at least 0 mV | 321 | 28.56 at slow iload=0.01 | met | schematic |
 | well_driver_headroom | at least 0 mV | 483.3 | 295.1 at slow iload=0.01 | met | schematic |
 | well_source_headroom | at least 0 mV | 470.9 | 294.6 at fast iload=0.01 | met | schematic |
-| startup_vout_floor | at least -0.05 V | 9.87e-13 | 8.927e-13 at slow ramp_us=10 | met | schematic |
-| gate_phase_margin | at least 45 deg | 49.91 | 49.91 at tt iload=0.0001 | met | schematic |
+| startup_vout_floor | at least -0.05 V | 9.747e-13 | 8.926e-13 at slow ramp_us=10 | met | schematic |
+| gate_phase_margin | at least 45 deg | 54.76 | 53.42 at slow iload=0.0001 | met | schematic |
+| pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | schematic |
 
 <!-- end of results -->
 

@@ -7,7 +7,7 @@ Each row is one transistor at the operating point it shows in an op run of the w
 | Run | Corner | Load | VOUT (V) |
 | --- | --- | --- | --- |
 | op_tt_10m.txt | tt | 10 mA | 0.8017 |
-| op_tt_0.1m.txt | tt | 100 uA | 0.8056 |
+| op_tt_0.1m.txt | tt | 100 uA | 0.8052 |
 | op_ss_hot_low_10m.txt | ss_hot_low | 10 mA | 0.8003 |
 
 ## Error amplifier
@@ -18,54 +18,54 @@ Each row is one transistor at the operating point it shows in an op run of the w
 | XMPN | 10 mA | tt | 2 | 2.02 uA | 0.875 | 0.000 | 11.42 | 11.5 | 4.14 | 4 | 0.97 | copy of XMPB into the NMOS bias diode | table VDS 0.6 |
 | XMNB | 10 mA | tt | 2 | 2.02 uA | 0.325 | 0.000 | 14.46 | 14.5 | 1.93 | 2 | 1.04 | NMOS bias diode for the tail and PCAS | table VDS 0.4, 2 um fingers against 10 um swept |
 | XMNPC | 10 mA | tt | 2 | 957 nA | 0.338 | 0.000 | 14.68 | 14 | 0.83 | 1 | 1.20 | copy of XMNB into the PCAS diode | table VDS 0.4, 1 um fingers against 10 um swept |
-| XMPCA | 10 mA | tt | 1 | 4.74 uA | 0.338 | 0.000 | 10.31 | 10 | 0.87 | 1 | 1.15 | sense copy into the PCAS diode, lowers PCAS as the fold current grows | table VDS 0.4, 1 um fingers against 10 um swept |
-| XMPC | 10 mA | tt | 4 | 5.69 uA | 0.862 | 0.000 | 3.68 | 3.7 | 2.18 | 2 | 0.92 | long diode in strong inversion, PCAS falls as the sense share grows | table L 2, W scaled by 2, table VDS 0.6, 2 um fingers against 5 um swept |
+| XMPCA | 10 mA | tt | 1 | 4.75 uA | 0.338 | 0.000 | 10.31 | 10 | 0.88 | 1 | 1.14 | sense copy into the PCAS diode, lowers PCAS as the fold current grows | table VDS 0.4, 1 um fingers against 10 um swept |
+| XMPC | 10 mA | tt | 4 | 5.7 uA | 0.862 | 0.000 | 3.68 | 3.7 | 2.19 | 2 | 0.91 | long diode in strong inversion, PCAS falls as the sense share grows | table L 2, W scaled by 2, table VDS 0.6, 2 um fingers against 5 um swept |
 | XMPNC | 10 mA | tt | 2 | 1.06 uA | 0.680 | 0.000 | 11.38 | 11.5 | 2.16 | 2 | 0.93 | copy of XMPB into the NCAS diode | table VDS 0.6, 2 um fingers against 5 um swept |
 | XMNC | 10 mA | tt | 8 | 1.06 uA | 0.520 | 0.000 | 6.17 | 6 | 0.46 | 0.5 | 1.09 | long diode, strong inversion to set NCAS one VDsat above the mirror | table L 2, W scaled by 4, table VDS 0.6, 0.5 um fingers against 10 um swept |
 | XMT | 10 mA | tt | 2 | 2.5 uA | 0.234 | 0.000 | 14.50 | 14.5 | 2.44 | 2.5 | 1.02 | fixed tail at the XMNB density | 2.5 um fingers against 10 um swept |
-| XM1 | 10 mA | tt | 0.5 | 42.3 uA | 0.677 | 0.234 | 13.80 | 13.5 | 9.27 | 10 | 1.08 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
-| XM1 | 100 uA | tt | 0.5 | 2.57 uA | 0.648 | 0.360 | 28.21 | 28 | 11.16 | 10 | 0.90 | input pair at light load, weak inversion | table VSB 0 |
-| XM2 | 10 mA | tt | 0.5 | 41.7 uA | 0.683 | 0.234 | 13.87 | 13.5 | 9.13 | 10 | 1.10 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
-| XM2 | 100 uA | tt | 0.5 | 2.31 uA | 0.664 | 0.360 | 28.57 | 28 | 10.04 | 10 | 1.00 | input pair at light load, weak inversion | table VDS 0.6, table VSB 0 |
+| XM1 | 10 mA | tt | 0.5 | 42.3 uA | 0.676 | 0.234 | 13.79 | 13.5 | 9.28 | 10 | 1.08 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
+| XM1 | 100 uA | tt | 0.5 | 2.76 uA | 0.651 | 0.358 | 27.97 | 28 | 11.98 | 10 | 0.83 | input pair at light load, weak inversion | table VDS 0.6, table VSB 0 |
+| XM2 | 10 mA | tt | 0.5 | 41.7 uA | 0.683 | 0.234 | 13.86 | 13.5 | 9.15 | 10 | 1.09 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
+| XM2 | 100 uA | tt | 0.5 | 2.5 uA | 0.665 | 0.358 | 28.33 | 28 | 10.86 | 10 | 0.92 | input pair at light load, weak inversion | table VDS 0.6, table VSB 0 |
 | XMF1 | 10 mA | tt | 2 | 2.88 uA | 0.290 | 0.000 | 11.45 | 11 | 5.62 | 6 | 1.07 | fixed fold source at the XMPB density | table VDS 0.2 |
 | XMF2 | 10 mA | tt | 2 | 2.87 uA | 0.284 | 0.000 | 11.45 | 11 | 5.62 | 6 | 1.07 | fixed fold source at the XMPB density | table VDS 0.2 |
-| XMC1 | 10 mA | tt | 0.5 | 44.3 uA | 0.538 | 0.290 | 10.43 | 10.5 | 19.13 | 20 | 1.05 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
-| XMC1 | 100 uA | tt | 0.5 | 2.05 uA | 0.826 | 0.192 | 26.80 | 26.5 | 20.49 | 20 | 0.98 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
-| XMC2 | 10 mA | tt | 0.5 | 44.8 uA | 0.255 | 0.284 | 10.07 | 10 | 19.74 | 20 | 1.01 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
-| XMC2 | 100 uA | tt | 0.5 | 2.29 uA | 0.046 | 0.176 | 22.34 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
-| XMN5 | 10 mA | tt | 0.5 | 44.3 uA | 0.195 | 0.178 | 15.98 | - | - | 16 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
-| XMN5 | 100 uA | tt | 0.5 | 2.05 uA | 0.003 | 0.179 | 12.06 | - | - | 16 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
-| XMN6 | 10 mA | tt | 0.5 | 44.8 uA | 0.472 | 0.190 | 15.99 | 16 | 16.30 | 16 | 0.98 | NMOS cascode of the mirror at 40 uA | table VDS 0.4, table VSB 0 |
-| XMN6 | 100 uA | tt | 0.5 | 2.29 uA | 0.664 | 0.314 | 29.84 | 29 | 14.72 | 16 | 1.09 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
-| XMN3 | 10 mA | tt | 2 | 44.3 uA | 0.178 | 0.000 | 9.63 | 9.7 | 15.52 | 16 | 1.03 | mirror diode side, strong inversion at full load for matching | VDS below VDsat |
-| XMN3 | 100 uA | tt | 2 | 2.05 uA | 0.179 | 0.000 | 25.32 | 25 | 15.07 | 16 | 1.06 | mirror diode side at light load |  |
-| XMN4 | 10 mA | tt | 2 | 44.8 uA | 0.190 | 0.000 | 9.74 | 9.7 | 15.69 | 16 | 1.02 | mirror output side, matched to XMN3 | VDS below VDsat |
-| XMN4 | 100 uA | tt | 2 | 2.29 uA | 0.314 | 0.000 | 24.98 | 25 | 16.12 | 16 | 0.99 | mirror output side at light load | table VDS 0.4 |
-| XMNS | 10 mA | tt | 1 | 22.9 uA | 0.422 | 0.000 | 9.70 | 9.5 | 3.72 | 4 | 1.08 | sense diode, takes the 1/500 copy of the pass current | 4 um fingers against 10 um swept |
-| XMNS | 100 uA | tt | 1 | 317 nA | 0.192 | 0.000 | 28.77 | 28.5 | 3.34 | 4 | 1.20 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
-| XMTA | 10 mA | tt | 1 | 81.4 uA | 0.234 | 0.000 | 9.00 | 9 | 12.68 | 12 | 0.95 | adaptive tail, a copy of the sense current |  |
-| XMTA | 100 uA | tt | 1 | 2.21 uA | 0.360 | 0.000 | 26.58 | 26.5 | 11.68 | 12 | 1.03 | adaptive tail at light load |  |
-| XMSF | 10 mA | tt | 1 | 17.5 uA | 0.621 | 0.000 | 9.63 | 10 | 3.19 | 3 | 0.94 | sense copy into the PMOS diode XMPS | 3 um fingers against 10 um swept |
-| XMSF | 100 uA | tt | 1 | 369 nA | 0.872 | 0.000 | 28.34 | 28.5 | 3.26 | 3 | 0.92 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
-| XMPS | 10 mA | tt | 1 | 17.5 uA | 0.579 | 0.000 | 8.05 | 8 | 7.75 | 8 | 1.03 | PMOS diode of the adaptive fold sources, same density as XMF1A |  |
-| XMPS | 100 uA | tt | 1 | 369 nA | 0.328 | 0.000 | 26.85 | 26.5 | 7.03 | 8 | 1.14 | PMOS diode at light load | table VDS 0.4 |
-| XMF1A | 10 mA | tt | 1 | 83.7 uA | 0.290 | 0.000 | 8.00 | 8 | 44.22 | 40 | 0.90 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
-| XMF1A | 100 uA | tt | 1 | 1.8 uA | 0.192 | 0.000 | 26.70 | 26.5 | 37.01 | 40 | 1.08 | adaptive fold source at light load, weak inversion |  |
-| XMF2A | 10 mA | tt | 1 | 83.6 uA | 0.284 | 0.000 | 7.99 | 8 | 44.15 | 40 | 0.91 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
-| XMF2A | 100 uA | tt | 1 | 1.8 uA | 0.176 | 0.000 | 26.67 | 26.5 | 36.91 | 40 | 1.08 | adaptive fold source at light load, weak inversion |  |
+| XMC1 | 10 mA | tt | 0.5 | 44.4 uA | 0.538 | 0.290 | 10.42 | 10.5 | 19.17 | 20 | 1.04 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
+| XMC1 | 100 uA | tt | 0.5 | 2.19 uA | 0.824 | 0.191 | 26.53 | 26.5 | 21.84 | 20 | 0.92 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
+| XMC2 | 10 mA | tt | 0.5 | 44.9 uA | 0.255 | 0.284 | 10.06 | 10 | 19.78 | 20 | 1.01 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
+| XMC2 | 100 uA | tt | 0.5 | 2.43 uA | 0.054 | 0.177 | 22.66 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
+| XMN5 | 10 mA | tt | 0.5 | 44.4 uA | 0.195 | 0.177 | 15.97 | - | - | 16 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
+| XMN5 | 100 uA | tt | 0.5 | 2.19 uA | 0.003 | 0.182 | 12.29 | - | - | 16 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
+| XMN6 | 10 mA | tt | 0.5 | 44.9 uA | 0.472 | 0.189 | 15.98 | 16 | 16.33 | 16 | 0.98 | NMOS cascode of the mirror at 40 uA | table VDS 0.4, table VSB 0 |
+| XMN6 | 100 uA | tt | 0.5 | 2.43 uA | 0.657 | 0.312 | 29.70 | 29 | 15.63 | 16 | 1.02 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
+| XMN3 | 10 mA | tt | 2 | 44.4 uA | 0.177 | 0.000 | 9.62 | 9.7 | 15.56 | 16 | 1.03 | mirror diode side, strong inversion at full load for matching | VDS below VDsat |
+| XMN3 | 100 uA | tt | 2 | 2.19 uA | 0.182 | 0.000 | 25.03 | 25 | 16.07 | 16 | 1.00 | mirror diode side at light load |  |
+| XMN4 | 10 mA | tt | 2 | 44.9 uA | 0.189 | 0.000 | 9.73 | 9.7 | 15.72 | 16 | 1.02 | mirror output side, matched to XMN3 | VDS below VDsat |
+| XMN4 | 100 uA | tt | 2 | 2.43 uA | 0.312 | 0.000 | 24.70 | 25 | 17.12 | 16 | 0.93 | mirror output side at light load | table VDS 0.4 |
+| XMNS | 10 mA | tt | 1 | 23 uA | 0.422 | 0.000 | 9.69 | 9.5 | 3.72 | 4 | 1.08 | sense diode, takes the 1/500 copy of the pass current | 4 um fingers against 10 um swept |
+| XMNS | 100 uA | tt | 1 | 380 nA | 0.198 | 0.000 | 28.32 | 28.5 | 4.00 | 4 | 1.00 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
+| XMTA | 10 mA | tt | 1 | 81.6 uA | 0.234 | 0.000 | 8.99 | 9 | 12.70 | 12 | 0.94 | adaptive tail, a copy of the sense current |  |
+| XMTA | 100 uA | tt | 1 | 2.59 uA | 0.358 | 0.000 | 25.94 | 26.5 | 13.69 | 12 | 0.88 | adaptive tail at light load |  |
+| XMSF | 10 mA | tt | 1 | 17.5 uA | 0.621 | 0.000 | 9.62 | 10 | 3.20 | 3 | 0.94 | sense copy into the PMOS diode XMPS | 3 um fingers against 10 um swept |
+| XMSF | 100 uA | tt | 1 | 437 nA | 0.866 | 0.000 | 27.80 | 28.5 | 3.86 | 3 | 0.78 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
+| XMPS | 10 mA | tt | 1 | 17.5 uA | 0.579 | 0.000 | 8.05 | 8 | 7.77 | 8 | 1.03 | PMOS diode of the adaptive fold sources, same density as XMF1A |  |
+| XMPS | 100 uA | tt | 1 | 437 nA | 0.334 | 0.000 | 26.20 | 26.5 | 8.32 | 8 | 0.96 | PMOS diode at light load | table VDS 0.4 |
+| XMF1A | 10 mA | tt | 1 | 83.9 uA | 0.290 | 0.000 | 7.99 | 8 | 44.31 | 40 | 0.90 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
+| XMF1A | 100 uA | tt | 1 | 2.13 uA | 0.191 | 0.000 | 26.03 | 26.5 | 43.72 | 40 | 0.91 | adaptive fold source at light load, weak inversion |  |
+| XMF2A | 10 mA | tt | 1 | 83.7 uA | 0.284 | 0.000 | 7.99 | 8 | 44.24 | 40 | 0.90 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
+| XMF2A | 100 uA | tt | 1 | 2.12 uA | 0.177 | 0.000 | 26.01 | 26.5 | 43.61 | 40 | 0.92 | adaptive fold source at light load, weak inversion |  |
 
 ## Pass array
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.439 | 6.37 | 6.5 | 637.53 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
-| XMP | 10 mA | tt | 0.13 | 10 mA | 0.398 | -0.610 | 7.60 | 7.5 | 494.11 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
-| XMP | 100 uA | tt | 0.13 | 108 uA | 0.394 | -0.610 | 21.87 | 22 | 316.46 | 500 | 1.58 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
-| XMS | 10 mA | ss_hot_low | 0.13 | 23.8 uA | 0.618 | -0.439 | 6.57 | 6.5 | 1.03 | 1 | 0.97 | same VSG as XMP, 1/500 of its width | 1 um fingers against 5 um swept |
-| XMS | 10 mA | tt | 0.13 | 22.9 uA | 0.778 | -0.610 | 7.46 | 7.5 | 1.07 | 1 | 0.93 | same VSG as XMP, 1/500 of its width | table VDS 0.6, 1 um fingers against 5 um swept |
-| XMS | 100 uA | tt | 0.13 | 317 nA | 1.008 | -0.610 | 21.49 | 21.5 | 0.61 | 1 | 1.64 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 1 um fingers against 5 um swept |
+| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.439 | 6.35 | 6.5 | 640.05 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
+| XMP | 10 mA | tt | 0.13 | 10 mA | 0.398 | -0.610 | 7.60 | 7.5 | 495.21 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
+| XMP | 100 uA | tt | 0.13 | 131 uA | 0.395 | -0.610 | 21.70 | 22 | 382.36 | 500 | 1.31 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
+| XMS | 10 mA | ss_hot_low | 0.13 | 23.9 uA | 0.618 | -0.439 | 6.56 | 6.5 | 1.04 | 1 | 0.96 | same VSG as XMP, 1/500 of its width | 1 um fingers against 5 um swept |
+| XMS | 10 mA | tt | 0.13 | 23 uA | 0.778 | -0.610 | 7.45 | 7.5 | 1.07 | 1 | 0.93 | same VSG as XMP, 1/500 of its width | table VDS 0.6, 1 um fingers against 5 um swept |
+| XMS | 100 uA | tt | 0.13 | 380 nA | 1.002 | -0.610 | 21.30 | 21.5 | 0.73 | 1 | 1.37 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 1 um fingers against 5 um swept |
 
-The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 638 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.37 in the regulator simulation (VDsat 0.266 V), and the table predicts 5.55 for that width.
+The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 640 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.35 in the regulator simulation (VDsat 0.267 V), and the table predicts 5.54 for that width.
 
 ## Well bias
 
@@ -99,6 +99,12 @@ The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD.
 | xms_pull | 10 mA | tt | 40 | 83.4 nA | 1.193 | 0.000 | 3.00 | 3 | 0.23 | 0.15 | 0.65 | start-up pull-up, current set by its length | table L 2, W scaled by 20, table VDS 0.6, 0.15 um fingers against 5 um swept |
 | xms_sense | 10 mA | tt | 2 | 83.4 nA | 0.007 | 0.000 | 22.50 | - | - | 4 | - | start-up switch, in triode once the reference runs | VDS below VDsat |
 | xms_kick | 10 mA | tt | 1 | 273 pA | 0.718 | 0.000 | 31.41 | - | - | 1 | - | start-up kick, off once the reference runs |  |
+
+## Divider
+
+| Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| XMBL | 100 uA | tt | 0.5 | 22.5 uA | 0.805 | 0.000 | 31.22 | - | - | 1800 | - | bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID |  |
 
 ## Method
 
