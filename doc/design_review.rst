@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
      - blocking
-     - Not reproduced: the simulated undershoot is at most 48 mV and the overshoot at most 54 mV. The Miller capacitor couples a fast drop of VOUT straight into GATE, which probably carries the first part of the edge. The fast path of the plan is not built (signoff/pending).
+     - Not reproduced: the simulated undershoot is at most 40 mV and the overshoot at most 41 mV. The Miller capacitor couples a fast drop of VOUT straight into GATE, which probably carries the first part of the edge. The fast path of the plan is not built (signoff/pending).
      - load_step at every corner; stability at 0.0003 and 0.001
    * - 3
      - The planned forward bias of 0.3 to 0.45 V passes picoamperes to a nanoampere, so a single-unit replica would need pA. The 0.5 uA design current needs 0.58 to 0.72 V, which puts WELL near 0.36 to 0.43 V at slow, and pnpMPA adds about as much current into the substrate.
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 7
      - At 0.1 mA and 85 C the input pair gm is capped by the light-load margin, and fold-source noise referred to the input gives 42 to 94 uVrms.
      - serious
-     - Smaller fold currents (case 6). The noise is 46.8 uVrms at fast and 0.1 mA (49.7 uVrms at 10 mA).
+     - Smaller fold currents (case 6). The noise is 41.4 uVrms at fast and 0.1 mA (50.1 uVrms at 10 mA).
      - noise at 0.0001 and 0.01 at every corner
    * - 8
      - A 1 mA sink on VOUT while VIN is still 0 V drags VOUT volts below VSS.
@@ -93,7 +93,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The headroom is small at slow and is held above zero by a project row.
      - well_current and the headroom rows at every corner
    * - 17
-     - No fast path on GATE. The load step passes at 13 corners, with the least room at ff, 85 C, 1.08 V with cap_cmim and rppd at wcs (56.2 mV undershoot, 58.7 mV overshoot, simulated on the previous bias). The step is not run with mismatch.
+     - No fast path on GATE. The load step passed at 13 corners, with the least room at ff, 85 C, 1.08 V with cap_cmim and rppd at wcs (56.2 mV undershoot, 58.7 mV overshoot, simulated on an earlier bias without the bleeder). The step is not run with mismatch.
      - minor
      - Listed in signoff/pending (fast_path). A mismatch run of load_step is not set up yet.
      - load_step at every corner; make crossings
