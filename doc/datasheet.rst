@@ -80,7 +80,7 @@ The curves are drawn by ``make datasheet`` (tools/plots.py) from the runs of the
 
 .. figure:: plots/load_step.png
 
-   Load step from 0.5 to 10 mA and back with 1 us edges. At fast VOUT sits 18 mV high at 0.5 mA, where the pass device leaks.
+   Load step from 0.5 to 10 mA and back with 1 us edges. At fast VOUT sits 12 mV high at 0.5 mA, where the pass device leaks.
 
 .. figure:: plots/startup.png
 
