@@ -66,7 +66,9 @@ Making the adaptive fold sources stronger, so that the cascodes keep their share
 Fast path upset the DC balance of GATE
 --------------------------------------
 
-A class-AB fast path (a PMOS and an NMOS whose gates are coupled to VOUT by 0.5 pF and biased through diode-connected long devices, with 1:4 mirrors onto GATE) took VOUT to 0.49 V at slow and 0.72 V at tt (full run). A diode-connected device carrying no current does not set a defined gate voltage, so the standby currents of the two sides were far apart and the loop could not absorb the difference. The fast path was taken out. The load-step rows are met without it, and it stays in signoff/pending.
+A class-AB fast path (a PMOS and an NMOS whose gates are coupled to VOUT by 0.5 pF and biased through diode-connected long devices, with 1:4 mirrors onto GATE) took VOUT to 0.49 V at slow and 0.72 V at tt (full run). A diode-connected device only discharges its node down to about one threshold above the bias, and the start-up ramp coupled through the 0.5 pF left the gates there, so the standby currents of the two sides were far apart and the loop could not absorb the difference.
+
+A second cut tied each coupled gate to its bias diode through a long device in triode (0.15 um by 40 um, about 9 MOhm), which fixes the DC level. It met the load step with 18 to 29 mV of undershoot, but the noise of those resistors on the fast-path gates reached GATE: 153 uVrms at tt and 0.1 mA. VOUT spread to 0.846 V over the mismatch samples at tt, psrr_1meg fell to 17.7 dB and the margin at GATE to 37 degrees at slow (full run). It was taken out as well. The load-step rows are met without a fast path (40 mV at most since the bleeder), and the fast path stays in signoff/pending.
 
 Follower pair of the well-bias generator
 ----------------------------------------
