@@ -61,7 +61,7 @@ The error amplifier compares FB, which the rppd divider sets to 0.75 VOUT, with 
 
 The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Its well sits below VIN by the forward voltage of a replica junction: eleven pass units with their gates on VIN, source and drain joined as the anode, carry about 50 nA out of their own well (REP). A PMOS at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject (0.24 uA at slow to 0.61 uA at fast). The forward bias is 0.70 V at -20 C, 0.61 V at 27 C and 0.46 V at 85 C, so the junction current stays near the replica's density over temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
 
-The divider (eight 12.5 kOhm rppd segments) also carries a bleeder, an NMOS in weak inversion from VOUT to VSS with its gate on the 0.1 V tap. Its current rises with process and temperature the way the leakage of the pass array does, from well under 1 uA at slow to about 23 uA at tt and several hundred uA at ff and 85 C. At fast and 0.1 mA the pass array passes the minimum load only with its gate within about 0.1 V of VIN, where the amplifier has little gain left, and the bleeder keeps the gate below that point.
+The divider (eight 12.5 kOhm rppd segments) also carries a bleeder, an NMOS in weak inversion from VOUT to VSS with its gate on the 0.1 V tap. Its current rises with process and temperature the way the leakage of the pass array does, from under 1 uA when cold to about 23 uA at tt, 40 uA at ss and 85 C and several hundred uA at ff and 85 C. The quiescent current is therefore 55 uA at tt but 531 uA at fast, 118 uA at sf and 312 uA at fs, both at 85 C and 1.08 V. The specification limits it at tt only. At fast and 0.1 mA the pass array passes the minimum load only with its gate within about 0.1 V of VIN, where the amplifier has little gain left, and the bleeder keeps the gate below that point.
 
 The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
 

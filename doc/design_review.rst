@@ -105,5 +105,20 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 19
      - At fast and 0.1 mA the 500 um pass array passes the 108 uA minimum load at VSG 0.11 V, near the top of the amplifier's output swing, and VOUT rose to 0.836 V (0.845 V in the worst mismatch sample).
      - serious (vout)
-     - A weak-inversion NMOS bleeder from VOUT to VSS with its gate on a 0.1 V divider tap, 1800 um. It draws 23 uA at tt and grows about 20 times at ff and 85 C, like the leakage. VOUT at fast is now 0.815 V nominal and 0.822 V in the worst sample. This change has not been through an independent review yet.
+     - A weak-inversion NMOS bleeder from VOUT to VSS with its gate on a 0.1 V divider tap, 1800 um. It draws 23 uA at tt and grows about 20 times at ff and 85 C, like the leakage. VOUT at fast is now 0.815 V nominal and 0.822 V in the worst sample. The change was reviewed as cases 20 to 22.
      - vout, 30 samples at every corner; quiescent at tt; make crossings (ff_hot_low)
+   * - 20
+     - At fast and 0.1 mA GATE sits at VIN - 0.205 V, where the output cascode has 28 mV across it against 169 mV for saturation, so VOUT carries about 15 mV of built-in error (0.815 V). With VREF raised by 9.45 mV to stand for a 3-sigma offset, VOUT is 0.827 V at fast and at sf, 85 C, 1.32 V. The row passes on 30 samples, whose worst is about 2 sigma. Two fold-source PMOS need about 0.2 V at 85 C, so the output cannot stay saturated above VIN - 0.2 V.
+     - serious
+     - Not fixed yet. A 2700 um bleeder (0.813 V) or a halved PCAS bias current (0.813 V) did not close it. Candidates: an output branch that stays saturated near VIN - 0.2 V at light load, or a mirror side that sees the same voltage as the output side at the top, so the built-in error cancels. Listed in signoff/pending.
+     - vout, 30 samples at every corner; make crossings (sf_hot_high)
+   * - 21
+     - sf at 85 C and 1.32 V is as bad for vout as fast (0.814 V nominal) and was in neither the locked corners nor the crossings, which ran sf only at 1.08 V.
+     - minor
+     - ss, sf and fs at 85 C and 1.32 V, and ff at -20 C and 1.32 V, were added to the crossings.
+     - make crossings
+   * - 22
+     - The plan's current budget no longer holds with the bleeder: the quiescent current is 531 uA at fast, 118 uA at sf_hot_low and 312 uA at fs_hot_low, and the bleeder draws 40 uA at ss and 85 C.
+     - minor
+     - The datasheet states the hot figures. The specification limits the quiescent current at tt only (54.7 uA).
+     - quiescent at tt; make crossings records the quiescent current at every crossing

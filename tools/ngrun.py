@@ -26,6 +26,10 @@ CORNERS = {
     "fs_hot_low": ("fs", 1.08, 85, "typ"),
     "sf_cold_low": ("sf", 1.08, -20, "typ"),
     "fs_cold_low": ("fs", 1.08, -20, "typ"),
+    "ss_hot_high": ("ss", 1.32, 85, "wcs"),
+    "sf_hot_high": ("sf", 1.32, 85, "typ"),
+    "fs_hot_high": ("fs", 1.32, 85, "typ"),
+    "ff_cold_high": ("ff", 1.32, -20, "bcs"),
     "tt_res_wcs": ("tt", 1.2, 27, "wcs"),
     "tt_res_bcs": ("tt", 1.2, 27, "bcs"),
 }

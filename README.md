@@ -37,7 +37,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-24 22:49 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+Figures from `signoff run signoff/budrail.toml` on 2026-12-24 23:17 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
