@@ -52,7 +52,7 @@ Operating conditions
      - 85 C
      - bcs (rppd 234 ohm/sq, cap_cmim 0.9 times)
 
-The same benches also run at ten crossings of these ranges (ss or ff with the other temperature and supply, sf and fs, passives at their own corners), outside CI. doc/crossings.md has the results.
+The same benches also run at fourteen crossings of these ranges (ss and ff with the other temperature or supply, sf and fs hot and cold, passives at their own corners), outside CI. doc/crossings.md has the results.
 
 How it works
 ------------

@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 11
      - 1.08 V occurs in the locked corners only at -20 C and 85 C only at 1.32 V. A pass device sized at slow and cold loses its saturation margin at ss, 85 C and 1.08 V, and nothing runs there.
      - serious
-     - The pass array is sized at ss_hot_low (design/sizes.md). ``make crossings`` runs every regulator bench and both block benches at ten crossings. Its remaining misses are psrr_1meg at ss_hot_low, sf_hot_low and fs_hot_low (17.4 to 18.9 dB), which are listed in signoff/pending. Earlier runs missed vout at ff_hot_low (fixed by the bleeder, case 19) and the light-load margin at three cold or bcs crossings with a 4.2 pF capacitor (fixed with 5 pF).
+     - The pass array is sized at ss_hot_low (design/sizes.md). ``make crossings`` runs every regulator bench and both block benches at fourteen crossings. Its remaining misses are psrr_1meg at ss_hot_low, sf_hot_low, fs_hot_low, ss_hot_high and sf_hot_high (17.4 to 19.7 dB), which are listed in signoff/pending. Earlier runs missed vout at ff_hot_low (fixed by the bleeder, case 19) and the light-load margin at three cold or bcs crossings with a 4.2 pF capacitor (fixed with 5 pF).
      - make crossings (doc/crossings.md)
    * - 12
      - A reference that stays at zero current can still pass bias_startup, because the adaptive bias from SENSE starts the loop, and a dead well-bias generator gives well_ua = 0, which passes a row with only a maximum.
