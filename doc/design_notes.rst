@@ -48,6 +48,11 @@ At some loads (3 mA at tt and 1 and 3 mA at slow with the earlier bias, 10 mA at
 
 A Bode margin at FB is not a stability test for such a loop. The first measurement referred the phase to its value at the lowest frequency and printed 69 to 77 degrees for these loads, but the same rule printed 320 degrees for a compensation capacitor returned to FOLD1, and with the DC phase near zero it printed 44 to 58 degrees for that same unstable circuit at other loads. The stability bench now also breaks the loop at GATE, which every loop of the regulator passes through, so the loop opened there has no right-half-plane pole. An unstable loop at GATE makes pm_deg negative. When the loop at GATE is stable and the return ratio at FB is negative at low frequency, pm_deg is the distance of the FB crossing from -1. The margin at GATE is printed as gate_pm_deg and held to 45 degrees by a project row. The planted fault tests/faults/compensation_to_fold1.patch gives -22 to -108 degrees and is caught.
 
+Start-up transient stopped on the 1 ms ramp
+-------------------------------------------
+
+At ss_hot_low the start-up bench stopped with "Timestep too small" at 813 us of the 1 ms ramp (make crossings), and once at fast with an intermediate amplifier bias (full run). A maximum step of ramp/500 got through, ramp/1000 did not, so the step size was not the cause. A tighter current tolerance (abstol=1e-13 next to reltol=1e-4) lets the run finish at every corner and crossing, and the bench keeps its maximum step of ramp/200.
+
 Phase unwrapping on a resonant loop
 -----------------------------------
 

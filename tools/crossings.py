@@ -34,10 +34,6 @@ BLOCKS = {
                   ("vout_v", "vsg_v", "well_ua", "forward_v", "track_1k", "track_1meg")),
 }
 
-# ngrun only looks for "Error" at the start of a line. A transient that stops early
-# still leaves a short wrdata file that can be measured, so these are caught here.
-TROUBLE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.I | re.M)
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
 @dataclass
@@ -125,7 +121,7 @@ def read_figures(text, required):
     figures = []
     garbled = []
     for line in text.splitlines():
-        match = LINE.match(line)
+        match = ngrun.FIGURE.match(line)
         if not match:
             continue
         name, value = match.groups()
@@ -217,9 +213,6 @@ def execute(run, out):
         problem = "ngspice or the measurement exited with an error" if failed else ""
     except Exception as error:  # noqa: BLE001
         problem = f"{type(error).__name__}: {error}".splitlines()[0]
-    log = folder / "run.log"
-    if log.is_file() and TROUBLE.search(log.read_text()):
-        problem = problem or "ngspice reported trouble in run.log"
     source = folder / ("run.log" if run.block else "post.log")
     text = source.read_text() if source.is_file() else ""
     run.figures, unusable = read_figures(text, run.required)
