@@ -125,6 +125,19 @@ def tian_loop_gain(v_a, i_a, v_b, i_b):
     return -1 / (1 - 1 / d)
 
 
+def first_fall(freq, gain):
+    """Index after the first fall of |gain| through 1, the log fraction there, and its frequency."""
+    magnitude = np.abs(gain)
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through 1")
+    index = falls[0] + 1
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    ugb = 10 ** (np.log10(freq[index - 1]) + fraction * np.log10(freq[index] / freq[index - 1]))
+    return index, fraction, float(ugb)
+
+
 def phase_margin(freq, gain):
     """Phase margin in degrees and unity-gain frequency at the first fall of |gain| through 1.
 
@@ -134,11 +147,8 @@ def phase_margin(freq, gain):
     less the phase turned at the crossing, either way, so a loop that has turned past
     180 degrees gets a negative margin.
     """
+    index, fraction, ugb = first_fall(freq, gain)
     magnitude = np.abs(gain)
-    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if len(falls) == 0:
-        raise MeasureError("loop gain never falls through 1")
-    index = falls[0] + 1
     start = index - 1
     while start > 0 and magnitude[start - 1] >= 1:
         start -= 1
@@ -146,14 +156,10 @@ def phase_margin(freq, gain):
     if abs(reference) > 135:
         raise MeasureError(f"loop gain has a phase of {reference:.0f} degrees where it rises above 1, "
                            "so the feedback is not negative")
-    log_f = np.log10(freq[index - 1:index + 1])
-    log_m = np.log10(magnitude[index - 1:index + 1])
-    fraction = -log_m[0] / (log_m[1] - log_m[0])
-    ugb = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase += reference - phase[start]
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return float(180 - abs(phase_at)), float(ugb)
+    return float(180 - abs(phase_at)), ugb
 
 
 def at_frequency(freq, values, target):
@@ -246,15 +252,9 @@ def loop(folder, probe):
 
 def crossing_margin(freq, gain):
     """180 degrees less the wrapped phase at the first fall of |gain| through 1, and that frequency."""
-    magnitude = np.abs(gain)
-    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if len(falls) == 0:
-        raise MeasureError("loop gain never falls through 1")
-    index = falls[0] + 1
-    fraction = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
+    index, fraction, ugb = first_fall(freq, gain)
     between = gain[index - 1] * (gain[index] / gain[index - 1]) ** fraction
-    ugb = 10 ** (np.log10(freq[index - 1]) + fraction * np.log10(freq[index] / freq[index - 1]))
-    return float(180 - abs(np.degrees(np.angle(between)))), float(ugb)
+    return float(180 - abs(np.degrees(np.angle(between)))), ugb
 
 
 def outer_margin(freq, outer, gate):
