@@ -24,6 +24,7 @@ BLOCKS = {
 Device = namedtuple("Device", "block instances load corner target reason")
 
 REPLICAS = tuple(f"XREP{index}" for index in range(1, 12))
+SENSE_UNITS = tuple(f"XMS{index}" for index in range(1, 5))
 
 DEVICES = [
     # error amplifier bias
@@ -35,6 +36,7 @@ DEVICES = [
     Device("error_amp", ("XMPC",), 10e-3, "tt", 3.7, "long diode in strong inversion, PCAS falls as the sense share grows"),
     Device("error_amp", ("XMPNC",), 10e-3, "tt", 11.5, "copy of XMPB into the NCAS diode"),
     Device("error_amp", ("XMNC",), 10e-3, "tt", 6, "long diode, strong inversion to set NCAS one VDsat above the mirror"),
+    Device("error_amp", ("XMPNA",), 10e-3, "tt", 8, "sense share into the NCAS diode, raises NCAS with the mirror current"),
     Device("error_amp", ("XMT",), 10e-3, "tt", 14.5, "fixed tail at the XMNB density"),
     # error amplifier signal path
     Device("error_amp", ("XM1",), 10e-3, "tt", 13.5, "input pair at full load, gm for the loop bandwidth"),
@@ -56,7 +58,7 @@ DEVICES = [
     Device("error_amp", ("XMN4",), 10e-3, "tt", 9.7, "mirror output side, matched to XMN3"),
     Device("error_amp", ("XMN4",), 0.1e-3, "tt", 25, "mirror output side at light load"),
     # error amplifier adaptive bias
-    Device("error_amp", ("XMNS",), 10e-3, "tt", 9.5, "sense diode, takes the 1/500 copy of the pass current"),
+    Device("error_amp", ("XMNS",), 10e-3, "tt", 9.5, "sense diode, takes the 1/62.5 copy of the pass current"),
     Device("error_amp", ("XMNS",), 0.1e-3, "tt", 28.5, "sense diode at light load, weak inversion"),
     Device("error_amp", ("XMTA",), 10e-3, "tt", 9.0, "adaptive tail, a copy of the sense current"),
     Device("error_amp", ("XMTA",), 0.1e-3, "tt", 26.5, "adaptive tail at light load"),
@@ -72,9 +74,9 @@ DEVICES = [
     Device("pass_array", ("XMP",), 10e-3, "ss_hot_low", 6.5, "sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V"),
     Device("pass_array", ("XMP",), 10e-3, "tt", 7.5, "full load at tt"),
     Device("pass_array", ("XMP",), 0.1e-3, "tt", 22, "light load at tt, weak inversion"),
-    Device("pass_array", ("XMS",), 10e-3, "ss_hot_low", 6.5, "same VSG as XMP, 1/500 of its width"),
-    Device("pass_array", ("XMS",), 10e-3, "tt", 7.5, "same VSG as XMP, 1/500 of its width"),
-    Device("pass_array", ("XMS",), 0.1e-3, "tt", 21.5, "same VSG as XMP at light load"),
+    Device("pass_array", SENSE_UNITS, 10e-3, "ss_hot_low", 6.5, "same VSG as XMP, four of its 2 um fingers"),
+    Device("pass_array", SENSE_UNITS, 10e-3, "tt", 7.5, "same VSG as XMP, four of its 2 um fingers"),
+    Device("pass_array", SENSE_UNITS, 0.1e-3, "tt", 21.5, "same VSG as XMP at light load"),
     # well bias
     Device("well_bias", ("XMP_BIAS",), 10e-3, "tt", 15.5, "PMOS diode of the 1 uA from the reference"),
     Device("well_bias", ("XMP_FEED",), 10e-3, "tt", 15.5, "copy of XMP_BIAS into the NMOS mirror"),

@@ -7,8 +7,13 @@
 * 108 uA at VSG 0.11 V and the divider's bleeder has to take up the rest.
 XMP VOUT GATE VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=125
 
-* sense unit, one 1 um finger against 250 fingers of 2 um
-XMS SENSE GATE VIN WELL sg13_lv_pmos w=1u l=0.13u ng=1
+* sense units, four 2 um fingers against 250, 1/62.5 of the pass current
+* Separate instances, placed at the four quarters of the array in a common centroid,
+* so their mismatch averages. One 1 um finger spread the adaptive currents by 4% per sigma.
+XMS1 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
+XMS2 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
+XMS3 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
+XMS4 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
 
 * gate-to-VIN capacitor
 * With the Miller capacitor on GATE it moves the 1 MHz rejection by about 1 dB
