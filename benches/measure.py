@@ -230,7 +230,7 @@ def psrr(folder):
     band = (freq >= 10 * (1 - 1e-9)) & (freq <= 1e6 * (1 + 1e-9))
     gate = np.abs(vector(vectors, "v(xdut.gate)") / vin)
     well = np.abs(vector(vectors, "v(xdut.well)") / vin)
-    return {
+    figures = {
         "psrr_1k_db": at_frequency(freq, rejection, 1e3),
         "worst_to_1meg_db": float(np.min(rejection[band])),
         "gate_tracking_1k": at_frequency(freq, gate, 1e3),
@@ -238,6 +238,11 @@ def psrr(folder):
         "well_tracking_1k": at_frequency(freq, well, 1e3),
         "well_tracking_1meg": at_frequency(freq, well, 1e6),
     }
+    _, operating = read_wrdata(folder / "pass_op.txt")
+    for name in ("gm", "gmb", "gds"):
+        figures[f"pass_{name}_ms"] = 1e3 * float(vector(operating, f"pass_{name}")[-1])
+    figures["pass_vsd_v"] = float(vector(operating, "pass_vsd")[-1])
+    return figures
 
 
 def loop(folder, probe):

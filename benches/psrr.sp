@@ -16,6 +16,14 @@ bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 .control
 set wr_vecnames
 set wr_singlescale
+* pass array at the operating point, totals over its units
+op
+let pass_gm = @n.xdut.xpass.xmp.nsg13_lv_pmos[gm]
+let pass_gmb = @n.xdut.xpass.xmp.nsg13_lv_pmos[gmb]
+let pass_gds = @n.xdut.xpass.xmp.nsg13_lv_pmos[gds]
+let pass_vsd = v(vin) - v(vout)
+wrdata pass_op.txt pass_gm pass_gmb pass_gds pass_vsd
+
 run
 wrdata psrr.txt v(vout) v(vin) v(xdut.gate) v(xdut.well)
 .endc

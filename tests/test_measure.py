@@ -208,6 +208,8 @@ def psrr_file(path, dip_at):
     columns = [freq, vout, zeros, ones, zeros, 0.9 * ones, zeros, 0.95 * ones, zeros]
     write(path / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)", "v(xdut.gate)",
                               "v(xdut.gate)", "v(xdut.well)", "v(xdut.well)"], np.column_stack(columns))
+    write(path / "pass_op.txt", ["index", "pass_gm", "pass_gmb", "pass_gds", "pass_vsd"],
+          [[0, 0.076, 0.021, 0.0054, 0.4]])
 
 
 @pytest.mark.parametrize("dip_at", [100.0, 1e6])
@@ -217,6 +219,18 @@ def test_psrr_worst_is_the_smallest_in_band(tmp_path, dip_at):
     assert figures["worst_to_1meg_db"] == pytest.approx(15.0)
     assert figures["gate_tracking_1meg"] == pytest.approx(0.9)
     assert figures["well_tracking_1k"] == pytest.approx(0.95)
+
+
+def test_psrr_prints_the_pass_terms_in_millisiemens(tmp_path):
+    psrr_file(tmp_path, 5e6)
+    figures = measure.psrr(tmp_path)
+    assert figures["pass_gm_ms"] == pytest.approx(76.0)
+    assert figures["pass_gmb_ms"] == pytest.approx(21.0)
+    assert figures["pass_gds_ms"] == pytest.approx(5.4)
+    assert figures["pass_vsd_v"] == pytest.approx(0.4)
+    (tmp_path / "pass_op.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.psrr(tmp_path)
 
 
 def test_psrr_ignores_a_dip_above_1meg(tmp_path):
