@@ -41,12 +41,4 @@ xms_pull x ng VIN VIN sg13_lv_pmos w=0.15u l=40u   ; long and narrow, under 0.2 
 xms_sense x ng VSS VSS sg13_lv_nmos w=4u l=2u      ; 1 uA capable, ten times the pull-up
 xms_kick pg x VSS VSS sg13_lv_nmos w=1u l=1u
 
-* wire loads
-XCng ng VSS cparasitic c=10f
-XCvc vc VSS cparasitic c=10f
-XCpg pg VSS cparasitic c=5f
-XCnr nr VSS cparasitic c=5f
-XCea IEA VSS cparasitic c=10f
-XCwell IWELL VSS cparasitic c=10f
-
 .ends budrail_reference

@@ -21,41 +21,36 @@ vwell well_load iwell 0
 .tran {ramp_us*5n} {ramp_us*1u+50u} 0 {ramp_us*5n}
 
 .control
-save v(ramp) i(vsense) i(vea) i(vwell) @n.xref.xms_pull.nsg13_lv_pmos[ids] @n.xref.xms_kick.nsg13_lv_nmos[ids]
+save v(ramp) i(vsense) i(vea) i(vwell)
 run
 
 * last 10 us
 let tstop = time[length(time)-1]
 let tfrom = tstop - 10u
 let ramp_us = v(ramp)[0]
-let isup = @n.xref.xms_pull.nsg13_lv_pmos[ids] + @n.xref.xms_kick.nsg13_lv_nmos[ids]
 
 * a failed measure leaves its old value, so every result starts from a sentinel
 let iea_avg = -1e30
 let iwell_avg = -1e30
 let ivin_avg = -1e30
-let isup_avg = -1e30
 let ready_t = -1e30
 meas tran iea_avg avg i(vea) from=$&tfrom to=$&tstop
 meas tran iwell_avg avg i(vwell) from=$&tfrom to=$&tstop
 meas tran ivin_avg avg i(vsense) from=$&tfrom to=$&tstop
-meas tran isup_avg avg isup from=$&tfrom to=$&tstop
 let target = 0.9*iea_avg
 meas tran ready_t trig at=0 targ i(vea) val=$&target rise=1
 
 let valid = (iea_avg gt -1e29) and (iwell_avg gt -1e29) and (ivin_avg gt -1e29)
-let valid = valid and (isup_avg gt -1e29) and (ready_t gt -1e29)
+let valid = valid and (ready_t gt -1e29)
 if valid
   let iea_ua = iea_avg*1e6
   let iwell_ua = iwell_avg*1e6
   let ivin_ua = ivin_avg*1e6
-  let startup_ua = isup_avg*1e6
   let ready_us = ready_t*1e6
   echo "ramp_us = $&ramp_us"
   echo "iea_ua = $&iea_ua"
   echo "iwell_ua = $&iwell_ua"
   echo "ivin_ua = $&ivin_ua"
-  echo "startup_ua = $&startup_ua"
   echo "ready_us = $&ready_us"
 else
   echo "reference bench: a measure failed"

@@ -50,15 +50,9 @@ let vout_v = v(vout)
 let vsg_v = mid
 let well_ua = i(VMETER_WELL) * 1e6
 let forward_v = v(vin) - v(well)
-let replica_na = @n.xwell_bias.xmn_replica.nsg13_lv_nmos[ids] * 1e9
 let rep_to_well_mv = (v(well) - v(xwell_bias.rep)) * 1000
 let rep_v = v(xwell_bias.rep)
 let level_v = v(xwell_bias.level)
-let headroom_level_mv = (@n.xwell_bias.xmp_level.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_level.nsg13_lv_pmos[vdss]) * 1000
-let headroom_replica_sink_mv = (@n.xwell_bias.xmn_replica.nsg13_lv_nmos[vds] - @n.xwell_bias.xmn_replica.nsg13_lv_nmos[vdss]) * 1000
-let headroom_drive_mv = (@n.xwell_bias.xmp_drive.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_drive.nsg13_lv_pmos[vdss]) * 1000
-let headroom_drive_source_mv = (@n.xwell_bias.xmp_source.nsg13_lv_pmos[vds] - @n.xwell_bias.xmp_source.nsg13_lv_pmos[vdss]) * 1000
-let drive_ua = @n.xwell_bias.xmp_drive.nsg13_lv_pmos[ids] * 1e6
 let ivin_ua = i(VMETER_VIN) * 1e6
 let ibias_ua = @n.xmn_ref_out.nsg13_lv_nmos[ids] * 1e6
 
@@ -66,15 +60,9 @@ echo "vout_v = $&vout_v"
 echo "vsg_v = $&vsg_v"
 echo "well_ua = $&well_ua"
 echo "forward_v = $&forward_v"
-echo "replica_na = $&replica_na"
 echo "rep_to_well_mv = $&rep_to_well_mv"
 echo "rep_v = $&rep_v"
 echo "level_v = $&level_v"
-echo "drive_ua = $&drive_ua"
-echo "headroom_level_mv = $&headroom_level_mv"
-echo "headroom_replica_sink_mv = $&headroom_replica_sink_mv"
-echo "headroom_drive_mv = $&headroom_drive_mv"
-echo "headroom_drive_source_mv = $&headroom_drive_source_mv"
 echo "ivin_ua = $&ivin_ua"
 echo "ibias_ua = $&ibias_ua"
 
