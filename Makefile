@@ -1,34 +1,47 @@
-# Budrail: sizing, simulation and sign-off
+# Budrail: sizing, simulation, layout and sign-off
 
 PYTHON ?= python3
 CONFIG := signoff/budrail.toml
+# every configuration in signoff/, the regulator first
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCHES := startup regulation psrr stability load_step well_current noise quiescent
+GDS := $(foreach cell,reference well_bias error_amp,build/gds/budrail_$(cell).gds)
+PACKAGES := numpy pytest gdstk klayout
 
-.PHONY: sim signoff check test datasheet layout model
+.PHONY: packages sim signoff check test rules datasheet model
 
 include design/Makefile.inc
+include layout/Makefile.inc
 include tools/Makefile.inc
 
-# regulator benches at the typical corner
-sim:
+packages:
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input --root-user-action=ignore $(PACKAGES)
+
+layout: packages
+
+# regulator benches at the typical corner, on the drawn core
+sim: packages layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-# tests, then the whole sign-off, then the open items
-check: test
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# our own check of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
+# tests, the drawn core and its own rule check, then every sign-off configuration, then the open items
+check: test rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # results table of the README and the datasheet curves, from the last sign-off run
 datasheet:
 	$(PYTHON) tools/results_table.py --values build/signoff/budrail/spec/values.csv --readme README.md
 	$(PYTHON) tools/plots.py
 
-layout model:
+model:
 	@echo "make $@: the $@ is not built yet, see signoff/pending" >&2; exit 1

@@ -189,7 +189,7 @@ def startup(folder):
     time, vectors = read_wrdata(folder / "startup.txt")
     vout = vector(vectors, "v(vout)")
     vin = vector(vectors, "v(vin)")
-    well = vector(vectors, "v(xdut.well)")
+    well = vector(vectors, "v(well)")
     iref = vector(vectors, "iref")
     stop = time[-1]
     return {
@@ -219,6 +219,8 @@ def regulation(folder):
         raise MeasureError(f"regulation needs three load levels, found {len(levels)}")
     outputs = [value for _, value in levels]
     figures = [("vout_v", value) for value in outputs]
+    for name, (_, value) in zip(("light", "mid", "full"), sorted(levels)):
+        figures.append((f"vout_{name}_v", value))
     figures.append(("load_reg_mv", 1e3 * (max(outputs) - min(outputs))))
     return figures
 

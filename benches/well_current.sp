@@ -19,9 +19,20 @@ Xdivider vout fb 0 budrail_divider
 XCOUT vout 0 cap_cmim w=365.15u l=365.15u
 vwell well well_bias 0
 
+* shadow devices for the operating point of the generator
+* The extracted core renames its devices, so each transistor whose headroom is read
+* is copied here at its own terminal voltages, through sources that draw no current.
+bshadow_nbias shadow_nbias 0 v = v(xwell.nbias)
+bshadow_level shadow_level 0 v = v(xwell.level)
+bshadow_ibias shadow_ibias 0 v = v(iwell)
+bshadow_well shadow_well 0 v = v(well)
+xshadow_replica shadow_level shadow_nbias 0 0 sg13_lv_nmos w=2u l=8u ng=1
+xshadow_drive 0 shadow_level shadow_well shadow_well sg13_lv_pmos w=1250u l=0.35u ng=125
+xshadow_source shadow_well shadow_ibias vin vin sg13_lv_pmos w=1u l=4u ng=1
+
 .options method=gear reltol=1e-4
 .tran 10n 20u 0 50n
-.save v(vin) v(well) i(vwell) @n.xwell.xmn_replica.nsg13_lv_nmos[ids]
+.save v(vin) v(well) i(vwell) @n.xshadow_replica.nsg13_lv_nmos[ids]
 
 .control
 set wr_vecnames
@@ -29,9 +40,9 @@ set wr_singlescale
 
 * follower and current-source headroom from the operating point
 op
-let headroom_replica_sink = abs(@n.xwell.xmn_replica.nsg13_lv_nmos[vds]) - abs(@n.xwell.xmn_replica.nsg13_lv_nmos[vdss])
-let headroom_drive = abs(@n.xwell.xmp_drive.nsg13_lv_pmos[vds]) - abs(@n.xwell.xmp_drive.nsg13_lv_pmos[vdss])
-let headroom_drive_source = abs(@n.xwell.xmp_source.nsg13_lv_pmos[vds]) - abs(@n.xwell.xmp_source.nsg13_lv_pmos[vdss])
+let headroom_replica_sink = abs(@n.xshadow_replica.nsg13_lv_nmos[vds]) - abs(@n.xshadow_replica.nsg13_lv_nmos[vdss])
+let headroom_drive = abs(@n.xshadow_drive.nsg13_lv_pmos[vds]) - abs(@n.xshadow_drive.nsg13_lv_pmos[vdss])
+let headroom_drive_source = abs(@n.xshadow_source.nsg13_lv_pmos[vds]) - abs(@n.xshadow_source.nsg13_lv_pmos[vdss])
 wrdata well_headroom.txt headroom_replica_sink headroom_drive headroom_drive_source
 
 * forward-biased source junction of the pass array, as the model sees it
@@ -39,7 +50,7 @@ let pass_source_area = @n.xpass.xmp.nsg13_lv_pmos[as] * @n.xpass.xmp.nsg13_lv_pm
 wrdata well_area.txt pass_source_area
 
 run
-let irep = @n.xwell.xmn_replica.nsg13_lv_nmos[ids]
+let irep = @n.xshadow_replica.nsg13_lv_nmos[ids]
 wrdata well_current.txt v(vin) v(well) i(vwell) irep
 .endc
 .end

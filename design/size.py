@@ -252,7 +252,7 @@ def op_path(folder, corner, load):
 
 
 def read_op_run(path, corner, load):
-    """Figures of one op run as printed by tools/ngrun.py, every line `corner name = value`."""
+    """Figures of one op run, every line `corner name = value` (the op deck's prints, tagged by make sizing)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: op run missing, run make sizing")

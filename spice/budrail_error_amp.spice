@@ -50,11 +50,11 @@ XMN4 SRC2 MIRROR VSS VSS sg13_lv_nmos w=16u l=2u
 * cascode keeps about as much current as an input device. The added fold sources
 * are drawn in 10 um fingers, because one wide PMOS finger loses current in the model.
 XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=32u l=1u ng=8   ; 4 um fingers like the mirrors it feeds
-XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=12u l=1u
+XMTA TAIL SENSE VSS VSS sg13_lv_nmos w=14u l=1u
 XMSF PSENSE SENSE VSS VSS sg13_lv_nmos w=3u l=1u
 XMPS PSENSE PSENSE VIN VIN sg13_lv_pmos w=8u l=1u
-XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4   ; 45 mV above VDsat at slow and 10 mA
-XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=4
+XMF1A FOLD1 PSENSE VIN VIN sg13_lv_pmos w=48u l=1u ng=6   ; 45 mV above VDsat at slow and 10 mA
+XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=48u l=1u ng=6
 
 * compensation from VOUT (COMP) to GATE
 * A Miller capacitor is used, not a capacitor into the fold node. Above gm/C of the

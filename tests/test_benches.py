@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBES = {
     "stability.sp": {"vouter", "rhold", "vinner", "vgate"},
     "well_current.sp": {"vwell"},
+    "startup.sp": {"viea"},
 }
 TOP_PORTS = {"vin": "vin", "vout": "vout", "vref": "vref", "vss": "0"}
 
@@ -71,7 +72,7 @@ def bench_instances(name, root=ROOT):
     found = Counter()
     for line in lines:
         fields = line.lower().split()
-        if fields[0].startswith("x"):
+        if fields[0].startswith("x") and not fields[0].startswith("xshadow_"):
             words = [field for field in fields[1:] if "=" not in field]
             found[instance(fields, [find(node) for node in words[:-1]])] += 1
     return found
@@ -130,3 +131,24 @@ def test_time_step_evaluation_catches_a_fixed_step():
     assert seconds("{5n}", 1000) != pytest.approx(1000e-6 / 200)
     with pytest.raises(ValueError):
         seconds("{ramp*5n}", 10)
+
+
+SHADOWS = {"xshadow_replica": "xmn_replica", "xshadow_drive": "xmp_drive", "xshadow_source": "xmp_source"}
+
+
+def device_sizes(lines):
+    """Model and size words of each kit transistor line, by instance name."""
+    sizes = {}
+    for line in lines:
+        fields = line.lower().split()
+        models = [field for field in fields if field.startswith("sg13_lv_")]
+        if fields[0].startswith("x") and models:
+            sizes[fields[0]] = (models[0], tuple(sorted(field for field in fields if "=" in field)))
+    return sizes
+
+
+def test_well_current_shadows_copy_the_generator():
+    generator = device_sizes(logical_lines(ROOT / "spice" / "budrail_well_bias.spice"))
+    bench = device_sizes(logical_lines(ROOT / "benches" / "well_current.sp"))
+    for shadow, original in SHADOWS.items():
+        assert bench[shadow] == generator[original], shadow

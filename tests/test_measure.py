@@ -110,6 +110,20 @@ def test_regulation_levels_in_order(tmp_path):
     figures = measure.regulation(tmp_path)
     assert [value for name, value in figures if name == "vout_v"] == pytest.approx([0.8030, 0.8012, 0.7990])
     assert dict(figures)["load_reg_mv"] == pytest.approx(4.0)
+    assert dict(figures)["vout_light_v"] == pytest.approx(0.8030)
+    assert dict(figures)["vout_full_v"] == pytest.approx(0.7990)
+
+
+def test_regulation_names_each_load_when_the_steps_fall(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
+                     [0, 0, 1e-2, 1e-2, 1e-3, 1e-3, 1e-4, 1e-4])
+    vout = np.select([time < 41e-6, time < 71e-6], [0.7990, 0.8012], 0.8030)
+    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+    figures = dict(measure.regulation(tmp_path))
+    assert figures["vout_light_v"] == pytest.approx(0.8030)
+    assert figures["vout_mid_v"] == pytest.approx(0.8012)
+    assert figures["vout_full_v"] == pytest.approx(0.7990)
 
 
 def test_regulation_spread_does_not_depend_on_order(tmp_path):
@@ -346,7 +360,7 @@ def test_startup_figures(tmp_path):
     vout = np.where(time < 5e-6, -0.02, 0.8)
     well = vin - 0.6
     iref = np.full_like(time, 2e-6)
-    write(tmp_path / "startup.txt", ["time", "v(vin)", "v(vout)", "v(xdut.well)", "iref"],
+    write(tmp_path / "startup.txt", ["time", "v(vin)", "v(vout)", "v(well)", "iref"],
           np.column_stack([time, vin, vout, well, iref]))
     figures = measure.startup(tmp_path)
     assert figures["vout_v"] == pytest.approx(0.8)

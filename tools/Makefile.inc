@@ -1,9 +1,12 @@
-# Short benches at the crossing corners, outside CI
-# CORNERS restricts the corners (make crossings CORNERS="ss_hot_low ff_cold_low"),
-# JOBS sets the ngspice runs at a time (at most 3).
-CORNERS ?=
-JOBS ?= 1
+# Crossings of the specification's ranges, through signoff, outside CI
+# JOBS sets the cores that signoff uses.
+JOBS ?= 4
+CROSSINGS := build/signoff/crossings
 
 .PHONY: crossings
-crossings:
-	python3 tools/crossings.py --jobs $(JOBS)$(if $(strip $(CORNERS)), --corners "$(strip $(CORNERS))")
+
+# The run ends OPEN or FAIL while any crossing misses, and the report is written all the same.
+crossings: layout
+	-signoff run design/crossings.toml --only spec -j $(JOBS) > build/crossings.log 2>&1
+	@test -s $(CROSSINGS)/spec/table.md || { echo "crossings: no table from signoff, see build/crossings.log" >&2; exit 1; }
+	$(PYTHON) tools/crossings_report.py --log build/crossings.log --table $(CROSSINGS)/spec/table.md --out doc/crossings.md
