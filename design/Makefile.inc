@@ -10,6 +10,7 @@ SIZING := design/sizing.toml
 
 .PHONY: sizing
 
+# The op runs use the schematic netlists, whose instance names design/size.py reads.
 # Loops instead of pattern rules, so make -j never starts two sign-off runs at once.
 sizing:
 	@set -e; for table in $(GMID_TABLES); do \
@@ -20,7 +21,7 @@ sizing:
 	$(PYTHON) design/op_points.py --out design/op_points.sp
 	@set -e; for run in $(OP_RUNS); do \
 	  corner=$${run%%:*}; load=$${run#*:}; name=$(GMID_DIR)/op_$${corner}_$$load; \
-	  signoff sim $(SIZING) op_points --corner $$corner --at iload=$$load --out $$name > /dev/null; \
+	  signoff sim $(SIZING) op_points --schematic --corner $$corner --at iload=$$load --out $$name > $$name.log || { cat $$name.log; exit 1; }; \
 	  sed -n "s/^\(output\|sink\|[a-z]*_x[a-z0-9_]*\) = \(.*\)$$/$$corner \1 = \2/p" $$name/spec/op_points/*/run.log > $$name.txt; \
 	  echo "$$name.txt: $$(wc -l < $$name.txt) figures"; \
 	done

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and its fix. Figures come from the schematic netlists (no layout is extracted). "Full run" means ``signoff run signoff/budrail.toml`` on the netlist as it stood after the change named, and "crossings" means ``make crossings``. Runs on netlists that were changed again are not in the history; the change is described so that it can be repeated.
+Each note is a failure met while building Budrail, with its cause and its fix. "Full run" means ``signoff run signoff/budrail.toml`` on the netlist as it stood after the change named, "crossings" means ``make crossings``, and "bench at X" means ``signoff sim`` of that one bench at corner X. Figures of the first cut come from the schematic netlists. From the drawn core on, the full run simulates the reference, the error amplifier and the well-bias generator from their extracted layout, and a figure says when it is from the schematic instead. Runs on netlists that were changed again are not in the history; the change is described so that it can be repeated.
 
 Pass array leaks at the fast corner
 -----------------------------------
@@ -96,3 +96,66 @@ psrr_1meg was missed at every corner and is now met at the three corners with li
 4. Tail 2.5 uA and fold sources 3 uA at light load, so that the capacitor can shrink to 4.2 pF at the same light-load margin: 12.7 dB at slow, 15.0 dB at tt, 16.2 dB at fast (full run). With 5 pF, needed for 45 degrees at the cold crossings, it is 11.4, 13.7 and 14.9 dB.
 5. The added fold sources in triode shunted about 70% of the input-pair signal current away from the cascodes at 10 mA (VSD 0.14 V against 0.31 V of VDsat at slow), which held the crossover at 3.7 to 5.7 MHz. They are now 40 um in 10 um fingers, PCAS falls with the sense current (1/8 of it into a 2 um by 4 um diode), and the cascodes are 20 um in two fingers: 18.9 dB at slow, 20.1 dB at tt, 20.3 dB at fast (full run), with the crossover at 8.6 to 10.2 MHz at 10 mA. The fold sources still sat 40 mV inside triode at slow.
 6. A quarter of the sense current into the PCAS diode instead of an eighth, so PCAS falls to VIN - 0.86 V at 10 mA and the fold sources are 45 mV above VDsat at slow: 20.4 dB at slow, 21.1 dB at tt, 20.8 dB at fast (full run). The row is met at the three corners, with little room. At the hot low-supply crossings it is still missed (17.4 dB at ss_hot_low, 18.7 and 18.8 dB at sf_hot_low and fs_hot_low), and those cases are listed in signoff/pending.
+
+NMOS mirror out of saturation at full load
+------------------------------------------
+
+With NCAS fixed by 1 uA in a long diode, the NMOS mirror (XMN3, XMN4) had 136 mV across it against 162 mV of VDsat at slow and 10 mA, where it carries 37 uA, and over 30 mismatch samples psrr_1k at slow spanned 39.05 to 45.28 dB. A fixed NCAS cannot serve both ends of the load range. The mirror current grows from about 2 uA to 55 uA with the adaptive bias, and at 85 C and 10 mA VGS of XMN3 (the MIRROR node, about 0.35 V at fast) is too small for XMN3 and the mirror-side cascode XMN5 both to saturate. The attempts (bench at tt, slow, fast and ss_hot_low, schematic):
+
+1. A share of the sense current into the NCAS diode, with a wider mirror (32 um, L = 1 um): VGS of XMN3 fell to 0.24 V, XMN5 was crushed (24 mV across it at ss_hot_low) and VOUT rose to 0.818 V at fast. Taken back.
+2. The mirror at 16 um by 2 um again, cascodes of 48 um, and the NCAS share at 0.9 uA: XMN4 saturated everywhere at 10 mA (36 mV spare at slow), psrr_1k 48.6 dB at slow, but VOUT at fast and 0.1 mA still 0.816 V.
+3. A self-cascode mirror (gates of XMN3 to XMN6 on MIRROR, no NCAS): psrr_1k fell to 26.5 to 30 dB at every corner, because the bottom devices in triode leave little output resistance. Taken back.
+4. The fixed part of NCAS cut to 0.25 uA and the sense share raised (XMPNA, 0.7 um by 2 um, about 0.9 uA at 10 mA): at 10 mA XMN4 has 49 mV (slow) to 104 mV (fast) above VDsat, psrr_1k is 43.4 to 49.7 dB and over 30 samples at slow and ss_hot_low it stays above 44.9 dB (full run).
+
+Note that XMN5 still leaves saturation at 10 mA at the hot corners. The mirror side is then a plain diode, which costs nothing in gain, because only the output side (XMN4, XMN6) sets the output resistance.
+
+VOUT high at fast and 0.1 mA
+----------------------------
+
+At fast and 0.1 mA the gate sits 0.2 V below VIN, where the pass array passes the 0.59 mA of load, divider and bleeder. VOUT was 0.815 V there, and 0.827 V with a 3-sigma input offset. The operating point showed two causes. NCAS held XMN4 at 0.41 V of VDS while XMN3, with XMN5 crushed, had only 0.157 V, and the lv NMOS at 85 C loses about 15% of its current to that difference, so the input pair had to make up 1 uA. The fixed fold source XMF2 also sat in triode (0.18 V across it against 0.20 V of VDsat), because the output cascode runs in triode so close to VIN.
+
+Fixed fold sources four times wider (24 um, with the IBIAS diode family scaled to keep 3 uA) moved VOUT only from 0.8162 to 0.8153 V (regulation bench at fast). The lower fixed NCAS of the note above brought XMN4's VDS close to XMN3's at light load and VOUT to 0.8096 V at fast, 0.8089 V at sf_hot_high, with a worst sample of 0.818 V. Both changes are kept. The vout rows at three sigma now hold at every locked corner (full run).
+
+Sense fingers and the mirror ratio
+----------------------------------
+
+The sense device became four separate 2 um fingers (1/62.5 of the array, the pass finger width) instead of one 1 um finger, so its threshold mismatch averages. Its diode XMNS was first made 32 um in two 16 um fingers, and the adaptive tail fell from 81 to 58 uA at slow and 10 mA, although the width ratio was kept. The 4 um fingers of the mirrors that XMNS feeds do not scale with the 16 um ones in the kit's narrow-width model. XMNS is now 32 um in eight 4 um fingers, and the adaptive currents are back within 3% (op runs at four corners).
+
+Supply rejection at 1 MHz, hot and at 1.08 V
+--------------------------------------------
+
+At ss_hot_low the rejection at 1 MHz was 17.4 dB. The pass array has only 0.28 V across it there, just above its VDsat of 0.27 V, so its gds (10.0 mS) is a sixth of its gm (63.7 mS), and the loop has to cancel that ripple current with the little gain it has at 1 MHz. The weak-inversion input pair also loses gm as it gets hot. The psrr bench now prints the pass array's gm, gmb, gds and VSD. The attempts (psrr bench, schematic):
+
+1. NCAS following the mirror current and the four sense fingers: 17.4 dB (no change).
+2. Input pair from 10 to 30 um: 20.6 dB, the crossover at 10 mA from 7.5 to 10.4 MHz. The margin at 0.1 mA fell to 46.6 degrees at ff_cold_low.
+3. Input pair 40 um and a 5.5 pF Miller capacitor: 20.6 dB, 48.3 degrees at ff_cold_low and 0.1 mA, but 49.2 degrees at 10 mA there.
+4. 150 pass units instead of 125: 19.7 dB, gds only fell to 9.4 mS and the gate got slower. Taken back.
+5. A 1 pF cap_cmim from VIN into FOLD2, to push the gate after VIN: 20.7 dB, too small to matter. Taken back.
+6. Adaptive tail a third larger: 22.5 dB, but 40.5 degrees at ff_cold_low and 10 mA and 43.2 degrees at 0.1 mA. With a sixth more tail: 21.6 dB and 44.6 degrees at ff_cold_low and 10 mA.
+
+The margin at 10 mA was lost to a pole in the feedback path. The divider's 18.75 kOhm Thevenin resistance and the 40 um input pair (with the tap wiring) make a pole near 34 MHz, against a crossover of 21 MHz at ff_cold_low. A 0.75 pF cap_cmim across the top of the divider (VOUT to FB) matches the time constant of the lower part, so the divider is flat through the crossover. With it and the sixth more tail the margin at 10 mA is 58 degrees at ff_cold_low and 60 degrees at slow, the light-load margin 47.7 degrees at ff_cold_low, and the rejection at 1 MHz 21.7 dB at ss_hot_low. The capacitor is a change to the loop and was reviewed (doc/design_review.rst).
+
+Replica sink headroom
+---------------------
+
+The replica current sink of the well-bias generator had 28.6 mV above VDsat at slow. Its VDS is VIN less one junction voltage less one VSG of the level shift, both set by the replica current, so sizing the sink cannot help (wider sink: 29.2 mV; level shift at L = 0.13 um: 5.3 mV; at 0.7 um: 23.0 mV; level shift and driver three times wider: 57.4 mV, at three times the driver area). Halving the replica current and the driver's standing current lowers the junction voltage and the VSG together, by about kT/q ln 2 times their slope factors: 63.0 mV at slow and at least 81 mV at every crossing, with the forward bias 14 to 31 mV lower and the well current halved (well_current bench at 17 corners). The project row now asks for 50 mV.
+
+Device probes on the extracted core
+-----------------------------------
+
+The start-up bench read the reference current from the PMOS diode of the amplifier (@n...xmpb[ids]), and the well-current bench read the headroom of three devices of the well-bias generator in the same way. Extraction renames devices, so the block benches of the analog configurations stopped with an ngspice error. The start-up bench now wires the blocks itself with a 0 V meter in IEA. The well-current bench copies each transistor whose headroom it reports (the replica sink, the driver and its source) at the terminal voltages of the real one, through behavioural sources that draw no current; the copies read the same figures as the device probes did (62.97 mV at slow). A test checks that each copy has the sizes of its original.
+
+Layout of the replica and the bypass
+------------------------------------
+
+Magic gives the whole junction area of a net to the lowest device whose source and drain are both on that net and as = 0 to the rest. In the first draft the replica units (source, drain and gate on VIN) took 119 um2 of junction instead of about 23 um2, which halved the pass-well current in the extracted run. The VIN mirror of the generator and its dummies now sit below the replica, so the area lands on a dummy. The 12 pF bypass is drawn as two 45 um by 90 um MIM units, because one MIM may not exceed 5625 um2 (MIM.g).
+
+Spacing between two wide lines
+------------------------------
+
+While testing our own rule script, the kit's KLayout form of M1.e did not flag two 0.5 um Metal1 lines 0.21 um apart, although it flags a wide line beside a narrow one at that space (``klayout -b`` on the deck's own rule). Its spacing check runs with shielding, which hides the edge pair when both lines are wide. layout/rules.py measures the space with shielding off and has a test for that case. The drawn core has no such pair (smallest wide-line space 1.27 um).
+
+Light-load margin with the passives at their low corner
+-------------------------------------------------------
+
+At sf, -20 C, 1.08 V with resistors and capacitors at their low corner (a crossing not run before, now sf_cold_low_bcs in design/crossings.toml) the margin at 0.1 mA was 43.98 degrees, 44.34 at the gate (stability bench, extracted core). The low capacitor corner shrinks the Miller capacitor, so the light-load crossover (1.54 MHz) moves toward the output pole. The fixed tail was cut from 2.5 to 2 uA (XMT 2 um), which lowers the input pair's gm at light load and leaves the adaptive part, and so the 10 mA loop, as it was: 46.50 degrees (46.98 at the gate) there, 48.21 degrees at ff_cold_low, psrr_1meg 21.46 dB at ss_hot_low and at least 21.32 dB over 30 samples, vout_3sigma_light 0.8127 V at fast (benches at those corners, extracted core).

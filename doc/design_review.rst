@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 20
      - At fast and 0.1 mA GATE sits at VIN - 0.205 V, where the output cascode has 28 mV across it against 169 mV for saturation, so VOUT carries about 15 mV of built-in error (0.815 V). With VREF raised by 9.45 mV to stand for a 3-sigma offset, VOUT is 0.827 V at fast and at sf, 85 C, 1.32 V. The row passes on 30 samples, whose worst is about 2 sigma. Two fold-source PMOS need about 0.2 V at 85 C, so the output cannot stay saturated above VIN - 0.2 V.
      - serious
-     - Not fixed yet. A 2700 um bleeder (0.813 V) or a halved PCAS bias current (0.813 V) did not close it. Candidates: an output branch that stays saturated near VIN - 0.2 V at light load, or a mirror side that sees the same voltage as the output side at the top, so the built-in error cancels. Listed in signoff/pending.
-     - vout, 30 samples at every corner; make crossings (sf_hot_high)
+     - Fixed with case 25. A 2700 um bleeder (0.813 V) or a halved PCAS bias current (0.813 V) did not close it. The mirror side now sees about the voltage of the output side at light load (design notes).
+     - vout_3sigma_light, _mid and _full at tt, slow and fast; vout at sf_hot_high
    * - 21
      - sf at 85 C and 1.32 V is as bad for vout as fast (0.814 V nominal) and was in neither the locked corners nor the crossings, which ran sf only at 1.08 V.
      - minor
@@ -122,3 +122,63 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - The datasheet states the hot figures. The specification limits the quiescent current at tt only (54.7 uA).
      - quiescent at tt; make crossings records the quiescent current at every crossing
+   * - 23
+     - The crossings were run and judged by a runner of our own (tools/crossings.py), not by signoff, and no crossing was held in CI, although the least margins of the design (rejection at 1 MHz, load step, VOUT) lie at crossings.
+     - serious
+     - design/crossings.toml includes signoff/budrail.toml and adds the crossings as ``[[corner]]`` entries, and ``make crossings`` runs it. ss_hot_low and sf_hot_high are corners of signoff/budrail.toml, so CI holds every row there. The own runner was removed.
+     - every row at ss_hot_low and sf_hot_high; make crossings (doc/crossings.md)
+   * - 24
+     - Rejection at 1 MHz had 0.4 dB of room at slow and was missed at five hot crossings (17.4 dB at ss_hot_low). At ss_hot_low the pass array has 0.28 V across it, gds is a sixth of gm, and the weak-inversion input pair has lost gm to temperature.
+     - blocking
+     - Input pair 40 um, adaptive tail a sixth larger, and a 0.75 pF capacitor across the top of the divider to keep the margin at 10 mA (case 30). 21.7 dB at ss_hot_low on the schematic, 23 to 25 dB at the locked corners. The psrr bench prints gm, gmb, gds and VSD of the pass array.
+     - psrr at five corners; psrr_1meg_samples (30 samples at slow and ss_hot_low); make crossings
+   * - 25
+     - VOUT at three sigma: at fast and 0.1 mA the output cascode and a fold source sat in triode and XMN3 and XMN4 had 0.16 V and 0.41 V of VDS, which left 15 mV of built-in error (0.827 V with a 3-sigma offset).
+     - serious
+     - Fixed fold sources in weak inversion and a lower fixed NCAS at light load: 0.8096 V nominal at fast and a worst sample of 0.818 V.
+     - vout_3sigma_light, _mid and _full (mean and three sigma over 30 samples) at tt, slow and fast
+   * - 26
+     - The well current and the forward bias depend on the replica against the pass units, and the amplifier and the well bias on the reference current, but none of them was run with mismatch.
+     - serious
+     - Rows over 30 samples: every sample of well_ua under 2 uA (0.11 to 0.41 uA seen), forward_v within 0.35 to 0.75 V, iref_ua within 1.2 to 3.0 uA (1.49 to 2.70 uA seen).
+     - well_current_samples, well_forward_bias_samples, reference_current_samples at tt, slow and fast
+   * - 27
+     - The replica current sink had 28.6 mV above VDsat at slow, before extraction and mismatch.
+     - serious
+     - Replica current and driver standing current halved: 63.0 mV at slow, at least 81 mV at the crossings, 57.5 mV in the worst of 30 samples at slow. The project row asks for 50 mV.
+     - well_replica_headroom at five corners; make crossings
+   * - 28
+     - NCAS was fixed while the mirror current grows from 2 to 45 uA with the load. At slow and 10 mA XMN4 had 136 mV across it against 162 mV of VDsat, and psrr_1k spanned 39.05 to 45.28 dB over 30 samples at slow.
+     - blocking
+     - NCAS takes a share of the sense current. At 10 mA XMN4 is 49 mV (slow) to 104 mV (fast) above VDsat, and psrr_1k is at least 44.9 dB over 30 samples at slow and ss_hot_low.
+     - psrr_1k_samples at slow and ss_hot_low; psrr_1k at five corners
+   * - 29
+     - The sense unit was one 1 um finger at minimum length (about 6 mV of threshold sigma), so the adaptive currents spread by about 4% per sigma at 10 mA. psrr_1meg at slow spanned 19.60 to 20.86 dB over 30 samples and the load step at ss_hot_low overshot by up to 60.3 mV.
+     - serious
+     - Four separate 2 um sense fingers (1/62.5), the sense diode eight times wider in 4 um fingers so the adaptive currents are kept.
+     - psrr_1meg_samples at slow and ss_hot_low; undershoot_samples and overshoot_samples (30 samples at ss_hot_low)
+   * - 30
+     - With the 0.75 pF divider capacitor, the margin at 0.1 mA is 43.98 degrees (44.34 at the gate) at sf, -20 C, 1.08 V with resistors and capacitors at their low corner, a crossing that was not run; sf_cold_low with typical passives gives 45.08 degrees.
+     - serious
+     - Fixed tail from 2.5 to 2 uA (XMT 2 um), which lowers the light-load crossover: 46.50 degrees (46.98 at the gate) at that crossing and 48.21 degrees at ff_cold_low, on the extracted core. The crossing is a corner of design/crossings.toml (sf_cold_low_bcs). psrr_1meg at ss_hot_low went from 21.49 to 21.46 dB.
+     - stability, bench at sf_cold_low_bcs and ff_cold_low; make crossings
+   * - 31
+     - The margin at 10 mA rests on the divider capacitor: 54.3 degrees at ff, -20 C, 1.32 V with it and 38.8 degrees without. A capacitor 20% high or low gives 54.0 to 54.3 degrees.
+     - minor
+     - None needed. The capacitor is a cap_cmim of the divider, so it is in every regulator run and follows the capacitor corners of the crossings.
+     - stability at five corners; make crossings (tt_cap_wcs, tt_cap_bcs and the bcs corners)
+   * - 32
+     - The comment on NCAS claimed no built-in offset at fast and 0.1 mA. XMN4 still has 105 mV more VDS than XMN3 there, FB sits 5.7 mV above VREF and VOUT is 0.8077 V (0.8125 V at mean plus three sigma).
+     - minor
+     - Comment corrected to about 6 mV. The figure is inside the VOUT rows.
+     - vout_3sigma_light at fast
+   * - 33
+     - Devices at the edge of saturation: the output cascode XMC2 is in triode at 0.1 mA at hot and fast corners, XMN6 is 8 mV into triode at ss_hot_low and 10 mA, and the pass array keeps 10 to 14 mV above VDsat at 85 C and 1.08 V.
+     - minor
+     - None. The rows that these devices set (psrr_1k, psrr_1meg, vout) are met at those corners, over 30 samples where rows ask for it. design/sizes.md notes each device whose VDS is below VDsat.
+     - psrr_1k_samples and psrr_1meg_samples at ss_hot_low; vout rows at fast
+   * - 34
+     - A 1 us supply ramp at ff, 85 C, 1.08 V into 8 kOhm overshoots VOUT by 72 mV. The specification asks for ramps of 10 us to 1 ms, where the overshoot rows are met.
+     - minor
+     - None. The datasheet states the ramp range.
+     - startup at ramp_us 10 and 1000

@@ -469,26 +469,19 @@ def error_amp():
         return pmos({"A": "XMF1A", "B": "XMF2A", "X": "dummy"}[key], {"A": "FOLD1", "B": "FOLD2", "X": "VIN"}[key],
                     "VIN" if key == "X" else "PSENSE", "VIN", "8u", "1u")
 
-    def pair(key):
+    def matched(key, first, second, width, length):
         if key == "X":
-            return nmos("dummy", "VSS", "VSS", "VSS", "10u", "0.5u")
-        if key == "A":
-            return nmos("XM1", "FOLD1", "FB", "TAIL", "10u", "0.5u")
-        return nmos("XM2", "FOLD2", "VREF", "TAIL", "10u", "0.5u")
+            return nmos("dummy", "VSS", "VSS", "VSS", width, length)
+        return nmos(*(first if key == "A" else second), width, length)
+
+    def pair(key):
+        return matched(key, ("XM1", "FOLD1", "FB", "TAIL"), ("XM2", "FOLD2", "VREF", "TAIL"), "10u", "0.5u")
 
     def cascode(key):
-        if key == "X":
-            return nmos("dummy", "VSS", "VSS", "VSS", "16u", "0.5u")
-        if key == "A":
-            return nmos("XMN5", "MIRROR", "NCAS", "SRC1", "16u", "0.5u")
-        return nmos("XMN6", "GATE", "NCAS", "SRC2", "16u", "0.5u")
+        return matched(key, ("XMN5", "MIRROR", "NCAS", "SRC1"), ("XMN6", "GATE", "NCAS", "SRC2"), "16u", "0.5u")
 
     def mirror(key):
-        if key == "X":
-            return nmos("dummy", "VSS", "VSS", "VSS", "8u", "2u")
-        if key == "A":
-            return nmos("XMN3", "SRC1", "MIRROR", "VSS", "8u", "2u")
-        return nmos("XMN4", "SRC2", "MIRROR", "VSS", "8u", "2u")
+        return matched(key, ("XMN3", "SRC1", "MIRROR", "VSS"), ("XMN4", "SRC2", "MIRROR", "VSS"), "8u", "2u")
 
     # bias master, fold sources and cascodes in the VIN well
     groups = [
@@ -511,7 +504,7 @@ def error_amp():
             Bar(),
             Row([nmos("XMNS", "SENSE", "SENSE", "VSS", "32u", "1u", 8), nmos("XMTA", "TAIL", "SENSE", "VSS", "14u", "1u"),
                  nmos("XMSF", "PSENSE", "SENSE", "VSS", "3u", "1u"), nmos("XMNB", "NBIAS", "NBIAS", "VSS", "2u", "2u"),
-                 nmos("XMT", "TAIL", "NBIAS", "VSS", "2.5u", "2u"), nmos("XMPCA", "PCAS", "SENSE", "VSS", "1u", "1u"),
+                 nmos("XMT", "TAIL", "NBIAS", "VSS", "2u", "2u"), nmos("XMPCA", "PCAS", "SENSE", "VSS", "1u", "1u"),
                  nmos("XMNPC", "PCAS", "NBIAS", "VSS", "1u", "2u"), nmos("XMNC", "NCAS", "NCAS", "VSS", "0.5u", "8u")]),
         ]),
     ]

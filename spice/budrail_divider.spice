@@ -21,4 +21,10 @@ XMBL VOUT TAP1 VSS VSS sg13_lv_nmos w=1800u l=0.5u ng=180
 
 * tap wire to the amplifier input
 XCWF FB VSS cparasitic c=20f
+
+* feed-forward capacitor, 0.75 pF
+* With XR1 and XR2 it matches the time constant of the lower part and the input
+* capacitance of the 40 um pair, so FB stays 0.75 VOUT through the 10 mA crossover
+* (about 20 MHz); without it the phase margin at 10 mA falls to 39 degrees at ff, -20 C.
+XCFF VOUT FB cap_cmim w=22.4u l=22.4u
 .ends budrail_divider

@@ -11,7 +11,7 @@ XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
 * VIN - 0.57 V at light load to VIN - 0.86 V at 10 mA and the fold sources keep their
 * headroom. NCAS takes a smaller share, so it rises with the mirror current and the
 * mirror stays saturated at 10 mA, while at light load it sits low enough for XMN4
-* to see about the VDS of XMN3 (no built-in offset at fast and 0.1 mA).
+* to see about the VDS of XMN3 (about 6 mV of built-in offset left at fast and 0.1 mA).
 XMPCA PCAS SENSE VSS VSS sg13_lv_nmos w=1u l=1u       ; 1/4 of the sense current
 XMNPC PCAS NBIAS VSS VSS sg13_lv_nmos w=1u l=2u       ; 1 uA
 XMPC PCAS PCAS VIN VIN sg13_lv_pmos w=2u l=4u         ; long diode, 1.2 to 5.7 uA
@@ -19,8 +19,8 @@ XMPNC NCAS IBIAS VIN VIN sg13_lv_pmos w=2u l=2u       ; 0.25 uA
 XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=8u       ; long, so NCAS moves 0.1 V for 1 uA
 XMPNA NCAS PSENSE VIN VIN sg13_lv_pmos w=0.7u l=2u      ; about 0.9 uA at 10 mA
 
-* tail, 2.5 uA at light load
-XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=2.5u l=2u
+* tail, 2 uA at light load
+XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
 
 * input pair
 * FB drives the mirror side, so a rising VOUT raises GATE.

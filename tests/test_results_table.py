@@ -59,3 +59,16 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("# no table here\n")
     with pytest.raises(ValueError):
         results_table.update(readme, ["| a |"], "stamp")
+
+
+def test_three_sigma_rows_count_at_their_corner_and_a_drawn_core_is_named():
+    values = [("vout", "tt, 3sigma of 30 samples", 0.797, "schematic"),
+              ("vout", "tt, 3sigma of 30 samples", 0.807, "schematic"),
+              ("vout", "fast, 3sigma of 30 samples", 0.8125, "schematic")]
+    lines = results_table.table([BAND], values, drawn=["budrail_error_amp"])
+    assert "| vout | 0.775 to 0.825 V | 0.807 | 0.8125 at fast, 3sigma of 30 samples | met | extracted core |" in lines
+
+
+def test_drawn_cells_of_the_project_configuration():
+    assert set(results_table.drawn_cells(ROOT / "signoff" / "budrail.toml")) == {
+        "budrail_reference", "budrail_error_amp", "budrail_well_bias"}

@@ -24,6 +24,26 @@ def read_rows(configuration):
     return rows
 
 
+def drawn_cells(configuration):
+    """Cells that a configuration simulates from their layout, in the files it includes too."""
+    data = tomllib.loads(Path(configuration).read_text())
+    include = data.get("include")
+    cells = []
+    for path in [include] if isinstance(include, str) else include or []:
+        cells += drawn_cells(ROOT / path)
+    return cells + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def corner_of(where):
+    """Corner name at the start of a where field ("tt iload=0.01", "fast, 3sigma of 30 samples")."""
+    return where.replace(",", " ").split()[0]
+
+
+def source(netlist, drawn):
+    """signoff calls a run "schematic" while any block is; with a drawn core that run has the core extracted."""
+    return "extracted core" if drawn and netlist == "schematic" else netlist
+
+
 def read_values(path):
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -63,16 +83,16 @@ def limit_text(row):
     return f"at most {row['max']} {unit}".strip()
 
 
-def table(rows, values):
+def table(rows, values, drawn=()):
     lines = ["| Row | Limit | Typical | Worst corner | Status | Source |", "|---|---|---|---|---|---|"]
     for row in rows:
         entries = [(where, value) for name, where, value, _ in values if name == row["name"]]
-        sources = sorted({netlist for name, _, _, netlist in values if name == row["name"]})
+        sources = sorted({source(netlist, drawn) for name, _, _, netlist in values if name == row["name"]})
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if not entries:
             lines.append(f"| {name} | {limit_text(row)} | | | not measured | |")
             continue
-        typical = [(where, value) for where, value in entries if where.split()[0] == "tt"]
+        typical = [(where, value) for where, value in entries if corner_of(where) == "tt"]
         typical_text = f"{worst(row, typical)[0]:.4g}" if typical else ""
         value, where = worst(row, entries)
         met = all(margin(row, value) >= 0 for _, value in entries)
@@ -100,12 +120,15 @@ def main():
     try:
         values = read_values(args.values)
         rows = read_rows(args.config)
+        drawn = drawn_cells(args.config)
         when = datetime.datetime.fromtimestamp(Path(args.values).stat().st_mtime, datetime.timezone.utc)
-        stamp = (f"Figures from `signoff run {args.config}` on {when:%Y-%m-%d %H:%M} UTC, "
-                 "on the schematic netlists (no layout is extracted yet). Typical is the worst "
-                 "value at tt, and the worst corner is the value nearest to or furthest past a limit.")
-        update(args.readme, table(rows, values), stamp)
-    except (OSError, ValueError) as error:
+        netlists = (f"with {', '.join(drawn)} simulated from their extracted layout and the other blocks "
+                    "from their schematics" if drawn else "on the schematic netlists")
+        stamp = (f"Figures from `signoff run {args.config}` on {when:%Y-%m-%d %H:%M} UTC, {netlists}. "
+                 "Typical is the worst value at tt, and the worst corner is the value nearest to or "
+                 "furthest past a limit (for a three-sigma row, mean plus or minus three sigma).")
+        update(args.readme, table(rows, values, drawn), stamp)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     return 0

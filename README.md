@@ -2,7 +2,7 @@
 
 Budrail is a capacitor-less 0.8 V low-dropout regulator for IHP SG13G2. It feeds the analog rail of a wearable ECG and EEG front end from a noisy 1.08 to 1.32 V supply, delivers up to 10 mA into 200 pF of on-chip cap_cmim, and is meant to reject supply ripple by 20 dB out to 1 MHz. The pass PMOS runs with its n-well forward biased below VIN, which lowers its threshold and raises gm and gmb. The forward bias comes from a replica p+/n-well junction held at a fixed current, so it follows temperature instead of being a fixed 0.5 V.
 
-Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. This first cut is schematic only. The control core is not drawn yet, and the numpy model is not built yet.
+Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. The pass array, the divider and the 200 pF output capacitor stay schematic. The numpy model is not built yet.
 
 ## Block diagram
 
@@ -24,16 +24,16 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 |---|---|---|
 | budrail | spice/budrail.spice | top level: the five blocks and 200 pF of cap_cmim on VOUT |
 | budrail_reference | spice/budrail_reference.spice | beta-multiplier current reference on rppd with start-up, sinks 2 uA (IEA) and 1 uA (IWELL) |
-| budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail and fold sources adapted from SENSE, Miller capacitor from VOUT to GATE |
-| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, a 1/500 sense unit and a gate-to-VIN capacitor |
-| budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 50 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
-| budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, and a weak-inversion bleeder on VOUT that follows the pass leakage |
+| budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail, fold sources and both cascode biases adapted from SENSE, 5.5 pF Miller capacitor from VOUT to GATE |
+| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5) and a gate-to-VIN capacitor |
+| budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 25 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
+| budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, a 0.75 pF capacitor across the top segments, and a weak-inversion bleeder on VOUT that follows the pass leakage |
 
 The design is explained in doc/datasheet.rst, the failures met on the way in doc/design_notes.rst, and the findings of the plan review with their covering runs in doc/design_review.rst.
 
 ## Results
 
-Each row of the specification is run by `signoff` at the three locked corners (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), with 30 fixed-seed mismatch samples for the vout row. The rows below the specification's own come from signoff/budrail.toml and hold the bias blocks inside a range. A row that is missed is listed with its reason in signoff/pending, and doc/crossings.md gives the same benches at the crossings of the ranges (outside CI).
+Each row of the specification is run by `signoff` at the three locked corners (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C) and at the two crossings that signoff/budrail.toml adds (ss_hot_low, sf_hot_high), with 30 fixed-seed mismatch samples for the vout row. The rows below the specification's own come from signoff/budrail.toml. They hold the bias blocks inside a range and repeat the loop, VOUT and bias rows over 30 mismatch samples. A row that is missed is listed with its reason in signoff/pending, and doc/crossings.md gives the same benches at thirteen more crossings of the ranges (outside CI). The Source column says whether a figure comes from the schematic or from the extracted core.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
@@ -71,17 +71,22 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 23:17 UTC, on the 
 
 ## Tools and commands
 
-`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest.
+`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, pytest, gdstk, klayout) with pip.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the eight regulator benches at the typical corner and prints their figures |
-| `make check` | runs the tests (pytest), then `signoff run signoff/budrail.toml`, then prints signoff/pending; CI calls this through .ci/run |
-| `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator, then writes design/sizes.md |
-| `make crossings` | runs the benches at the crossing corners and writes doc/crossings.md |
+| `make sim` | draws the core, then runs the eight regulator benches at the typical corner and prints their figures |
+| `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending; CI calls this through .ci/run |
+| `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
+| `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
+| `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
 | `make datasheet` | rewrites the results table above and the curves in doc/plots/ from the last sign-off run (needs matplotlib) |
 
-`make layout` and `make model` fail with a message until the drawn core and the model exist.
+`make model` fails with a message until the model exists.
+
+## Verification
+
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. Planted faults are a compensation capacitor returned to the wrong node (caught by phase_margin) and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
 
 ## Files
 
@@ -89,8 +94,9 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 23:17 UTC, on the 
 |---|---|
 | spice/ | the blocks and the top level |
 | benches/ | the eight regulator testbenches, benches/measure.py (their figures), and the block benches in benches/blocks/ |
-| design/ | gm/ID sweep decks and the sizing script |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| tools/ | ngrun.py (one deck at any corner, outside signoff), the crossings runner, the results-table writer |
-| tests/ | pytest suite, with inputs written here in tests/cases/ |
+| layout/ | core.py (the drawn core), rules.py (our own LU.b and wide-metal spacing check), the corners of the analog configurations |
+| design/ | gm/ID sweep decks, the sizing script, design/sizing.toml and the crossings configuration design/crossings.toml |
+| signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
+| tools/ | the results-table writer, the crossings report writer and the datasheet plots |
+| tests/ | pytest suite, with inputs written here in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review table, crossings report |

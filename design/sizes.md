@@ -6,94 +6,95 @@ Each row is one transistor at the operating point it shows in an op run of the w
 
 | Run | Corner | Load | VOUT (V) |
 | --- | --- | --- | --- |
-| op_tt_10m.txt | tt | 10 mA | 0.8017 |
-| op_tt_0.1m.txt | tt | 100 uA | 0.8052 |
-| op_ss_hot_low_10m.txt | ss_hot_low | 10 mA | 0.8003 |
+| op_tt_10m.txt | tt | 10 mA | 0.8008 |
+| op_tt_0.1m.txt | tt | 100 uA | 0.8019 |
+| op_ss_hot_low_10m.txt | ss_hot_low | 10 mA | 0.8000 |
 
 ## Error amplifier
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMPB | 10 mA | tt | 2 | 1.99 uA | 0.488 | 0.000 | 11.44 | 11.5 | 4.11 | 4 | 0.97 | PMOS bias diode, moderate inversion so the fold sources track it | table VDS 0.4 |
-| XMPN | 10 mA | tt | 2 | 2.02 uA | 0.875 | 0.000 | 11.42 | 11.5 | 4.14 | 4 | 0.97 | copy of XMPB into the NMOS bias diode | table VDS 0.6 |
-| XMNB | 10 mA | tt | 2 | 2.02 uA | 0.325 | 0.000 | 14.46 | 14.5 | 1.93 | 2 | 1.04 | NMOS bias diode for the tail and PCAS | table VDS 0.4, 2 um fingers against 10 um swept |
-| XMNPC | 10 mA | tt | 2 | 957 nA | 0.338 | 0.000 | 14.68 | 14 | 0.83 | 1 | 1.20 | copy of XMNB into the PCAS diode | table VDS 0.4, 1 um fingers against 10 um swept |
-| XMPCA | 10 mA | tt | 1 | 4.75 uA | 0.338 | 0.000 | 10.31 | 10 | 0.88 | 1 | 1.14 | sense copy into the PCAS diode, lowers PCAS as the fold current grows | table VDS 0.4, 1 um fingers against 10 um swept |
-| XMPC | 10 mA | tt | 4 | 5.7 uA | 0.862 | 0.000 | 3.68 | 3.7 | 2.19 | 2 | 0.91 | long diode in strong inversion, PCAS falls as the sense share grows | table L 2, W scaled by 2, table VDS 0.6, 2 um fingers against 5 um swept |
-| XMPNC | 10 mA | tt | 2 | 1.06 uA | 0.680 | 0.000 | 11.38 | 11.5 | 2.16 | 2 | 0.93 | copy of XMPB into the NCAS diode | table VDS 0.6, 2 um fingers against 5 um swept |
-| XMNC | 10 mA | tt | 8 | 1.06 uA | 0.520 | 0.000 | 6.17 | 6 | 0.46 | 0.5 | 1.09 | long diode, strong inversion to set NCAS one VDsat above the mirror | table L 2, W scaled by 4, table VDS 0.6, 0.5 um fingers against 10 um swept |
-| XMT | 10 mA | tt | 2 | 2.5 uA | 0.234 | 0.000 | 14.50 | 14.5 | 2.44 | 2.5 | 1.02 | fixed tail at the XMNB density | 2.5 um fingers against 10 um swept |
-| XM1 | 10 mA | tt | 0.5 | 42.3 uA | 0.676 | 0.234 | 13.79 | 13.5 | 9.28 | 10 | 1.08 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
-| XM1 | 100 uA | tt | 0.5 | 2.76 uA | 0.651 | 0.358 | 27.97 | 28 | 11.98 | 10 | 0.83 | input pair at light load, weak inversion | table VDS 0.6, table VSB 0 |
-| XM2 | 10 mA | tt | 0.5 | 41.7 uA | 0.683 | 0.234 | 13.86 | 13.5 | 9.15 | 10 | 1.09 | input pair at full load, gm for the loop bandwidth | table VDS 0.6, table VSB 0 |
-| XM2 | 100 uA | tt | 0.5 | 2.5 uA | 0.665 | 0.358 | 28.33 | 28 | 10.86 | 10 | 0.92 | input pair at light load, weak inversion | table VDS 0.6, table VSB 0 |
-| XMF1 | 10 mA | tt | 2 | 2.88 uA | 0.290 | 0.000 | 11.45 | 11 | 5.62 | 6 | 1.07 | fixed fold source at the XMPB density | table VDS 0.2 |
-| XMF2 | 10 mA | tt | 2 | 2.87 uA | 0.284 | 0.000 | 11.45 | 11 | 5.62 | 6 | 1.07 | fixed fold source at the XMPB density | table VDS 0.2 |
-| XMC1 | 10 mA | tt | 0.5 | 44.4 uA | 0.538 | 0.290 | 10.42 | 10.5 | 19.17 | 20 | 1.04 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
-| XMC1 | 100 uA | tt | 0.5 | 2.19 uA | 0.824 | 0.191 | 26.53 | 26.5 | 21.84 | 20 | 0.92 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
-| XMC2 | 10 mA | tt | 0.5 | 44.9 uA | 0.255 | 0.284 | 10.06 | 10 | 19.78 | 20 | 1.01 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
-| XMC2 | 100 uA | tt | 0.5 | 2.43 uA | 0.054 | 0.177 | 22.66 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
-| XMN5 | 10 mA | tt | 0.5 | 44.4 uA | 0.195 | 0.177 | 15.97 | - | - | 16 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
-| XMN5 | 100 uA | tt | 0.5 | 2.19 uA | 0.003 | 0.182 | 12.29 | - | - | 16 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
-| XMN6 | 10 mA | tt | 0.5 | 44.9 uA | 0.472 | 0.189 | 15.98 | 16 | 16.33 | 16 | 0.98 | NMOS cascode of the mirror at 40 uA | table VDS 0.4, table VSB 0 |
-| XMN6 | 100 uA | tt | 0.5 | 2.43 uA | 0.657 | 0.312 | 29.70 | 29 | 15.63 | 16 | 1.02 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
-| XMN3 | 10 mA | tt | 2 | 44.4 uA | 0.177 | 0.000 | 9.62 | 9.7 | 15.56 | 16 | 1.03 | mirror diode side, strong inversion at full load for matching | VDS below VDsat |
-| XMN3 | 100 uA | tt | 2 | 2.19 uA | 0.182 | 0.000 | 25.03 | 25 | 16.07 | 16 | 1.00 | mirror diode side at light load |  |
-| XMN4 | 10 mA | tt | 2 | 44.9 uA | 0.189 | 0.000 | 9.73 | 9.7 | 15.72 | 16 | 1.02 | mirror output side, matched to XMN3 | VDS below VDsat |
-| XMN4 | 100 uA | tt | 2 | 2.43 uA | 0.312 | 0.000 | 24.70 | 25 | 17.12 | 16 | 0.93 | mirror output side at light load | table VDS 0.4 |
-| XMNS | 10 mA | tt | 1 | 23 uA | 0.422 | 0.000 | 9.69 | 9.5 | 3.72 | 4 | 1.08 | sense diode, takes the 1/500 copy of the pass current | 4 um fingers against 10 um swept |
-| XMNS | 100 uA | tt | 1 | 380 nA | 0.198 | 0.000 | 28.32 | 28.5 | 4.00 | 4 | 1.00 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
-| XMTA | 10 mA | tt | 1 | 81.6 uA | 0.234 | 0.000 | 8.99 | 9 | 12.70 | 12 | 0.94 | adaptive tail, a copy of the sense current |  |
-| XMTA | 100 uA | tt | 1 | 2.59 uA | 0.358 | 0.000 | 25.94 | 26.5 | 13.69 | 12 | 0.88 | adaptive tail at light load |  |
-| XMSF | 10 mA | tt | 1 | 17.5 uA | 0.621 | 0.000 | 9.62 | 10 | 3.20 | 3 | 0.94 | sense copy into the PMOS diode XMPS | 3 um fingers against 10 um swept |
-| XMSF | 100 uA | tt | 1 | 437 nA | 0.866 | 0.000 | 27.80 | 28.5 | 3.86 | 3 | 0.78 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
-| XMPS | 10 mA | tt | 1 | 17.5 uA | 0.579 | 0.000 | 8.05 | 8 | 7.77 | 8 | 1.03 | PMOS diode of the adaptive fold sources, same density as XMF1A |  |
-| XMPS | 100 uA | tt | 1 | 437 nA | 0.334 | 0.000 | 26.20 | 26.5 | 8.32 | 8 | 0.96 | PMOS diode at light load | table VDS 0.4 |
-| XMF1A | 10 mA | tt | 1 | 83.9 uA | 0.290 | 0.000 | 7.99 | 8 | 44.31 | 40 | 0.90 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
-| XMF1A | 100 uA | tt | 1 | 2.13 uA | 0.191 | 0.000 | 26.03 | 26.5 | 43.72 | 40 | 0.91 | adaptive fold source at light load, weak inversion |  |
-| XMF2A | 10 mA | tt | 1 | 83.7 uA | 0.284 | 0.000 | 7.99 | 8 | 44.24 | 40 | 0.90 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
-| XMF2A | 100 uA | tt | 1 | 2.12 uA | 0.177 | 0.000 | 26.01 | 26.5 | 43.61 | 40 | 0.92 | adaptive fold source at light load, weak inversion |  |
+| XMPB | 10 mA | tt | 2 | 1.99 uA | 0.396 | 0.000 | 18.53 | 18.5 | 15.59 | 16 | 1.03 | PMOS bias diode, weak inversion so the fold sources saturate within 0.15 V |  |
+| XMPN | 10 mA | tt | 2 | 2.04 uA | 0.875 | 0.000 | 18.58 | 18.5 | 15.68 | 16 | 1.02 | copy of XMPB into the NMOS bias diode | table VDS 0.6 |
+| XMNB | 10 mA | tt | 2 | 2.04 uA | 0.325 | 0.000 | 14.42 | 14.5 | 1.95 | 2 | 1.03 | NMOS bias diode for the tail and PCAS | table VDS 0.4, 2 um fingers against 10 um swept |
+| XMNPC | 10 mA | tt | 2 | 963 nA | 0.334 | 0.000 | 14.65 | 14 | 0.84 | 1 | 1.19 | copy of XMNB into the PCAS diode | table VDS 0.4, 1 um fingers against 10 um swept |
+| XMPCA | 10 mA | tt | 1 | 4.82 uA | 0.334 | 0.000 | 10.24 | 10 | 0.89 | 1 | 1.12 | sense copy into the PCAS diode, lowers PCAS as the fold current grows | table VDS 0.4, 1 um fingers against 10 um swept |
+| XMPC | 10 mA | tt | 4 | 5.78 uA | 0.866 | 0.000 | 3.65 | 3.7 | 2.22 | 2 | 0.90 | long diode in strong inversion, PCAS falls as the sense share grows | table L 2, W scaled by 2, table VDS 0.6, 2 um fingers against 5 um swept |
+| XMPNC | 10 mA | tt | 2 | 278 nA | 0.651 | 0.000 | 18.40 | 18.5 | 2.14 | 2 | 0.93 | copy of XMPB into the NCAS diode | table VDS 0.6, 2 um fingers against 5 um swept |
+| XMNC | 10 mA | tt | 8 | 1.26 uA | 0.549 | 0.000 | 5.69 | 6 | 0.55 | 0.5 | 0.91 | long diode, strong inversion to set NCAS one VDsat above the mirror | table L 2, W scaled by 4, table VDS 0.6, 0.5 um fingers against 10 um swept |
+| XMPNA | 10 mA | tt | 2 | 982 nA | 0.651 | 0.000 | 7.79 | 8 | 0.86 | 0.7 | 0.81 | sense share into the NCAS diode, raises NCAS with the mirror current | table VDS 0.6, 0.7 um fingers against 5 um swept |
+| XMT | 10 mA | tt | 2 | 2.01 uA | 0.295 | 0.000 | 14.48 | 14.5 | 1.96 | 2 | 1.02 | fixed tail at the XMNB density | table VDS 0.2, 2 um fingers against 10 um swept |
+| XM1 | 10 mA | tt | 0.5 | 52.9 uA | 0.627 | 0.295 | 20.06 | 20 | 39.60 | 40 | 1.01 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
+| XM1 | 100 uA | tt | 0.5 | 2.82 uA | 0.619 | 0.396 | 30.93 | 30.5 | 51.34 | 40 | 0.78 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
+| XM2 | 10 mA | tt | 0.5 | 52.4 uA | 0.632 | 0.295 | 20.11 | 20 | 39.27 | 40 | 1.02 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
+| XM2 | 100 uA | tt | 0.5 | 2.73 uA | 0.628 | 0.396 | 30.98 | 30.5 | 49.57 | 40 | 0.81 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
+| XMF1 | 10 mA | tt | 2 | 2.96 uA | 0.279 | 0.000 | 18.50 | 18.5 | 23.95 | 24 | 1.00 | fixed fold source at the XMPB density | table VDS 0.2 |
+| XMF2 | 10 mA | tt | 2 | 2.96 uA | 0.273 | 0.000 | 18.50 | 18.5 | 23.94 | 24 | 1.00 | fixed fold source at the XMPB density | table VDS 0.2 |
+| XMC1 | 10 mA | tt | 0.5 | 52.7 uA | 0.536 | 0.279 | 9.70 | 10.5 | 22.75 | 20 | 0.88 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
+| XMC1 | 100 uA | tt | 0.5 | 2.67 uA | 0.822 | 0.185 | 25.67 | 26.5 | 26.62 | 20 | 0.75 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
+| XMC2 | 10 mA | tt | 0.5 | 53 uA | 0.272 | 0.273 | 9.40 | 10 | 23.35 | 20 | 0.86 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
+| XMC2 | 100 uA | tt | 0.5 | 2.76 uA | 0.062 | 0.175 | 22.53 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
+| XMN5 | 10 mA | tt | 0.5 | 52.7 uA | 0.140 | 0.246 | 20.80 | - | - | 48 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
+| XMN5 | 100 uA | tt | 0.5 | 2.67 uA | 0.027 | 0.167 | 29.18 | - | - | 48 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
+| XMN6 | 10 mA | tt | 0.5 | 53 uA | 0.396 | 0.259 | 20.99 | 21 | 49.59 | 48 | 0.97 | NMOS cascode of the mirror at 53 uA, wide so GATE reaches 0.45 V at slow | table VSB 0 |
+| XMN6 | 100 uA | tt | 0.5 | 2.76 uA | 0.757 | 0.205 | 31.06 | 30.5 | 50.11 | 48 | 0.96 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
+| XMN3 | 10 mA | tt | 2 | 52.7 uA | 0.246 | 0.000 | 9.34 | 9.7 | 18.46 | 16 | 0.87 | mirror diode side, strong inversion at full load for matching |  |
+| XMN3 | 100 uA | tt | 2 | 2.67 uA | 0.167 | 0.000 | 24.09 | 25 | 19.88 | 16 | 0.80 | mirror diode side at light load |  |
+| XMN4 | 10 mA | tt | 2 | 53 uA | 0.259 | 0.000 | 9.34 | 9.7 | 18.55 | 16 | 0.86 | mirror output side, matched to XMN3 | table VDS 0.2 |
+| XMN4 | 100 uA | tt | 2 | 2.76 uA | 0.205 | 0.000 | 23.99 | 25 | 20.22 | 16 | 0.79 | mirror output side at light load |  |
+| XMNS | 10 mA | tt | 1 | 187 uA | 0.424 | 0.000 | 9.62 | 9.5 | 30.27 | 32 | 1.06 | sense diode, takes the 1/62.5 copy of the pass current | 4 um fingers against 10 um swept |
+| XMNS | 100 uA | tt | 1 | 3.03 uA | 0.198 | 0.000 | 28.33 | 28.5 | 31.94 | 32 | 1.00 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
+| XMTA | 10 mA | tt | 1 | 103 uA | 0.295 | 0.000 | 8.81 | 9 | 16.08 | 14 | 0.87 | adaptive tail, a copy of the sense current | table VDS 0.2 |
+| XMTA | 100 uA | tt | 1 | 3.45 uA | 0.396 | 0.000 | 25.47 | 26.5 | 18.19 | 14 | 0.77 | adaptive tail at light load |  |
+| XMSF | 10 mA | tt | 1 | 17.8 uA | 0.619 | 0.000 | 9.56 | 10 | 3.25 | 3 | 0.92 | sense copy into the PMOS diode XMPS | 3 um fingers against 10 um swept |
+| XMSF | 100 uA | tt | 1 | 436 nA | 0.866 | 0.000 | 27.81 | 28.5 | 3.85 | 3 | 0.78 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
+| XMPS | 10 mA | tt | 1 | 17.8 uA | 0.581 | 0.000 | 7.99 | 8 | 7.89 | 8 | 1.01 | PMOS diode of the adaptive fold sources, same density as XMF1A |  |
+| XMPS | 100 uA | tt | 1 | 436 nA | 0.334 | 0.000 | 26.21 | 26.5 | 8.30 | 8 | 0.96 | PMOS diode at light load | table VDS 0.4 |
+| XMF1A | 10 mA | tt | 1 | 103 uA | 0.279 | 0.000 | 7.92 | 8 | 54.21 | 48 | 0.89 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
+| XMF1A | 100 uA | tt | 1 | 2.57 uA | 0.185 | 0.000 | 26.01 | 26.5 | 52.83 | 48 | 0.91 | adaptive fold source at light load, weak inversion |  |
+| XMF2A | 10 mA | tt | 1 | 102 uA | 0.273 | 0.000 | 7.91 | 8 | 54.12 | 48 | 0.89 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
+| XMF2A | 100 uA | tt | 1 | 2.57 uA | 0.175 | 0.000 | 25.99 | 26.5 | 52.73 | 48 | 0.91 | adaptive fold source at light load, weak inversion |  |
 
 ## Pass array
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.439 | 6.35 | 6.5 | 640.05 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
-| XMP | 10 mA | tt | 0.13 | 10 mA | 0.398 | -0.610 | 7.60 | 7.5 | 495.21 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
-| XMP | 100 uA | tt | 0.13 | 131 uA | 0.395 | -0.610 | 21.70 | 22 | 382.36 | 500 | 1.31 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
-| XMS | 10 mA | ss_hot_low | 0.13 | 23.9 uA | 0.618 | -0.439 | 6.56 | 6.5 | 1.04 | 1 | 0.96 | same VSG as XMP, 1/500 of its width | 1 um fingers against 5 um swept |
-| XMS | 10 mA | tt | 0.13 | 23 uA | 0.778 | -0.610 | 7.45 | 7.5 | 1.07 | 1 | 0.93 | same VSG as XMP, 1/500 of its width | table VDS 0.6, 1 um fingers against 5 um swept |
-| XMS | 100 uA | tt | 0.13 | 380 nA | 1.002 | -0.610 | 21.30 | 21.5 | 0.73 | 1 | 1.37 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 1 um fingers against 5 um swept |
+| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.408 | 6.34 | 6.5 | 643.84 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
+| XMP | 10 mA | tt | 0.13 | 10 mA | 0.399 | -0.590 | 7.59 | 7.5 | 495.20 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
+| XMP | 100 uA | tt | 0.13 | 130 uA | 0.398 | -0.590 | 21.94 | 22 | 381.33 | 500 | 1.31 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 10 mA | ss_hot_low | 0.13 | 48.5 uA | 0.616 | -0.408 | 6.43 | 6.5 | 2.11 | 4 x 2 | 0.95 | same VSG as XMP, four of its 2 um fingers | 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 10 mA | tt | 0.13 | 46.7 uA | 0.776 | -0.590 | 7.37 | 7.5 | 2.18 | 4 x 2 | 0.92 | same VSG as XMP, four of its 2 um fingers | table VDS 0.6, 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 100 uA | tt | 0.13 | 758 nA | 1.002 | -0.590 | 22.09 | 21.5 | 1.45 | 4 x 2 | 1.38 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 2 um fingers against 5 um swept |
 
-The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 640 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.35 in the regulator simulation (VDsat 0.267 V), and the table predicts 5.54 for that width.
+The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 644 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.34 in the regulator simulation (VDsat 0.268 V), and the table predicts 5.52 for that width.
 
 ## Well bias
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | XMP_BIAS | 10 mA | tt | 4 | 997 nA | 0.424 | 0.000 | 15.38 | 15.5 | 9.10 | 8 | 0.88 | PMOS diode of the 1 uA from the reference | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
-| XMP_FEED | 10 mA | tt | 4 | 506 nA | 1.023 | 0.000 | 15.38 | 15.5 | 4.56 | 4 | 0.88 | copy of XMP_BIAS into the NMOS mirror | table L 2, W scaled by 2, table VDS 0.6, 1 um fingers against 5 um swept |
-| XMP_SOURCE | 10 mA | tt | 4 | 251 nA | 0.610 | 0.000 | 15.38 | 15.5 | 2.26 | 2 | 0.88 | standing current of the well driver | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
-| XMN_BIAS | 10 mA | tt | 8 | 506 nA | 0.177 | 0.000 | 26.90 | 27 | 24.25 | 24 | 0.99 | NMOS mirror diode in weak inversion, long against DIBL | table L 2, W scaled by 4, 2 um fingers against 10 um swept |
-| XMN_REPLICA | 10 mA | tt | 8 | 48.7 nA | 0.433 | 0.000 | 26.49 | 26.5 | 1.95 | 2 | 1.03 | replica sink at the XMN_BIAS density | table L 2, W scaled by 4, 2 um fingers against 10 um swept |
-| XREP1 to XREP11 | 10 mA | tt | 0.13 | 0 A | 0.000 | -0.608 | - | - | - | 11 x 4 | - | junction replicas with no channel current |  |
-| XMP_LEVEL | 10 mA | tt | 0.35 | 48.8 nA | 0.159 | 0.000 | 30.27 | 29 | 3.72 | 100 | 26.88 | level shift in weak inversion at the XMP_DRIVE density | near the table peak of 29.4, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
-| XMP_DRIVE | 10 mA | tt | 0.35 | 606 nA | 0.590 | 0.000 | 30.28 | 29 | 26.33 | 1250 | 47.47 | well driver in weak inversion, wide for headroom at slow | near the table peak of 29.5, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
+| XMP_FEED | 10 mA | tt | 4 | 253 nA | 1.047 | 0.000 | 15.38 | 15.5 | 2.28 | 2 | 0.88 | copy of XMP_BIAS into the NMOS mirror | table L 2, W scaled by 2, table VDS 0.6, 1 um fingers against 5 um swept |
+| XMP_SOURCE | 10 mA | tt | 4 | 125 nA | 0.590 | 0.000 | 15.38 | 15.5 | 1.13 | 1 | 0.88 | standing current of the well driver | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
+| XMN_BIAS | 10 mA | tt | 8 | 253 nA | 0.153 | 0.000 | 28.98 | 27 | 12.35 | 24 | 1.94 | NMOS mirror diode in weak inversion, long against DIBL | table L 2, W scaled by 4, 2 um fingers against 10 um swept |
+| XMN_REPLICA | 10 mA | tt | 8 | 25.5 nA | 0.474 | 0.000 | 28.68 | 26.5 | 1.02 | 2 | 1.96 | replica sink at the XMN_BIAS density | table L 2, W scaled by 4, table VDS 0.4, 2 um fingers against 10 um swept |
+| XREP1 to XREP11 | 10 mA | tt | 0.13 | 0 A | 0.000 | -0.587 | - | - | - | 11 x 4 | - | junction replicas with no channel current |  |
+| XMP_LEVEL | 10 mA | tt | 0.35 | 25.6 nA | 0.138 | 0.000 | 30.21 | 29 | 1.95 | 100 | 51.28 | level shift in weak inversion at the XMP_DRIVE density | near the table peak of 29.4, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
+| XMP_DRIVE | 10 mA | tt | 0.35 | 314 nA | 0.610 | 0.000 | 30.22 | 29 | 13.62 | 1250 | 91.78 | well driver in weak inversion, wide for headroom at slow | near the table peak of 29.5, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
 
 ## Current reference
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | xmp_load | 10 mA | tt | 2 | 1.94 uA | 0.482 | 0.000 | 11.74 | 11.5 | 4.01 | 4 | 1.00 | PMOS mirror diode, moderate inversion for matching | table VDS 0.4, 2 um fingers against 5 um swept |
-| xmp_feed | 10 mA | tt | 2 | 1.98 uA | 0.989 | 0.000 | 11.72 | 11.5 | 4.04 | 4 | 0.99 | PMOS mirror output, matches xmp_load | table VDS 0.6, 2 um fingers against 5 um swept |
+| xmp_feed | 10 mA | tt | 2 | 1.98 uA | 0.989 | 0.000 | 11.73 | 11.5 | 4.04 | 4 | 0.99 | PMOS mirror output, matches xmp_load | table VDS 0.6, 2 um fingers against 5 um swept |
 | xmp_bias | 10 mA | tt | 2 | 981 nA | 0.757 | 0.000 | 11.73 | 11.5 | 2.01 | 2 | 1.00 | half-current copy for the cascode stack | table VDS 0.6, 2 um fingers against 5 um swept |
 | xmn_diode | 10 mA | tt | 2 | 1.98 uA | 0.211 | 0.000 | 25.26 | 25 | 14.49 | 16 | 1.10 | weak inversion so the resistor sees Ut ln 8 | 4 um fingers against 10 um swept |
 | xmn_wide | 10 mA | tt | 2 | 1.94 uA | 0.216 | 0.093 | 31.11 | 30 | 72.03 | 128 | 1.78 | wide side at 1/8 of the diode density, deep weak inversion | near the table peak of 31.7, table VSB 0 |
 | xmc_wide | 10 mA | tt | 1 | 1.94 uA | 0.410 | 0.309 | 31.93 | 30 | 37.00 | 128 | 3.46 | cascode of the wide side, deep weak inversion | near the table peak of 31.6, table VSB 0, drawn more than 2x off the table |
 | xmb_top | 10 mA | tt | 1 | 981 nA | 0.232 | 0.211 | 27.91 | 28 | 8.63 | 8 | 0.93 | cascode bias diode at the output cascode density | table VSB 0, 4 um fingers against 10 um swept |
 | xmb_bottom | 10 mA | tt | 2 | 981 nA | 0.211 | 0.000 | 25.29 | 25 | 7.20 | 8 | 1.11 | bias diode at the xmn_diode density | 4 um fingers against 10 um swept |
-| xmn_ea | 10 mA | tt | 2 | 1.99 uA | 0.219 | 0.000 | 25.24 | 25 | 14.60 | 16 | 1.10 | 2 uA sink, 1:1 with xmn_diode | 4 um fingers against 10 um swept |
-| xmc_ea | 10 mA | tt | 1 | 1.99 uA | 0.493 | 0.219 | 28.19 | 28 | 16.17 | 16 | 0.99 | cascode of the 2 uA sink | table VDS 0.4, table VSB 0, 4 um fingers against 10 um swept |
+| xmn_ea | 10 mA | tt | 2 | 1.99 uA | 0.222 | 0.000 | 25.23 | 25 | 14.63 | 16 | 1.09 | 2 uA sink, 1:1 with xmn_diode | 4 um fingers against 10 um swept |
+| xmc_ea | 10 mA | tt | 1 | 1.99 uA | 0.582 | 0.222 | 28.31 | 28 | 14.90 | 16 | 1.07 | cascode of the 2 uA sink | table VSB 0, 4 um fingers against 10 um swept |
 | xmn_well | 10 mA | tt | 2 | 997 nA | 0.221 | 0.000 | 25.23 | 25 | 7.31 | 8 | 1.09 | 1 uA sink, 1:2 with xmn_diode | 4 um fingers against 10 um swept |
 | xmc_well | 10 mA | tt | 1 | 997 nA | 0.555 | 0.221 | 28.28 | 28 | 7.45 | 8 | 1.07 | cascode of the 1 uA sink | table VSB 0, 4 um fingers against 10 um swept |
 | xms_pull | 10 mA | tt | 40 | 83.4 nA | 1.193 | 0.000 | 3.00 | 3 | 0.23 | 0.15 | 0.65 | start-up pull-up, current set by its length | table L 2, W scaled by 20, table VDS 0.6, 0.15 um fingers against 5 um swept |
@@ -104,7 +105,7 @@ The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD.
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMBL | 100 uA | tt | 0.5 | 22.5 uA | 0.805 | 0.000 | 31.22 | - | - | 1800 | - | bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID |  |
+| XMBL | 100 uA | tt | 0.5 | 22.2 uA | 0.802 | 0.000 | 31.22 | - | - | 1800 | - | bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID |  |
 
 ## Method
 
