@@ -159,3 +159,8 @@ Light-load margin with the passives at their low corner
 -------------------------------------------------------
 
 At sf, -20 C, 1.08 V with resistors and capacitors at their low corner (a crossing not run before, now sf_cold_low_bcs in design/crossings.toml) the margin at 0.1 mA was 43.98 degrees, 44.34 at the gate (stability bench, extracted core). The low capacitor corner shrinks the Miller capacitor, so the light-load crossover (1.54 MHz) moves toward the output pole. The fixed tail was cut from 2.5 to 2 uA (XMT 2 um), which lowers the input pair's gm at light load and leaves the adaptive part, and so the 10 mA loop, as it was: 46.50 degrees (46.98 at the gate) there, 48.21 degrees at ff_cold_low, psrr_1meg 21.46 dB at ss_hot_low and at least 21.32 dB over 30 samples, vout_3sigma_light 0.8127 V at fast (benches at those corners, extracted core).
+
+Planted compensation fault on the extracted core
+------------------------------------------------
+
+The planted fault that returns the Miller capacitor to FOLD1 patched only spice/budrail_error_amp.spice. Once the amplifier was simulated from its drawn layout, the patch no longer reached the netlist that the benches run, and the fault run reported that no phase_margin item went from pass to fail. The patch now makes the same slip in the schematic and in layout/core.py, which is how it would reach silicon with lvs clean, and the fault rebuilds the core (``build = "make layout"``): the margin is -48.9 to -76.8 degrees at every corner and load. The layout fault of the amplifier's own configuration was rewritten for the current layout/core.py, because a patch that no longer applies fails the faults check.

@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 24
      - Rejection at 1 MHz had 0.4 dB of room at slow and was missed at five hot crossings (17.4 dB at ss_hot_low). At ss_hot_low the pass array has 0.28 V across it, gds is a sixth of gm, and the weak-inversion input pair has lost gm to temperature.
      - blocking
-     - Input pair 40 um, adaptive tail a sixth larger, and a 0.75 pF capacitor across the top of the divider to keep the margin at 10 mA (case 30). 21.7 dB at ss_hot_low on the schematic, 23 to 25 dB at the locked corners. The psrr bench prints gm, gmb, gds and VSD of the pass array.
+     - Input pair 40 um, adaptive tail a sixth larger, and a 0.75 pF capacitor across the top of the divider to keep the margin at 10 mA (case 30). 21.46 dB at ss_hot_low and 24.6 to 24.9 dB at the locked corners on the extracted core, at least 21.32 dB over 30 samples at ss_hot_low. The psrr bench prints gm, gmb, gds and VSD of the pass array.
      - psrr at five corners; psrr_1meg_samples (30 samples at slow and ss_hot_low); make crossings
    * - 25
      - VOUT at three sigma: at fast and 0.1 mA the output cascode and a fold source sat in triode and XMN3 and XMN4 had 0.16 V and 0.41 V of VDS, which left 15 mV of built-in error (0.827 V with a 3-sigma offset).
@@ -140,12 +140,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 26
      - The well current and the forward bias depend on the replica against the pass units, and the amplifier and the well bias on the reference current, but none of them was run with mismatch.
      - serious
-     - Rows over 30 samples: every sample of well_ua under 2 uA (0.11 to 0.41 uA seen), forward_v within 0.35 to 0.75 V, iref_ua within 1.2 to 3.0 uA (1.49 to 2.70 uA seen).
+     - Rows over 30 samples at tt, slow and fast: every sample of well_ua under 2 uA (0.08 to 0.39 uA seen), forward_v within 0.35 to 0.75 V (0.43 to 0.68 V seen), iref_ua within 1.2 to 3.0 uA (1.51 to 2.72 uA seen), on the extracted core.
      - well_current_samples, well_forward_bias_samples, reference_current_samples at tt, slow and fast
    * - 27
      - The replica current sink had 28.6 mV above VDsat at slow, before extraction and mismatch.
      - serious
-     - Replica current and driver standing current halved: 63.0 mV at slow, at least 81 mV at the crossings, 57.5 mV in the worst of 30 samples at slow. The project row asks for 50 mV.
+     - Replica current and driver standing current halved: 63.0 mV at slow on the schematic. On the extracted core it is 71.9 mV at slow, at least 90 mV at every other crossing, and 66.9 mV in the worst of 30 samples at slow. The project row asks for 50 mV.
      - well_replica_headroom at five corners; make crossings
    * - 28
      - NCAS was fixed while the mirror current grows from 2 to 45 uA with the load. At slow and 10 mA XMN4 had 136 mV across it against 162 mV of VDsat, and psrr_1k spanned 39.05 to 45.28 dB over 30 samples at slow.

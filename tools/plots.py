@@ -16,7 +16,7 @@ import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 STYLE = {"tt": "k-", "slow": "b--", "fast": "r-."}
-NOTE = "schematic, signoff run"
+NOTE = "extracted core, signoff run"
 
 
 def figure():

@@ -37,35 +37,45 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-24 23:17 UTC, on the schematic netlists (no layout is extracted yet). Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit.
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 01:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
-| function_typical | 0.775 to 0.825 V | 0.8025 | 0.8025 at tt ramp_us=10 | met | schematic |
-| function | 0.775 to 0.825 V | 0.8025 | 0.8101 at fast ramp_us=10 | met | schematic |
-| bias_startup | 0.775 to 0.825 V | 0.8025 | 0.8101 at fast ramp_us=1000 | met | schematic |
-| vout | 0.775 to 0.825 V | 0.8118 | 0.8222 at fast sample 15 | met | schematic |
-| load_regulation (stretch) | at most 5 mV | 3.549 | 9.8 at fast | missed | schematic |
-| psrr_1k | at least 40 dB | 45.44 | 42.73 at slow iload=0.01 | met | schematic |
-| psrr_1meg | at least 20 dB | 21.13 | 20.39 at slow iload=0.01 | met | schematic |
-| psrr_1meg_stretch (stretch) | at least 30 dB | 21.13 | 20.39 at slow iload=0.01 | missed | schematic |
-| phase_margin | at least 45 deg | 52.85 | 52.52 at slow iload=0.0001 | met | schematic |
-| undershoot | at most 60 mV | 39.71 | 39.71 at tt | met | schematic |
-| overshoot | at most 60 mV | 40.5 | 40.5 at tt | met | schematic |
-| well_current | at most 2 uA | 0.3556 | 0.6144 at fast iload=0.01 | met | schematic |
-| noise | at most 60 uVrms | 43.13 | 50.1 at fast iload=0.01 | met | schematic |
-| quiescent | at most 120 uA | 54.73 | 54.73 at tt iload=0.0001 | met | schematic |
+| function_typical | 0.775 to 0.825 V | 0.801 | 0.801 at tt ramp_us=10 | met | extracted core |
+| function | 0.775 to 0.825 V | 0.801 | 0.8045 at fast ramp_us=10 | met | extracted core |
+| bias_startup | 0.775 to 0.825 V | 0.801 | 0.8045 at fast ramp_us=1000 | met | extracted core |
+| vout | 0.775 to 0.825 V | 0.8057 | 0.8109 at fast sample 8 | met | extracted core |
+| load_regulation (stretch) | at most 5 mV | 0.9746 | 4.597 at sf_hot_high | met | extracted core |
+| psrr_1k | at least 40 dB | 52.16 | 45.12 at ss_hot_low iload=0.01 | met | extracted core |
+| psrr_1meg | at least 20 dB | 24.92 | 21.46 at ss_hot_low iload=0.01 | met | extracted core |
+| psrr_1meg_stretch (stretch) | at least 30 dB | 24.92 | 21.46 at ss_hot_low iload=0.01 | missed | extracted core |
+| phase_margin | at least 45 deg | 51.92 | 50.57 at slow iload=0.0001 | met | extracted core |
+| undershoot | at most 60 mV | 32.84 | 40.74 at ss_hot_low | met | extracted core |
+| overshoot | at most 60 mV | 31.88 | 41.19 at ss_hot_low | met | extracted core |
+| well_current | at most 2 uA | 0.1704 | 0.3745 at fast iload=0.01 | met | extracted core |
+| noise | at most 60 uVrms | 27.72 | 32.13 at ss_hot_low iload=0.0001 | met | extracted core |
+| quiescent | at most 120 uA | 56.79 | 56.79 at tt iload=0.0001 | met | extracted core |
 | model_noise | at most 20 % | | | not measured | |
-| startup_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow ramp_us=10 | met | schematic |
-| startup_reference_current | 1.2 to 3.0 uA | 1.991 | 1.612 at slow ramp_us=10 | met | schematic |
-| well_forward_bias | 0.35 to 0.75 V | 0.61 | 0.6957 at slow iload=0.01 | met | schematic |
-| well_current_floor | at least 0.05 uA | 0.3556 | 0.2377 at slow iload=0.01 | met | schematic |
-| well_replica_headroom | at least 0 mV | 321 | 28.56 at slow iload=0.01 | met | schematic |
-| well_driver_headroom | at least 0 mV | 483.3 | 295.1 at slow iload=0.01 | met | schematic |
-| well_source_headroom | at least 0 mV | 470.9 | 294.6 at fast iload=0.01 | met | schematic |
-| startup_vout_floor | at least -0.05 V | 9.747e-13 | 8.926e-13 at slow ramp_us=10 | met | schematic |
-| gate_phase_margin | at least 45 deg | 54.76 | 53.42 at slow iload=0.0001 | met | schematic |
-| pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | schematic |
+| startup_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low ramp_us=10 | met | extracted core |
+| startup_reference_current | 1.2 to 3.0 uA | 1.995 | 1.616 at slow ramp_us=10 | met | extracted core |
+| well_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low iload=0.01 | met | extracted core |
+| well_current_floor | at least 0.05 uA | 0.1704 | 0.09866 at slow iload=0.01 | met | extracted core |
+| well_replica_headroom | at least 50 mV | 370.4 | 71.85 at slow iload=0.01 | met | extracted core |
+| well_driver_headroom | at least 0 mV | 506.5 | 315.1 at slow iload=0.01 | met | extracted core |
+| well_source_headroom | at least 0 mV | 447.7 | 244.5 at ss_hot_low iload=0.01 | met | extracted core |
+| startup_vout_floor | at least -0.05 V | 3.044e-12 | 2.159e-13 at ss_hot_low ramp_us=10 | met | extracted core |
+| gate_phase_margin | at least 45 deg | 53.25 | 51.02 at slow iload=0.0001 | met | extracted core |
+| pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | extracted core |
+| vout_3sigma_light | 0.775 to 0.825 V | 0.8074 | 0.8127 at fast, 3sigma of 30 samples | met | extracted core |
+| vout_3sigma_mid | 0.775 to 0.825 V | 0.8065 | 0.8101 at fast, 3sigma of 30 samples | met | extracted core |
+| vout_3sigma_full | 0.775 to 0.825 V | 0.8062 | 0.8087 at fast, 3sigma of 30 samples | met | extracted core |
+| well_current_samples | at most 2 uA | 0.1862 | 0.3923 at fast iload=0.01 sample 1 | met | extracted core |
+| well_forward_bias_samples | 0.35 to 0.75 V | 0.5896 | 0.6782 at slow iload=0.01 sample 24 | met | extracted core |
+| reference_current_samples | 1.2 to 3.0 uA | 1.888 | 2.722 at fast ramp_us=10 sample 17 | met | extracted core |
+| psrr_1k_samples | at least 40 dB |  | 44.2 at ss_hot_low iload=0.01 sample 21 | met | extracted core |
+| psrr_1meg_samples | at least 20 dB |  | 21.32 at ss_hot_low iload=0.01 sample 1 | met | extracted core |
+| undershoot_samples | at most 60 mV |  | 42.52 at ss_hot_low sample 27 | met | extracted core |
+| overshoot_samples | at most 60 mV |  | 43.01 at ss_hot_low sample 27 | met | extracted core |
 
 <!-- end of results -->
 
@@ -86,7 +96,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-24 23:17 UTC, on the 
 
 ## Verification
 
-signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. Planted faults are a compensation capacitor returned to the wrong node (caught by phase_margin) and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin) and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
 
 ## Files
 
