@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results_table import entries
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "design/crossings.toml"
 CHECK_LINE = re.compile(r"^(PASS|OPEN|FAIL|ERROR|N/A)\s+(\w+)\s")
@@ -28,13 +30,7 @@ class ReportError(Exception):
 
 
 def corners(path):
-    """[[corner]] entries of a configuration and the files it includes, in order."""
-    data = tomllib.loads(Path(path).read_text())
-    include = data.get("include")
-    found = []
-    for name in [include] if isinstance(include, str) else include or []:
-        found += corners(ROOT / name)
-    return found + data.get("corner", [])
+    return entries(path, "corner")
 
 
 def spec_section(log):

@@ -13,25 +13,19 @@ END = "<!-- end of results -->"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
-def read_rows(configuration):
-    """[[spec]] rows of a configuration and the files it includes, in order."""
-    rows = []
+def entries(configuration, key):
+    """[[key]] tables of a configuration and the files it includes, in order."""
     data = tomllib.loads(Path(configuration).read_text())
     include = data.get("include")
+    found = []
     for path in [include] if isinstance(include, str) else include or []:
-        rows += read_rows(ROOT / path)
-    rows += data.get("spec", [])
-    return rows
+        found += entries(ROOT / path, key)
+    return found + data.get(key, [])
 
 
 def drawn_cells(configuration):
-    """Cells that a configuration simulates from their layout, in the files it includes too."""
-    data = tomllib.loads(Path(configuration).read_text())
-    include = data.get("include")
-    cells = []
-    for path in [include] if isinstance(include, str) else include or []:
-        cells += drawn_cells(ROOT / path)
-    return cells + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    """Cells that a configuration simulates from their layout."""
+    return [cell["name"] for cell in entries(configuration, "cell") if cell.get("layout")]
 
 
 def corner_of(where):
@@ -119,7 +113,7 @@ def main():
     args = parser.parse_args()
     try:
         values = read_values(args.values)
-        rows = read_rows(args.config)
+        rows = entries(args.config, "spec")
         drawn = drawn_cells(args.config)
         when = datetime.datetime.fromtimestamp(Path(args.values).stat().st_mtime, datetime.timezone.utc)
         netlists = (f"with {', '.join(drawn)} simulated from their extracted layout and the other blocks "
