@@ -6,7 +6,7 @@ CONFIG := signoff/budrail.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCHES := startup regulation psrr stability load_step well_current noise quiescent
 GDS := $(foreach cell,reference well_bias error_amp,build/gds/budrail_$(cell).gds)
-PACKAGES := numpy pytest gdstk klayout
+PACKAGES := numpy pytest gdstk klayout matplotlib
 
 .PHONY: packages sim signoff check test rules datasheet model
 
@@ -38,10 +38,17 @@ check: test rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# results table of the README and the datasheet curves, from the last sign-off run
-datasheet:
+# results table of the README and the datasheet curves, from the last sign-off run,
+# the well sweep over temperature and the model records
+WELL_SWEEP := build/well_temperature
+datasheet: packages
 	$(PYTHON) tools/results_table.py --values build/signoff/budrail/spec/values.csv --readme README.md
-	$(PYTHON) tools/plots.py
+	signoff sim design/crossings.toml well_current --corner tt,slow,fast --at iload=0.01 --at temp=-20,0,27,45,65,85 --samples 0 -j $(JOBS) --out $(WELL_SWEEP) > $(WELL_SWEEP).log 2>&1 || { cat $(WELL_SWEEP).log; exit 1; }
+	$(PYTHON) tools/plots.py --well-runs $(WELL_SWEEP)/spec --records $(MODEL_RECORDS)/spec/model_records
 
-model:
-	@echo "make $@: the $@ is not built yet, see signoff/pending" >&2; exit 1
+# the model over wide sweeps at three loads, beside the transistors; a failed run is recorded too
+MODEL_RECORDS := build/model_records
+MODEL_COMMAND := signoff sim design/datasheet.toml model_records --corner tt,slow,fast --at iload=0.0001,0.001,0.01 --samples 0
+model: packages layout
+	-$(MODEL_COMMAND) -j $(JOBS) --out $(MODEL_RECORDS) > $(MODEL_RECORDS).log 2>&1
+	$(PYTHON) tools/model_records.py --runs $(MODEL_RECORDS)/spec/model_records --command "$(MODEL_COMMAND)"

@@ -336,7 +336,8 @@ def quiescent(folder):
     stop = time[-1]
     supply = window_mean(time, vector(vectors, "isupply"), stop - 20e-6, stop)
     load = window_mean(time, vector(vectors, "iload"), stop - 20e-6, stop)
-    return {"iq_ua": 1e6 * (supply - load)}
+    bleeder = window_mean(time, vector(vectors, "ibleeder"), stop - 20e-6, stop)
+    return {"iq_ua": 1e6 * (supply - load), "bleeder_ua": 1e6 * bleeder}
 
 
 BENCHES = {

@@ -12,7 +12,7 @@ iload load 0 pwl(0 0 12u 0 13u {iload})
 
 .options method=gear reltol=1e-4
 .tran 10n 80u 0 50n
-.save i(vsupply) i(vload) v(vout)
+.save i(vsupply) i(vload) v(vout) @n.xdut.xdivider.xmbl.nsg13_lv_nmos[ids]
 
 .control
 set wr_vecnames
@@ -20,6 +20,8 @@ set wr_singlescale
 run
 let isupply = -i(vsupply)
 let iload = i(vload)
-wrdata quiescent.txt isupply iload v(vout)
+* the divider is simulated from its schematic, so its bleeder keeps its device name
+let ibleeder = @n.xdut.xdivider.xmbl.nsg13_lv_nmos[ids]
+wrdata quiescent.txt isupply iload v(vout) ibleeder
 .endc
 .end

@@ -1,7 +1,9 @@
 Budrail datasheet
 =================
 
-Budrail is a capacitor-less 0.8 V LDO for IHP SG13G2, for the analog rail of a wearable ECG and EEG front end. It runs from 1.08 to 1.32 V, delivers 0.1 to 10 mA into 200 pF of on-chip cap_cmim, and needs no external capacitor. The control core (reference, error amplifier, well-bias generator) is drawn, and its figures here come from its extracted layout in ``signoff run signoff/budrail.toml`` of 2026-12-25 01:39 UTC, with the pass array, the divider and the output capacitor simulated from their schematics. The results table of README.md is the current one, and rows that are still open are listed in signoff/pending.
+Budrail is a capacitor-less 0.8 V LDO on IHP SG13G2 for the analog rail of a wearable ECG and EEG front end. It runs from a noisy 1.08 to 1.32 V rail, delivers 0.1 to 10 mA into 200 pF of on-chip cap_cmim, and rejects supply ripple by at least 20 dB out to 1 MHz at full load. Its pass PMOS runs with its n-well forward biased below VIN, which lowers the threshold and raises gm and gmb. The forward bias comes from a replica junction held at a fixed current, so it follows temperature instead of being a fixed voltage.
+
+The control core (reference, error amplifier, well-bias generator) is drawn, and every figure here comes from simulations with the core extracted from its layout and the pass array, the divider and the output capacitor from their schematics. Each figure names the run that made it. The model figures come from model/budrail_model.py, whose parameters are taken from block simulations at the same corner.
 
 Ports
 -----
@@ -51,40 +53,391 @@ Operating conditions
      - 1.32 V
      - 85 C
      - bcs (rppd 234 ohm/sq, cap_cmim 0.9 times)
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - sf_hot_high
+     - sf
+     - 1.32 V
+     - 85 C
+     - typical
 
-CI also holds every row at two crossings of these ranges, ss at 85 C and 1.08 V (ss_hot_low) and sf at 85 C and 1.32 V (sf_hot_high). The same benches run at thirteen more crossings (ss and ff with the other temperature or supply, sf and fs hot and cold, passives at their own corners), outside CI, and doc/crossings.md has the results.
+The first three are the specification's corners. CI also holds every row at ss_hot_low and sf_hot_high, the crossings where the rejection at 1 MHz and the output voltage have the least room. Thirteen more crossings (ss and ff with the other temperature or supply, sf and fs hot and cold, passives at their own corners) run outside CI, and doc/crossings.md has their results.
 
 How it works
 ------------
 
-The error amplifier compares FB, which the rppd divider sets to 0.75 VOUT, with VREF. Its NMOS input pair suits a 0.6 V reference on a 1.08 V supply, and its single-ended output drives the gate of the pass device. Part of the pass current is copied by four sense fingers spread through the pass array (1/62.5 of it) and added to the tail and the fold sources, so the amplifier gets faster as the load grows. At 0.1 mA the tail is 2 uA and the whole regulator draws 56.8 uA at tt. The loop is compensated by a 5.5 pF Miller capacitor from VOUT to GATE, which gives 50.6 to 67.6 degrees of phase margin at 0.1 mA and 58.8 to 62.5 degrees at 10 mA over the locked corners, where the crossover reaches 17 to 18 MHz. A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through that crossover. Both cascode biases follow the sense current, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
+The error amplifier is an NMOS-input folded cascode. It compares FB, which the rppd divider sets to 0.75 VOUT, with VREF, and its single-ended output drives the gate of the pass device. The NMOS pair suits a 0.6 V reference on a 1.08 V supply. Four sense fingers spread through the pass array copy 1/62.5 of the pass current, and the amplifier adds a share of it to its tail and to its fold sources, so it gets faster as the load grows. At 0.1 mA the tail is 2 uA. Both cascode biases follow the sense current too, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
 
-The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Its well sits below VIN by the forward voltage of a replica junction: eleven pass units with their gates on VIN, source and drain joined as the anode, carry about 25 nA out of their own well (REP). A PMOS at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject (0.10 uA at slow to 0.37 uA at fast at 10 mA). The forward bias is 0.68 V at slow, 0.59 V at tt and 0.44 V at fast, so the junction current stays near the replica's density over temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
+The loop is compensated by a 5.5 pF Miller capacitor from VOUT to GATE. The crossover moves from 1.2 to 2.6 MHz at 0.1 mA to about 17 MHz at 10 mA, and the phase margin stays between 50.6 and 67.6 degrees over load at the three corners (curve below). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
 
-The divider (eight 12.5 kOhm rppd segments) also carries a bleeder, an NMOS in weak inversion from VOUT to VSS with its gate on the 0.1 V tap. Its current rises with process and temperature the way the leakage of the pass array does, from under 1 uA when cold to about 23 uA at tt, 40 uA at ss and 85 C and several hundred uA at ff and 85 C. The quiescent current is therefore 56.8 uA at tt and 28.3 uA at slow, but 531 uA at fast, 75 uA at ss_hot_low, 120 uA at sf and 316 uA at fs (both at 85 C and 1.08 V), from ``signoff sim design/crossings.toml quiescent`` at those corners on the extracted core. The specification limits it at tt only. At fast and 0.1 mA the pass array passes the minimum load only with its gate within about 0.1 V of VIN, where the amplifier has little gain left, and the bleeder keeps the gate below that point.
+The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.68 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.10 and 0.37 uA over process and temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
 
-The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
+The divider (eight 12.5 kOhm rppd segments) also carries a bleeder, an NMOS in weak inversion from VOUT to VSS with its gate on the 0.1 V tap. At fast and 0.1 mA the pass array would pass the minimum load only with its gate within about 0.1 V of VIN, where the amplifier has little gain left. The bleeder's current rises with process and temperature the way the pass leakage does, so it raises the minimum load exactly where that leakage is large. Its cost in quiescent current is in the table below.
+
+The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. It sinks 2 uA from the amplifier (IEA) and 1 uA from the well-bias generator (IWELL). Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
+
+Results
+-------
+
+The table is written by ``make datasheet`` (tools/results_table.py) from the last ``signoff run signoff/budrail.toml``. The model row compares the model's output noise density at 10 kHz and 10 mA with the transistors' own .noise at the same corner.
+
+.. results: written by tools/results_table.py, do not edit by hand
+
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst corner
+     - Status
+     - Source
+   * - function_typical
+     - 0.775 to 0.825 V
+     - 0.801
+     - 0.801 at tt ramp_us=10
+     - met
+     - extracted core
+   * - function
+     - 0.775 to 0.825 V
+     - 0.801
+     - 0.8045 at fast ramp_us=10
+     - met
+     - extracted core
+   * - bias_startup
+     - 0.775 to 0.825 V
+     - 0.801
+     - 0.8045 at fast ramp_us=1000
+     - met
+     - extracted core
+   * - vout
+     - 0.775 to 0.825 V
+     - 0.8057
+     - 0.8109 at fast sample 8
+     - met
+     - extracted core
+   * - load_regulation (stretch)
+     - at most 5 mV
+     - 0.9746
+     - 4.597 at sf_hot_high
+     - met
+     - extracted core
+   * - psrr_1k
+     - at least 40 dB
+     - 52.16
+     - 45.12 at ss_hot_low iload=0.01
+     - met
+     - extracted core
+   * - psrr_1meg
+     - at least 20 dB
+     - 24.92
+     - 21.46 at ss_hot_low iload=0.01
+     - met
+     - extracted core
+   * - psrr_1meg_stretch (stretch)
+     - at least 30 dB
+     - 24.92
+     - 21.46 at ss_hot_low iload=0.01
+     - missed
+     - extracted core
+   * - phase_margin
+     - at least 45 deg
+     - 51.92
+     - 50.57 at slow iload=0.0001
+     - met
+     - extracted core
+   * - undershoot
+     - at most 60 mV
+     - 32.84
+     - 40.74 at ss_hot_low
+     - met
+     - extracted core
+   * - overshoot
+     - at most 60 mV
+     - 31.88
+     - 41.19 at ss_hot_low
+     - met
+     - extracted core
+   * - well_current
+     - at most 2 uA
+     - 0.1704
+     - 0.3745 at fast iload=0.01
+     - met
+     - extracted core
+   * - noise
+     - at most 60 uVrms
+     - 27.72
+     - 32.13 at ss_hot_low iload=0.0001
+     - met
+     - extracted core
+   * - quiescent
+     - at most 120 uA
+     - 56.79
+     - 56.79 at tt iload=0.0001
+     - met
+     - extracted core
+   * - model_noise
+     - at most 20 %
+     - 0.02043
+     - 0.5159 at fast iload=0.01
+     - met
+     - model against the extracted core
+   * - startup_forward_bias
+     - 0.35 to 0.75 V
+     - 0.5868
+     - 0.4064 at ss_hot_low ramp_us=10
+     - met
+     - extracted core
+   * - startup_reference_current
+     - 1.2 to 3.0 uA
+     - 1.995
+     - 1.616 at slow ramp_us=10
+     - met
+     - extracted core
+   * - well_forward_bias
+     - 0.35 to 0.75 V
+     - 0.5868
+     - 0.4064 at ss_hot_low iload=0.01
+     - met
+     - extracted core
+   * - well_current_floor
+     - at least 0.05 uA
+     - 0.1704
+     - 0.09866 at slow iload=0.01
+     - met
+     - extracted core
+   * - well_replica_headroom
+     - at least 50 mV
+     - 370.4
+     - 71.85 at slow iload=0.01
+     - met
+     - extracted core
+   * - well_driver_headroom
+     - at least 0 mV
+     - 506.5
+     - 315.1 at slow iload=0.01
+     - met
+     - extracted core
+   * - well_source_headroom
+     - at least 0 mV
+     - 447.7
+     - 244.5 at ss_hot_low iload=0.01
+     - met
+     - extracted core
+   * - startup_vout_floor
+     - at least -0.05 V
+     - 3.044e-12
+     - 2.159e-13 at ss_hot_low ramp_us=10
+     - met
+     - extracted core
+   * - gate_phase_margin
+     - at least 45 deg
+     - 53.25
+     - 51.02 at slow iload=0.0001
+     - met
+     - extracted core
+   * - pass_junction_area
+     - at least 100 um2
+     - 170
+     - 170 at tt iload=0.01
+     - met
+     - extracted core
+   * - vout_3sigma_light
+     - 0.775 to 0.825 V
+     - 0.8074
+     - 0.8127 at fast, 3sigma of 30 samples
+     - met
+     - extracted core
+   * - vout_3sigma_mid
+     - 0.775 to 0.825 V
+     - 0.8065
+     - 0.8101 at fast, 3sigma of 30 samples
+     - met
+     - extracted core
+   * - vout_3sigma_full
+     - 0.775 to 0.825 V
+     - 0.8062
+     - 0.8087 at fast, 3sigma of 30 samples
+     - met
+     - extracted core
+   * - well_current_samples
+     - at most 2 uA
+     - 0.1862
+     - 0.3923 at fast iload=0.01 sample 1
+     - met
+     - extracted core
+   * - well_forward_bias_samples
+     - 0.35 to 0.75 V
+     - 0.5896
+     - 0.6782 at slow iload=0.01 sample 24
+     - met
+     - extracted core
+   * - reference_current_samples
+     - 1.2 to 3.0 uA
+     - 1.888
+     - 2.722 at fast ramp_us=10 sample 17
+     - met
+     - extracted core
+   * - psrr_1k_samples
+     - at least 40 dB
+     - 
+     - 44.2 at ss_hot_low iload=0.01 sample 21
+     - met
+     - extracted core
+   * - psrr_1meg_samples
+     - at least 20 dB
+     - 
+     - 21.32 at ss_hot_low iload=0.01 sample 1
+     - met
+     - extracted core
+   * - undershoot_samples
+     - at most 60 mV
+     - 
+     - 42.52 at ss_hot_low sample 27
+     - met
+     - extracted core
+   * - overshoot_samples
+     - at most 60 mV
+     - 
+     - 43.01 at ss_hot_low sample 27
+     - met
+     - extracted core
+
+.. end of results
 
 Curves
 ------
 
-The curves are drawn by ``make datasheet`` (tools/plots.py) from the runs of the last ``signoff run signoff/budrail.toml``, with the core extracted, at the three locked corners.
+The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curves at the locked corners come from the runs of the last ``signoff run signoff/budrail.toml``, the model curves from ``make model`` (doc/model_records.md), and the temperature curve from ``signoff sim design/crossings.toml well_current`` with the temperature swept.
+
+.. figure:: plots/psrr_model.png
+
+   Supply rejection at tt from 10 Hz to 100 MHz at 0.1 and 10 mA, transistors against the model. The row asks for 20 dB up to 1 MHz at 10 mA. At 0.1 mA the loop crosses over near 1.2 MHz and the rejection dips to 0 dB there.
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 10 mA. The row asks for 20 dB up to 1 MHz. It is 24.6 to 24.9 dB at the three corners and 21.5 dB at ss_hot_low, the worst crossing.
+   Supply rejection at 10 mA at the three corners: 24.6 to 24.9 dB at 1 MHz, and 21.5 dB at ss_hot_low, the worst crossing.
+
+.. figure:: plots/noise_model.png
+
+   Output noise density at tt, transistors against the model. At 10 kHz the amplifier's flicker noise dominates, times the noise gain of the divider.
 
 .. figure:: plots/loop_gain.png
 
    Loop gain broken between the divider tap and FB, tt, at 0.1 and 10 mA.
 
+.. figure:: plots/margin_load.png
+
+   Phase margin at FB and crossover frequency against load at the three corners.
+
 .. figure:: plots/load_step.png
 
    Load step from 0.5 to 10 mA and back with 1 us edges.
 
+.. figure:: plots/well_temperature.png
+
+   Forward bias of the pass well and pass-well current against temperature at 10 mA.
+
 .. figure:: plots/startup.png
 
    Start-up from a 10 us VIN ramp into 800 ohm, with VIN drawn lighter.
+
+Quiescent current
+-----------------
+
+The specification limits the quiescent current at tt only, where it is 56.8 uA. The bleeder makes it grow with the pass leakage when hot, to 531 uA at fast. The table gives the current drawn from VIN at 0.1 mA less the load, and the bleeder's share, at every corner of design/crossings.toml (``signoff sim design/crossings.toml quiescent`` at the 18 corners, 2026-12-25 02:40 UTC, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, VIN, temperature
+     - Quiescent (uA)
+     - Bleeder (uA)
+   * - tt
+     - tt, 1.2 V, 27 C
+     - 56.8
+     - 22.2
+   * - slow
+     - ss, 1.08 V, -20 C
+     - 28.3
+     - 0.41
+   * - fast
+     - ff, 1.32 V, 85 C
+     - 531.1
+     - 461.6
+   * - ss_hot_low
+     - ss, 1.08 V, 85 C
+     - 75.2
+     - 40.0
+   * - sf_hot_high
+     - sf, 1.32 V, 85 C
+     - 121.1
+     - 79.2
+   * - ff_cold_low
+     - ff, 1.08 V, -20 C
+     - 49.8
+     - 15.4
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C
+     - 528.3
+     - 460.7
+   * - ss_cold_high
+     - ss, 1.32 V, -20 C
+     - 29.2
+     - 0.41
+   * - sf_hot_low
+     - sf, 1.08 V, 85 C
+     - 119.7
+     - 79.0
+   * - fs_hot_low
+     - fs, 1.08 V, 85 C
+     - 315.8
+     - 263.5
+   * - sf_cold_low
+     - sf, 1.08 V, -20 C
+     - 31.5
+     - 1.10
+   * - fs_cold_low
+     - fs, 1.08 V, -20 C
+     - 37.6
+     - 6.63
+   * - ss_hot_high
+     - ss, 1.32 V, 85 C
+     - 76.3
+     - 40.0
+   * - fs_hot_high
+     - fs, 1.32 V, 85 C
+     - 317.7
+     - 263.8
+   * - ff_cold_high
+     - ff, 1.32 V, -20 C
+     - 50.8
+     - 15.4
+   * - sf_cold_low_bcs
+     - sf, 1.08 V, -20 C, passives bcs
+     - 34.3
+     - 1.10
+   * - tt_res_wcs
+     - tt, 1.2 V, 27 C, passives wcs
+     - 54.3
+     - 22.2
+   * - tt_res_bcs
+     - tt, 1.2 V, 27 C, passives bcs
+     - 59.8
+     - 22.2
+
+The model
+---------
+
+model/budrail_model.py describes the regulator by Kirchhoff's current law at its five signal nodes (GATE, VOUT, FB, WELL, VREF). Each block enters as its admittance matrix, measured by model/bench.py with every port held at the operating point that the blocks settle to together: the amplifier with the pass gate voltage that the load needs, the pass array at the well voltage that the well-bias generator gives for the pass-well current, the divider with VOUT held and FB open. The same solution gives the supply gain, the transimpedance from each noise source to VOUT, and the DC output voltage (the amplifier's short-circuit current at the set point, divided by its transconductance, shifts FB). The noise sources are the amplifier's input-referred noise, the 10 kOhm VREF source (4kTR), the divider's noise at FB, the well-bias generator's noise through the pass array's gmb, and the reference's two output currents through the blocks that they bias. The pass array's own noise and the ripple path through the sense fingers are left out. Both are small at 10 kHz, where the loop gain is large.
+
+The bench prints the model's output noise at 10 kHz beside the regulator's .noise for the locked row (within 0.6% at the three corners at 10 mA), and its rejection at 1 kHz and 1 MHz beside the regulator's .ac (within 1.7 dB at 1 kHz and 0.2 dB at 1 MHz, at 0.1 to 10 mA). ``make model`` records both curves from 1 Hz to 100 MHz at 0.1, 1 and 10 mA in doc/model_records.md. A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise by 38 to 41% while the model, built from the blocks, does not, so the model row catches it.
 
 Drawn core
 ----------
@@ -106,27 +459,71 @@ layout/core.py draws the three cells of the control core with the kit's PCells, 
 Changes from the 90-nm design
 -----------------------------
 
-The starting point is the bulk-modulated LDO of 'High PSRR LDO Regulator by Varying Substrate Voltage on 90-nm CMOS Technology' (section IV, The Proposed LDO Structure), which holds the substrate of a 70 um / 90 nm pass PMOS at 0.5 V below a 1 V source and regulates 0.9 V with a folded-cascode amplifier.
+The starting point is the bulk-modulated LDO of 'High PSRR LDO Regulator by Varying Substrate Voltage on 90-nm CMOS Technology' (section IV, The Proposed LDO Structure). It holds the substrate of a 70 um / 90 nm pass PMOS at 0.5 V below a 1 V source and regulates 0.9 V with a folded-cascode amplifier, into 100 fF (section V, Experimental Results).
 
 .. list-table::
    :header-rows: 1
 
    * - Change
      - Reason
-   * - well at VIN minus a replica junction voltage instead of a fixed 0.5 V
-     - a fixed forward bias conducts strongly when hot on SG13G2 and ignores VIN; the replica holds the junction current near 0.5 uA
-   * - 1.2 V to 0.8 V, 10 mA, 200 pF
+   * - well at VIN minus a replica junction voltage instead of a fixed 0.5 V bulk
+     - a fixed forward bias conducts strongly when hot on SG13G2 and ignores VIN, while the replica holds the pass-well current between 0.10 and 0.37 uA
+   * - 1.08 to 1.32 V in, 0.8 V out, 10 mA
      - the front end's rail and load
-   * - adaptive bias from a sense unit and a Miller capacitor on the gate
-     - stability from 0.1 to 10 mA with 200 pF at the output
+   * - 200 pF of on-chip cap_cmim on VOUT instead of 100 fF
+     - the front end's rail needs charge for its own load steps, and no pin is free for an external capacitor
+   * - Miller capacitor from VOUT to GATE, adaptive bias from a sense copy, and a divider capacitor
+     - stability from 0.1 to 10 mA with 200 pF on the output, where the 90-nm design needs none with 100 fF
    * - gate-to-VIN and WELL-to-VIN capacitors
      - the gate and the well follow supply ripple at high frequency
-   * - ngspice on SG13G2 with corners, mismatch and crossings
-     - the 90-nm results were given at one corner
 
-The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V, Experimental Results). Budrail has 200 pF and reaches 24.6 to 24.9 dB at 1 MHz at the three corners, at least 21.46 dB at every crossing (ss_hot_low is the worst), and at least 21.32 dB over 30 mismatch samples there.
+The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V). Budrail has 200 pF, which puts its loop crossover near 17 MHz at 10 mA, and it reaches 24.6 to 24.9 dB at 1 MHz at the three corners and at least 21.46 dB at every crossing (21.32 dB over 30 mismatch samples at ss_hot_low).
 
 Estimates and limits of the models
 ----------------------------------
 
-The forward-biased p+/n-well junction of the pass sources also forms a vertical PNP to the substrate, which PSP does not model. With the beta near 1 of the kit's pnpMPA, the substrate current is estimated to be about equal to the well current (0.10 to 0.37 uA). It is not yet simulated with the pnpMPA. The n-well capacitance of the pass array to the substrate is not in the netlist, because the pass array has no VSS port. The well-bias block carries 0.15 pF of estimated well capacitance on WELL.
+The forward-biased p+/n-well junction of the pass sources also forms a vertical PNP to the substrate, which PSP does not model. It was estimated with the kit's pnpMPA, as 85 copies of its 2 um2 device for the 170 um2 of pass sources, with the emitter at VIN, the base at the well voltage and the collector at 0 V (benches/pnp_substrate.sp, ``signoff sim design/datasheet.toml pnp_substrate`` with the forward bias and well current of each corner given by ``--at``, extracted-core figures of the well_current bench). pnpMPA's beta is near 1 and grows with temperature. Its saturation current rises with temperature differently from PSP's junction, so at 85 C its base current is only a tenth of the PSP well current. The substrate current is therefore also given as beta times the well current that the design carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Forward bias (V)
+     - PSP well current (uA)
+     - pnpMPA beta
+     - Substrate current, pnpMPA as simulated (uA)
+     - Substrate current, beta times the well current (uA)
+   * - tt, -20 C
+     - 0.680
+     - 0.13
+     - 0.73
+     - 0.090
+     - 0.094
+   * - tt, 27 C
+     - 0.587
+     - 0.170
+     - 1.10
+     - 0.145
+     - 0.187
+   * - tt, 85 C
+     - 0.418
+     - 0.243
+     - 1.77
+     - 0.043
+     - 0.431
+   * - slow
+     - 0.676
+     - 0.099
+     - 0.55
+     - 0.065
+     - 0.055
+   * - fast
+     - 0.436
+     - 0.374
+     - 2.17
+     - 0.085
+     - 0.811
+
+If the PSP junction current is read as the PNP's emitter current instead, the substrate current is beta / (1 + beta) of the well current, 0.09 uA at tt and 0.26 uA at fast. Either way it is under 1 uA, small against the quiescent current. The kit's pnpMPA has a buried layer under its well, which the pass well does not, so its beta is an estimate for this structure.
+
+The n-well capacitance of the pass array to the substrate is not in the netlist, because the pass array has no VSS port and is not drawn. The 12 pF WELL-to-VIN capacitor is much larger, so the well's tracking of VIN is set by it.

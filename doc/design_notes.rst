@@ -164,3 +164,13 @@ Planted compensation fault on the extracted core
 ------------------------------------------------
 
 The planted fault that returns the Miller capacitor to FOLD1 patched only spice/budrail_error_amp.spice. Once the amplifier was simulated from its drawn layout, the patch no longer reached the netlist that the benches run, and the fault run reported that no phase_margin item went from pass to fail. The patch now makes the same slip in the schematic and in layout/core.py, which is how it would reach silicon with lvs clean, and the fault rebuilds the core (``build = "make layout"``): the margin is -48.9 to -76.8 degrees at every corner and load. The layout fault of the amplifier's own configuration was rewritten for the current layout/core.py, because a patch that no longer applies fails the faults check.
+
+Operating point of the model's blocks
+-------------------------------------
+
+The model bench holds every port of each block at the operating point that the blocks reach together. The well voltage sets the pass-well current, and that current sets the well voltage through the driver of the well-bias generator, so the two were iterated. Plain iteration swung between 0.6114 and 0.6164 V at tt and did not settle in six passes, because the loop gain of the iteration is about -0.6. The bench now takes half steps in the well current, which settles in three to four passes.
+
+Junction leakage of a scaled pnpMPA
+-----------------------------------
+
+For the substrate current of the pass array's parasitic PNP, one pnpMPA with a = 170p gave a negative base current at 85 C (beta of -3.7 at tt). In ngspice 45 the device's well-to-substrate leakage term grows with the square of the area factor while every other current grows with it, which left 49 nA flowing from the well to the substrate. The estimate now uses 85 copies of the 2 um2 device with m, which leaves about 0.5 nA of that leakage at 85 C, 1% of the collector current.

@@ -14,7 +14,7 @@ XR8 TAP1 VSS VSS rppd w=1u l=48u
 
 * bleeder in weak inversion, gate on the 0.1 V tap
 * Its current follows the pass-device leakage over process and temperature: about
-* 23 uA at tt, 450 uA at ff and 85 C, 40 uA at ss and 85 C, under 1 uA when cold.
+* 22 uA at tt, 460 uA at ff and 85 C, 40 uA at ss and 85 C, and 0.4 to 15 uA when cold.
 * It raises the minimum load where the pass array leaks most, so the gate need not
 * reach VIN.
 XMBL VOUT TAP1 VSS VSS sg13_lv_nmos w=1800u l=0.5u ng=180

@@ -146,10 +146,21 @@ def test_regulation_needs_three_levels(tmp_path):
 
 def test_quiescent_subtracts_the_load(tmp_path):
     time = np.linspace(0, 80e-6, 801)
+    write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)", "ibleeder"],
+          np.column_stack([time, np.full_like(time, 160e-6), np.full_like(time, 100e-6),
+                           np.full_like(time, 0.8), np.where(time > 40e-6, 20e-6, 5e-6)]))
+    figures = measure.quiescent(tmp_path)
+    assert figures["iq_ua"] == pytest.approx(60.0)
+    assert figures["bleeder_ua"] == pytest.approx(20.0)
+
+
+def test_quiescent_needs_the_bleeder(tmp_path):
+    time = np.linspace(0, 80e-6, 801)
     write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)"],
           np.column_stack([time, np.full_like(time, 160e-6), np.full_like(time, 100e-6),
                            np.full_like(time, 0.8)]))
-    assert measure.quiescent(tmp_path)["iq_ua"] == pytest.approx(60.0)
+    with pytest.raises(MeasureError):
+        measure.quiescent(tmp_path)
 
 
 # small-signal

@@ -72,3 +72,18 @@ def test_three_sigma_rows_count_at_their_corner_and_a_drawn_core_is_named():
 def test_drawn_cells_of_the_project_configuration():
     assert set(results_table.drawn_cells(ROOT / "signoff" / "budrail.toml")) == {
         "budrail_reference", "budrail_error_amp", "budrail_well_bias"}
+
+
+def test_model_rows_name_the_model_and_the_datasheet_gets_a_list_table(tmp_path):
+    row = {"name": "model_noise", "figure": "model.noise_error_pct", "max": 20, "unit": "%"}
+    lines = results_table.table([row], [("model_noise", "tt iload=0.01", 0.5, "schematic")],
+                                drawn=["budrail_error_amp"])
+    assert lines[-1] == "| model_noise | at most 20 % | 0.5 | 0.5 at tt iload=0.01 | met | model against the extracted core |"
+    rst = results_table.rst_table(lines)
+    assert rst[:5] == [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    assert "   * - model_noise" in rst and "     - model against the extracted core" in rst
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(f"Results\n\n{results_table.RST_BEGIN}\n{results_table.RST_END}\n\nmore\n")
+    results_table.update(datasheet, rst, "stamp", results_table.RST_BEGIN, results_table.RST_END)
+    text = datasheet.read_text()
+    assert "stamp" in text and text.endswith("\nmore\n") and "   * - model_noise" in text

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the results table of README.md from the values of a signoff run."""
+"""Write the results tables of README.md and the datasheet from the values of a signoff run."""
 import argparse
 import csv
 import datetime
@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by tools/results_table.py, do not edit by hand -->"
 END = "<!-- end of results -->"
+RST_BEGIN = ".. results: written by tools/results_table.py, do not edit by hand"
+RST_END = ".. end of results"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -82,6 +84,8 @@ def table(rows, values, drawn=()):
     for row in rows:
         entries = [(where, value) for name, where, value, _ in values if name == row["name"]]
         sources = sorted({source(netlist, drawn) for name, _, _, netlist in values if name == row["name"]})
+        if row.get("figure", "").startswith("model."):
+            sources = [f"model against the {', '.join(sources)}"]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if not entries:
             lines.append(f"| {name} | {limit_text(row)} | | | not measured | |")
@@ -95,14 +99,23 @@ def table(rows, values, drawn=()):
     return lines
 
 
-def update(readme, lines, stamp):
-    text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
-        raise ValueError(f"{readme}: no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    block = [BEGIN, "", stamp, ""] + lines + ["", END]
-    Path(readme).write_text(head + "\n".join(block) + tail)
+def rst_table(lines):
+    """The same table as an reStructuredText list-table."""
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if not line.startswith("|---")]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        out += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return out
+
+
+def update(document, lines, stamp, begin=BEGIN, end=END):
+    text = Path(document).read_text()
+    if begin not in text or end not in text:
+        raise ValueError(f"{document}: no results markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    block = [begin, "", stamp, ""] + lines + ["", end]
+    Path(document).write_text(head + "\n".join(block) + tail)
 
 
 def main():
@@ -110,6 +123,7 @@ def main():
     parser.add_argument("--values", default="build/signoff/budrail/spec/values.csv")
     parser.add_argument("--config", default="signoff/budrail.toml")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args()
     try:
         values = read_values(args.values)
@@ -121,7 +135,9 @@ def main():
         stamp = (f"Figures from `signoff run {args.config}` on {when:%Y-%m-%d %H:%M} UTC, {netlists}. "
                  "Typical is the worst value at tt, and the worst corner is the value nearest to or "
                  "furthest past a limit (for a three-sigma row, mean plus or minus three sigma).")
-        update(args.readme, table(rows, values, drawn), stamp)
+        lines = table(rows, values, drawn)
+        update(args.readme, lines, stamp)
+        update(args.datasheet, rst_table(lines), stamp.replace("`", "``"), RST_BEGIN, RST_END)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

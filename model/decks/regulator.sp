@@ -1,0 +1,25 @@
+Budrail model: the whole regulator on transistors, for comparison
+.include spice/budrail.spice
+vsupply vin 0 dc {vdd} ac 1
+vreference reference_source 0 {vref}
+rreference reference_source vref 10k
+xdut vin vout vref 0 budrail
+bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
+.nodeset v(vout)=0.8 v(xdut.fb)=0.6
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let vout_v = v(vout)
+let gate_v = v(xdut.gate)
+let well_v = v(xdut.well)
+wrdata regulator_op.txt vout_v gate_v well_v
+ac dec {points} {fstart} {fstop}
+wrdata regulator_psrr.txt v(vout)
+destroy all
+noise v(vout) vsupply dec {points} {fstart} {fstop}
+setplot noise1
+wrdata regulator_noise.txt onoise_spectrum
+.endc
+.end

@@ -2,7 +2,7 @@
 
 Budrail is a capacitor-less 0.8 V low-dropout regulator for IHP SG13G2. It feeds the analog rail of a wearable ECG and EEG front end from a noisy 1.08 to 1.32 V supply, delivers up to 10 mA into 200 pF of on-chip cap_cmim, and is meant to reject supply ripple by 20 dB out to 1 MHz. The pass PMOS runs with its n-well forward biased below VIN, which lowers its threshold and raises gm and gmb. The forward bias comes from a replica p+/n-well junction held at a fixed current, so it follows temperature instead of being a fixed 0.5 V.
 
-Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. The pass array, the divider and the 200 pF output capacitor stay schematic. The numpy model is not built yet.
+Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. The pass array, the divider and the 200 pF output capacitor stay schematic. A numpy model (model/) describes the regulator by Kirchhoff's current law over block admittances that it takes from block simulations at the same corner, and it is held to the transistors' output noise at 10 kHz.
 
 ## Block diagram
 
@@ -33,11 +33,11 @@ The design is explained in doc/datasheet.rst, the failures met on the way in doc
 
 ## Results
 
-Each row of the specification is run by `signoff` at the three locked corners (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C) and at the two crossings that signoff/budrail.toml adds (ss_hot_low, sf_hot_high), with 30 fixed-seed mismatch samples for the vout row. The rows below the specification's own come from signoff/budrail.toml. They hold the bias blocks inside a range and repeat the loop, VOUT and bias rows over 30 mismatch samples. A row that is missed is listed with its reason in signoff/pending, and doc/crossings.md gives the same benches at thirteen more crossings of the ranges (outside CI). The Source column says whether a figure comes from the schematic or from the extracted core.
+Each row of the specification is run by `signoff` at the three locked corners (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C) and at the two crossings that signoff/budrail.toml adds (ss_hot_low, sf_hot_high), with 30 fixed-seed mismatch samples for the vout row. The rows below the specification's own come from signoff/budrail.toml. They hold the bias blocks inside a range and repeat the loop, VOUT and bias rows over 30 mismatch samples. A row that is missed is listed with its reason in signoff/pending, and doc/crossings.md gives the same benches at thirteen more crossings of the ranges (outside CI). The Source column says whether a figure comes from the schematic, from the extracted core, or from the model against the extracted core.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 01:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 02:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 01:39 UTC, with bu
 | well_current | at most 2 uA | 0.1704 | 0.3745 at fast iload=0.01 | met | extracted core |
 | noise | at most 60 uVrms | 27.72 | 32.13 at ss_hot_low iload=0.0001 | met | extracted core |
 | quiescent | at most 120 uA | 56.79 | 56.79 at tt iload=0.0001 | met | extracted core |
-| model_noise | at most 20 % | | | not measured | |
+| model_noise | at most 20 % | 0.02043 | 0.5159 at fast iload=0.01 | met | model against the extracted core |
 | startup_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low ramp_us=10 | met | extracted core |
 | startup_reference_current | 1.2 to 3.0 uA | 1.995 | 1.616 at slow ramp_us=10 | met | extracted core |
 | well_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low iload=0.01 | met | extracted core |
@@ -81,7 +81,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 01:39 UTC, with bu
 
 ## Tools and commands
 
-`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, pytest, gdstk, klayout) with pip.
+`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, pytest, gdstk, klayout, matplotlib) with pip.
 
 | Command | What it does |
 |---|---|
@@ -90,23 +90,23 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 01:39 UTC, with bu
 | `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
-| `make datasheet` | rewrites the results table above and the curves in doc/plots/ from the last sign-off run (needs matplotlib) |
-
-`make model` fails with a message until the model exists.
+| `make model` | records the model and the transistors from 1 Hz to 100 MHz at 0.1, 1 and 10 mA at the three corners (`signoff sim design/datasheet.toml model_records`) in doc/model_records.md |
+| `make datasheet` | rewrites the results tables here and in doc/datasheet.rst from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (after `make model`) |
 
 ## Verification
 
-signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin) and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, builds the model, runs the regulator's own .noise and .ac, and prints the model's error in output noise at 10 kHz for the row model_noise, with its rejection at 1 kHz and 1 MHz beside the transistors'. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top level |
-| benches/ | the eight regulator testbenches, benches/measure.py (their figures), and the block benches in benches/blocks/ |
+| benches/ | the eight regulator testbenches, benches/measure.py (their figures), the block benches in benches/blocks/, and the substrate PNP estimate (pnp_substrate.sp) |
 | layout/ | core.py (the drawn core), rules.py (our own LU.b and wide-metal spacing check), the corners of the analog configurations |
-| design/ | gm/ID sweep decks, the sizing script, design/sizing.toml and the crossings configuration design/crossings.toml |
+| model/ | budrail_model.py (the equations), bench.py (block simulations, the model and the comparison) and the block decks in model/decks/ |
+| design/ | gm/ID sweep decks, the sizing script, design/sizing.toml, the crossings configuration design/crossings.toml, and design/datasheet.toml (the model records and the substrate PNP estimate, outside CI) |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
-| tools/ | the results-table writer, the crossings report writer and the datasheet plots |
+| tools/ | the results-table writer, the crossings report and model records writers, and the datasheet plots |
 | tests/ | pytest suite, with inputs written here in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design notes, design review table, crossings report |
+| doc/ | datasheet, design notes, design review table, crossings report, model records |
