@@ -237,6 +237,7 @@ def build(sim, load, temp):
     ]
     supply_gain, to_vout = model.solve(blocks, freq.size)
     return {"freq": freq, "blocks": blocks, "op": op, "reference": ref,
+            "output_resistance": model.output_resistance(to_vout),
             "supply_gain": supply_gain, "noise": model.noise_density(to_vout, sources),
             "vout": model.vout_dc(VREF, div["beta"], amp["short_current"], gm_amp),
             "amp_gm": gm_amp}
@@ -267,6 +268,7 @@ def figures(result, transistors):
         "model_psrr_1meg_db": at_frequency(freq, rejection, 1e6),
         "transistor_psrr_1meg_db": at_frequency(freq, measured, 1e6),
         "model_vout_v": result["vout"],
+        "model_output_resistance_mohm": 1e3 * result["output_resistance"],
         "transistor_vout_v": transistors["vout"],
         "amp_gm_us": 1e6 * result["amp_gm"],
         "pass_gm_ms": 1e3 * terms["gm"],

@@ -80,6 +80,12 @@ def vout_dc(vref, beta, amp_short_current, amp_fb_transconductance):
     return (vref - amp_short_current / amp_fb_transconductance) / beta
 
 
+def output_resistance(to_vout):
+    """Load regulation in V/A: the DC transimpedance at VOUT, set by the pass array's gm and gds
+    against the loop gain of the amplifier and divider."""
+    return float(np.real(to_vout[0, NODES.index("vout")]))
+
+
 def shunt(name, node, admittance):
     """A one-port from a node to ground (a capacitor, a source resistance)."""
     return Block(name, {(node, node): np.asarray(admittance, complex)})

@@ -63,6 +63,13 @@ def test_uncorrelated_sources_add_in_power():
     assert two == pytest.approx(one * 5 / 3)
 
 
+def test_output_resistance_of_the_loop():
+    gm, go, pass_gm, pass_gds, load = 1e-3, 1e-6, 0.1, 5e-3, 1 / 80
+    _, to_vout = model.solve(loop(FREQ, gm, go, 0, pass_gm, pass_gds, load), FREQ.size)
+    expected = 1 / (pass_gds + load + pass_gm * BETA * gm / go)
+    assert model.output_resistance(to_vout) == pytest.approx(expected, rel=1e-6)
+
+
 def test_vout_falls_when_the_amplifier_pushes_the_gate_up():
     assert model.vout_dc(0.6, BETA, 0.0, 1e-3) == pytest.approx(0.8)
     assert model.vout_dc(0.6, BETA, 1e-6, 1e-3) == pytest.approx(0.599 / BETA)
@@ -109,7 +116,7 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 def test_figures_pick_10khz_and_refuse_a_silent_regulator():
     result = {"freq": FREQ, "noise": np.full(FREQ.size, 90e-9), "supply_gain": np.full(FREQ.size, 0.1),
-              "blocks": loop(FREQ, 1e-3, 1e-6, 5e-12), "vout": 0.8, "amp_gm": 1e-3}
+              "blocks": loop(FREQ, 1e-3, 1e-6, 5e-12), "vout": 0.8, "amp_gm": 1e-3, "output_resistance": 0.01}
     transistors = {"noise": np.where(FREQ < 9e3, 1e-6, 100e-9), "supply_gain": np.full(FREQ.size, 0.01),
                    "vout": 0.8}
     values = bench.figures(result, transistors)
