@@ -39,9 +39,9 @@ check: test rules
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # results table of the README and the datasheet curves, from the last sign-off run,
-# the well sweep over temperature and the model records
+# the well sweep over temperature and the model records (make model, run first)
 WELL_SWEEP := build/well_temperature
-datasheet: packages
+datasheet: model
 	$(PYTHON) tools/results_table.py --values build/signoff/budrail/spec/values.csv --readme README.md
 	signoff sim design/crossings.toml well_current --corner tt,slow,fast --at iload=0.01 --at temp=-20,0,27,45,65,85 --samples 0 -j $(JOBS) --out $(WELL_SWEEP) > $(WELL_SWEEP).log 2>&1 || { cat $(WELL_SWEEP).log; exit 1; }
 	$(PYTHON) tools/plots.py --well-runs $(WELL_SWEEP)/spec --records $(MODEL_RECORDS)/spec/model_records

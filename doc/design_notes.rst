@@ -143,7 +143,7 @@ The replica current sink of the well-bias generator had 28.6 mV above VDsat at s
 Device probes on the extracted core
 -----------------------------------
 
-The start-up bench read the reference current from the PMOS diode of the amplifier (@n...xmpb[ids]), and the well-current bench read the headroom of three devices of the well-bias generator in the same way. Extraction renames devices, so the block benches of the analog configurations stopped with an ngspice error. The start-up bench now wires the blocks itself with a 0 V meter in IEA. The well-current bench copies each transistor whose headroom it reports (the replica sink, the driver and its source) at the terminal voltages of the real one, through behavioural sources that draw no current; the copies read the same figures as the device probes did (62.97 mV at slow). A test checks that each copy has the sizes of its original.
+The start-up bench read the reference current from the PMOS diode of the amplifier (@n...xmpb[ids]), and the well-current bench read the headroom of three devices of the well-bias generator in the same way. Extraction renames devices, so the block benches of the analog configurations stopped with an ngspice error. The start-up bench now wires the blocks itself with a 0 V meter in IEA. The well-current bench copies each transistor whose headroom it reports (the replica sink, the driver and its source) at the terminal voltages of the real one, through behavioural sources that draw no current; the copies read the same figures as the device probes did (62.97 mV at slow). A test checks that each copy has the sizes of its original. The operating-point runs of ``make sizing`` failed for the same reason (no device xmpb in the extracted amplifier), and they now run with ``--schematic``, whose instance names design/size.py reads.
 
 Layout of the replica and the bypass
 ------------------------------------

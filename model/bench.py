@@ -72,6 +72,15 @@ class Simulator:
     def read(self, name):
         return read_wrdata(self.folder / name)
 
+    def sweep(self, name):
+        """A frequency sweep, refused unless it lies on the model's grid."""
+        freq, vectors = self.read(name)
+        decades = np.log10(self.grid["fstop"] / self.grid["fstart"])
+        grid = self.grid["fstart"] * np.logspace(0, decades, round(decades * self.grid["points"]) + 1)
+        if freq.size != grid.size or not np.allclose(freq, grid, rtol=1e-6):
+            raise BenchError(f"{name}: {freq.size} frequencies, not the {grid.size} of the model's grid")
+        return freq, vectors
+
     def value(self, name, column):
         _, vectors = self.read(name)
         values = vector(vectors, column, name)
@@ -87,8 +96,8 @@ def reference(sim):
     iea, iwell = sim.value("reference_op.txt", "iea_a"), sim.value("reference_op.txt", "iwell_a")
     if not (0 < iea < 1e-4 and 0 < iwell < 1e-4):
         raise BenchError(f"reference: outputs {iea:.3g} A and {iwell:.3g} A, not running")
-    _, iea_noise = sim.read("reference_iea_noise.txt")
-    _, iwell_noise = sim.read("reference_iwell_noise.txt")
+    _, iea_noise = sim.sweep("reference_iea_noise.txt")
+    _, iwell_noise = sim.sweep("reference_iwell_noise.txt")
     return {"iea": iea, "iwell": iwell,
             "iea_noise": np.abs(vector(iea_noise, "onoise_spectrum")),
             "iwell_noise": np.abs(vector(iwell_noise, "onoise_spectrum"))}
@@ -96,9 +105,9 @@ def reference(sim):
 
 def divider(sim, vout):
     sim.run("divider", vout=vout)
-    freq, from_vout = sim.read("divider_from_vout.txt")
-    _, from_fb = sim.read("divider_from_fb.txt")
-    _, noise = sim.read("divider_noise.txt")
+    freq, from_vout = sim.sweep("divider_from_vout.txt")
+    _, from_fb = sim.sweep("divider_from_fb.txt")
+    _, noise = sim.sweep("divider_noise.txt")
     beta = vector(from_vout, "v(fb)")
     fb_admittance = 1 / vector(from_fb, "v(fb)")
     fb_to_vout = -vector(from_fb, "i(vout)") / vector(from_fb, "v(fb)")
@@ -139,14 +148,14 @@ def operating_point(sim, ref, vout, load):
     for _ in range(ITERATIONS):
         new_well = well_voltage(sim, well_current, ref["iwell"])
         gate, pass_well_current, sense_current = gate_for(sim, load, vout, new_well, sense)
-        # half steps, because the well voltage and the pass-well current pull against each other
-        well_current = (well_current + pass_well_current) / 2
         sim.run("error_amp", gate=gate, vout=vout, vref=VREF, iea=ref["iea"], sense=sense_current,
                 gate_inductance=1e-12)
         new_sense = sim.value("amp_op.txt", "sense_v")
         if abs(new_well - well) < 0.2e-3 and abs(new_sense - sense) < 1e-3:
             return {"gate": gate, "well": new_well, "well_current": well_current,
                     "sense": new_sense, "sense_current": sense_current}
+        # half steps, because the well voltage and the pass-well current pull against each other
+        well_current = (well_current + pass_well_current) / 2
         well, sense = new_well, new_sense
     raise BenchError(f"the block operating point did not settle in {ITERATIONS} passes")
 
@@ -155,7 +164,7 @@ def admittances(sim, name, files, rows):
     """Block admittance matrix from runs that drive one port each: Y[row, port] = -i(source of row)."""
     table = {}
     for port, file in files.items():
-        _, vectors = sim.read(file)
+        _, vectors = sim.sweep(file)
         for row, source in rows.items():
             table[(row, port)] = -vector(vectors, f"i({source})", file)
     return model.Block(name, table)
@@ -174,10 +183,10 @@ def error_amp(sim, op, ref, vout):
              "vout": "amp_from_comp.txt", "vin": "amp_from_vin.txt"}
     block = admittances(sim, "error_amp", files,
                         {"gate": "vgate", "vout": "vcomp", "fb": "vfb", "vref": "vref"})
-    _, from_bias = sim.read("amp_from_bias.txt")
+    _, from_bias = sim.sweep("amp_from_bias.txt")
     short_current = sim.value("amp_op.txt", "gate_a")
     sim.run("error_amp_noise", gate_inductance=1e6, **values)
-    _, noise = sim.read("amp_noise.txt")
+    _, noise = sim.sweep("amp_noise.txt")
     return {"block": block, "short_current": short_current,
             "bias_to_gate": np.abs(vector(from_bias, "i(vgate)")),
             "noise": np.abs(vector(noise, "inoise_spectrum"))}
@@ -185,10 +194,10 @@ def error_amp(sim, op, ref, vout):
 
 def well_bias(sim, op, ref):
     well_voltage(sim, op["well_current"], ref["iwell"])
-    _, impedance = sim.read("well_impedance.txt")
-    _, tracking = sim.read("well_tracking.txt")
-    _, from_bias = sim.read("well_from_bias.txt")
-    _, noise = sim.read("well_noise.txt")
+    _, impedance = sim.sweep("well_impedance.txt")
+    _, tracking = sim.sweep("well_tracking.txt")
+    _, from_bias = sim.sweep("well_from_bias.txt")
+    _, noise = sim.sweep("well_noise.txt")
     admittance = 1 / vector(impedance, "v(well)")
     block = model.Block("well_bias", {("well", "well"): admittance,
                                       ("well", "vin"): -admittance * vector(tracking, "v(well)")})
@@ -199,16 +208,15 @@ def well_bias(sim, op, ref):
 
 def output(sim, vout):
     sim.run("output", vout=vout)
-    _, vectors = sim.read("output.txt")
+    _, vectors = sim.sweep("output.txt")
     return model.shunt("output", "vout", -vector(vectors, "i(vout)"))
 
 
 def regulator(sim, load):
     sim.run("regulator", vref=VREF, iload=load)
-    _, psrr = sim.read("regulator_psrr.txt")
-    _, noise = sim.read("regulator_noise.txt")
+    _, psrr = sim.sweep("regulator_psrr.txt")
+    _, noise = sim.sweep("regulator_noise.txt")
     return {"vout": sim.value("regulator_op.txt", "vout_v"),
-            "gate": sim.value("regulator_op.txt", "gate_v"),
             "supply_gain": vector(psrr, "v(vout)"),
             "noise": np.abs(vector(noise, "onoise_spectrum"))}
 

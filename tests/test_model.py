@@ -144,3 +144,15 @@ def test_stand_ins_have_the_sizes_of_the_devices_they_copy():
     assert instance(reference, "xmp_amp") == instance(amp, "XMPB")
     assert instance(reference, "xmp_well") == instance(well, "XMP_BIAS")
     assert instance((decks / "output.sp").read_text(), "xcout") == instance(top, "XCOUT")
+
+
+def test_a_sweep_off_the_grid_fails(tmp_path):
+    sim = simulator(tmp_path)
+    grid = np.logspace(1, 8, 71)
+    header = " frequency v(well) v(well)\n"
+    (sim.folder / "well_noise.txt").write_text(header + "".join(f" {f:.8e} 1 0\n" for f in grid))
+    freq, _ = sim.sweep("well_noise.txt")
+    assert freq.size == 71
+    (sim.folder / "well_noise.txt").write_text(header + "".join(f" {f:.8e} 1 0\n" for f in grid[:-1]))
+    with pytest.raises(bench.BenchError):
+        sim.sweep("well_noise.txt")

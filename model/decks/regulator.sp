@@ -12,9 +12,7 @@ set wr_vecnames
 set wr_singlescale
 op
 let vout_v = v(vout)
-let gate_v = v(xdut.gate)
-let well_v = v(xdut.well)
-wrdata regulator_op.txt vout_v gate_v well_v
+wrdata regulator_op.txt vout_v
 ac dec {points} {fstart} {fstop}
 wrdata regulator_psrr.txt v(vout)
 destroy all

@@ -91,7 +91,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 02:48 UTC, with bu
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
 | `make model` | records the model and the transistors from 1 Hz to 100 MHz at 0.1, 1 and 10 mA at the three corners (`signoff sim design/datasheet.toml model_records`) in doc/model_records.md |
-| `make datasheet` | rewrites the results tables here and in doc/datasheet.rst from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (after `make model`) |
+| `make datasheet` | rewrites the results tables here and in doc/datasheet.rst from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
 
 ## Verification
 
