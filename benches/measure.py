@@ -192,9 +192,11 @@ def startup(folder):
     well = vector(vectors, "v(well)")
     iref = vector(vectors, "iref")
     stop = time[-1]
+    final = window_mean(time, vout, stop - 10e-6, stop)
     return {
-        "vout_v": window_mean(time, vout, stop - 10e-6, stop),
+        "vout_v": final,
         "vout_min_v": float(np.min(vout)),
+        "vout_peak_mv": 1e3 * (float(np.max(vout)) - final),
         "forward_v": window_mean(time, vin - well, stop - 10e-6, stop),
         "iref_ua": 1e6 * window_mean(time, iref, stop - 10e-6, stop),
     }
@@ -336,8 +338,9 @@ def quiescent(folder):
     stop = time[-1]
     supply = window_mean(time, vector(vectors, "isupply"), stop - 20e-6, stop)
     load = window_mean(time, vector(vectors, "iload"), stop - 20e-6, stop)
-    bleeder = window_mean(time, vector(vectors, "ibleeder"), stop - 20e-6, stop)
-    return {"iq_ua": 1e6 * (supply - load), "bleeder_ua": 1e6 * bleeder}
+    sink = window_mean(time, vector(vectors, "isink"), stop - 20e-6, stop)
+    headroom = window_mean(time, vector(vectors, "gate_headroom"), stop - 20e-6, stop)
+    return {"iq_ua": 1e6 * (supply - load), "minimum_load_ua": 1e6 * sink, "gate_headroom_v": headroom}
 
 
 BENCHES = {

@@ -12,7 +12,7 @@ iload load 0 pwl(0 0 12u 0 13u {iload})
 
 .options method=gear reltol=1e-4
 .tran 10n 80u 0 50n
-.save i(vsupply) i(vload) v(vout) @n.xdut.xdivider.xmbl.nsg13_lv_nmos[ids]
+.save i(vsupply) i(vload) v(vout) v(vin) v(xdut.gate) @n.xdut.xpass.xmlo.nsg13_lv_nmos[ids]
 
 .control
 set wr_vecnames
@@ -20,8 +20,9 @@ set wr_singlescale
 run
 let isupply = -i(vsupply)
 let iload = i(vload)
-* the divider is simulated from its schematic, so its bleeder keeps its device name
-let ibleeder = @n.xdut.xdivider.xmbl.nsg13_lv_nmos[ids]
-wrdata quiescent.txt isupply iload v(vout) ibleeder
+* the pass array is simulated from its schematic, so its minimum-load sink keeps its device name
+let isink = @n.xdut.xpass.xmlo.nsg13_lv_nmos[ids]
+let gate_headroom = v(vin) - v(xdut.gate)
+wrdata quiescent.txt isupply iload v(vout) isink gate_headroom
 .endc
 .end

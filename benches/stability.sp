@@ -13,7 +13,7 @@ bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 * the regulator wired as in spice/budrail.spice, with the two probes cut in
 Xreference vin 0 iea iwell budrail_reference
 Xamp vin 0 vref fb_amp gate_amp comp_amp sense iea budrail_error_amp
-Xpass vin gate vout well sense budrail_pass_array
+Xpass vin gate vout well sense 0 budrail_pass_array
 Xwell vin 0 iwell well budrail_well_bias
 Xdivider vout fb 0 budrail_divider
 XCOUT vout 0 cap_cmim w=365.15u l=365.15u

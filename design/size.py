@@ -77,6 +77,9 @@ DEVICES = [
     Device("pass_array", SENSE_UNITS, 10e-3, "ss_hot_low", 6.5, "same VSG as XMP, four of its 2 um fingers"),
     Device("pass_array", SENSE_UNITS, 10e-3, "tt", 7.5, "same VSG as XMP, four of its 2 um fingers"),
     Device("pass_array", SENSE_UNITS, 0.1e-3, "tt", 21.5, "same VSG as XMP at light load"),
+    Device("pass_array", ("XML",), 0.1e-3, "tt", None, "leakage replica, off with its gate on VIN, sized as a share of the array"),
+    Device("pass_array", ("XMLD",), 0.1e-3, "tt", None, "diode of the minimum-load mirror, sized by the 1:70 ratio, not by gm/ID"),
+    Device("pass_array", ("XMLO",), 0.1e-3, "tt", None, "minimum-load sink, 70 times XMLD"),
     # well bias
     Device("well_bias", ("XMP_BIAS",), 10e-3, "tt", 15.5, "PMOS diode of the 1 uA from the reference"),
     Device("well_bias", ("XMP_FEED",), 10e-3, "tt", 15.5, "copy of XMP_BIAS into the NMOS mirror"),
@@ -102,8 +105,6 @@ DEVICES = [
     Device("reference", ("xms_pull",), 10e-3, "tt", 3, "start-up pull-up, current set by its length"),
     Device("reference", ("xms_sense",), 10e-3, "tt", None, "start-up switch, in triode once the reference runs"),
     Device("reference", ("xms_kick",), 10e-3, "tt", None, "start-up kick, off once the reference runs"),
-    # divider
-    Device("divider", ("XMBL",), 0.1e-3, "tt", None, "bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID"),
 ]
 
 # fingers of the swept devices in design/gmid_*.sp, both 10 um wide

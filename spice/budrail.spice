@@ -2,7 +2,7 @@
 .subckt budrail VIN VOUT VREF VSS
 Xreference VIN VSS IEA IWELL budrail_reference
 Xamp VIN VSS VREF FB GATE VOUT SENSE IEA budrail_error_amp
-Xpass VIN GATE VOUT WELL SENSE budrail_pass_array
+Xpass VIN GATE VOUT WELL SENSE VSS budrail_pass_array
 Xwell VIN VSS IWELL WELL budrail_well_bias
 Xdivider VOUT FB VSS budrail_divider
 

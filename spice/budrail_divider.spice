@@ -1,4 +1,4 @@
-* Budrail feedback divider, FB = 0.75 VOUT, with the hot-corner bleeder
+* Budrail feedback divider, FB = 0.75 VOUT
 .subckt budrail_divider VOUT FB VSS
 
 * eight equal 12.5 kOhm segments
@@ -11,13 +11,6 @@ XR5 TAP4 TAP3 VSS rppd w=1u l=48u
 XR6 TAP3 TAP2 VSS rppd w=1u l=48u
 XR7 TAP2 TAP1 VSS rppd w=1u l=48u
 XR8 TAP1 VSS VSS rppd w=1u l=48u
-
-* bleeder in weak inversion, gate on the 0.1 V tap
-* Its current follows the pass-device leakage over process and temperature: about
-* 22 uA at tt, 460 uA at ff and 85 C, 40 uA at ss and 85 C, and 0.4 to 15 uA when cold.
-* It raises the minimum load where the pass array leaks most, so the gate need not
-* reach VIN.
-XMBL VOUT TAP1 VSS VSS sg13_lv_nmos w=1800u l=0.5u ng=180
 
 * tap wire to the amplifier input
 XCWF FB VSS cparasitic c=20f

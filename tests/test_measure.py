@@ -146,21 +146,26 @@ def test_regulation_needs_three_levels(tmp_path):
 
 def test_quiescent_subtracts_the_load(tmp_path):
     time = np.linspace(0, 80e-6, 801)
-    write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)", "ibleeder"],
+    write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)", "isink", "gate_headroom"],
           np.column_stack([time, np.full_like(time, 160e-6), np.full_like(time, 100e-6),
-                           np.full_like(time, 0.8), np.where(time > 40e-6, 20e-6, 5e-6)]))
+                           np.full_like(time, 0.8), np.where(time > 40e-6, 20e-6, 5e-6),
+                           np.where(time > 40e-6, 0.21, 0.5)]))
     figures = measure.quiescent(tmp_path)
     assert figures["iq_ua"] == pytest.approx(60.0)
-    assert figures["bleeder_ua"] == pytest.approx(20.0)
+    assert figures["minimum_load_ua"] == pytest.approx(20.0)
+    assert figures["gate_headroom_v"] == pytest.approx(0.21)
 
 
-def test_quiescent_needs_the_bleeder(tmp_path):
+def test_quiescent_needs_the_sink_and_the_gate(tmp_path):
     time = np.linspace(0, 80e-6, 801)
-    write(tmp_path / "quiescent.txt", ["time", "isupply", "iload", "v(vout)"],
-          np.column_stack([time, np.full_like(time, 160e-6), np.full_like(time, 100e-6),
-                           np.full_like(time, 0.8)]))
-    with pytest.raises(MeasureError):
-        measure.quiescent(tmp_path)
+    columns = {"time": time, "isupply": np.full_like(time, 160e-6), "iload": np.full_like(time, 100e-6),
+               "v(vout)": np.full_like(time, 0.8), "isink": np.full_like(time, 20e-6),
+               "gate_headroom": np.full_like(time, 0.2)}
+    for missing in ("isink", "gate_headroom"):
+        kept = [name for name in columns if name != missing]
+        write(tmp_path / "quiescent.txt", kept, np.column_stack([columns[name] for name in kept]))
+        with pytest.raises(MeasureError):
+            measure.quiescent(tmp_path)
 
 
 # small-signal
@@ -368,7 +373,7 @@ def test_stability_bench_figures(tmp_path):
 def test_startup_figures(tmp_path):
     time = np.linspace(0, 60e-6, 6001)
     vin = np.minimum(time / 10e-6, 1) * 1.2
-    vout = np.where(time < 5e-6, -0.02, 0.8)
+    vout = np.where(time < 5e-6, -0.02, np.where(time < 12e-6, 0.83, 0.8))
     well = vin - 0.6
     iref = np.full_like(time, 2e-6)
     write(tmp_path / "startup.txt", ["time", "v(vin)", "v(vout)", "v(well)", "iref"],
@@ -376,8 +381,18 @@ def test_startup_figures(tmp_path):
     figures = measure.startup(tmp_path)
     assert figures["vout_v"] == pytest.approx(0.8)
     assert figures["vout_min_v"] == pytest.approx(-0.02)
+    assert figures["vout_peak_mv"] == pytest.approx(30.0)
     assert figures["forward_v"] == pytest.approx(0.6)
     assert figures["iref_ua"] == pytest.approx(2.0)
+
+
+def test_startup_peak_is_over_the_final_value(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vout = np.where(time < 12e-6, 0.5, 0.8)
+    write(tmp_path / "startup.txt", ["time", "v(vin)", "v(vout)", "v(well)", "iref"],
+          np.column_stack([time, np.full_like(time, 1.2), vout, np.full_like(time, 0.6),
+                           np.full_like(time, 2e-6)]))
+    assert measure.startup(tmp_path)["vout_peak_mv"] == pytest.approx(0.0)
 
 
 def test_well_current_figures(tmp_path):

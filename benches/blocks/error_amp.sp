@@ -17,7 +17,7 @@ vwell vin well 0.58
 
 * next stage: the pass array, 200 pF and the load, with VOUT on COMP as in the regulator
 xamp vin 0 vref fb_amp gate vout sense ibias budrail_error_amp
-xpass vin gate vout well sense budrail_pass_array
+xpass vin gate vout well sense 0 budrail_pass_array
 xcout vout 0 cap_cmim w=365.15u l=365.15u
 bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 
