@@ -152,3 +152,53 @@ def test_well_current_shadows_copy_the_generator():
     bench = device_sizes(logical_lines(ROOT / "benches" / "well_current.sp"))
     for shadow, original in SHADOWS.items():
         assert bench[shadow] == generator[original], shadow
+
+
+# the pass array as the well-bias generator sees it
+
+def pass_units(lines):
+    """Units (m) of each l=0.13u sg13_lv_pmos line, by instance name."""
+    units = {}
+    for line in lines:
+        fields = line.lower().split()
+        if fields[0].startswith("x") and "sg13_lv_pmos" in fields and "l=0.13u" in fields:
+            words = dict(field.split("=", 1) for field in fields if "=" in field)
+            units[fields[0]] = int(words.get("m", "1"))
+    return units
+
+
+def well_bias_load_problems(bench):
+    """What keeps a block bench from loading WELL with the pass array of spice/, as text."""
+    lines = logical_lines(bench)
+    problems = []
+    if not any(line.lower().split()[:2] == [".include", "spice/budrail_pass_array.spice"] for line in lines):
+        problems.append("spice/budrail_pass_array.spice is not included")
+    arrays = [line.lower().split() for line in lines if line.lower().split()[-1] == "budrail_pass_array"]
+    meters = [line.lower().split() for line in lines if line.lower().startswith("vmeter_well")]
+    if len(arrays) != 1 or len(meters) != 1:
+        problems.append(f"{len(arrays)} pass arrays and {len(meters)} WELL meters")
+    elif arrays[0][4] not in meters[0][1:3]:
+        problems.append(f"the pass array's well is {arrays[0][4]}, not the metered net")
+    copies = pass_units(lines)
+    if copies:
+        problems.append(f"pass units drawn in the bench itself: {copies}")
+    return problems
+
+
+def test_well_bias_bench_loads_the_pass_array():
+    assert well_bias_load_problems(ROOT / "benches" / "blocks" / "well_bias.sp") == []
+
+
+def test_a_copied_array_on_well_is_seen(tmp_path):
+    text = (ROOT / "benches" / "blocks" / "well_bias.sp").read_text()
+    copied = text.replace("XPASS VIN GATE VOUT WELL_PASS VOUT 0 budrail_pass_array",
+                          "XMP VOUT GATE VIN WELL_PASS sg13_lv_pmos w=4u l=0.13u ng=2 m=250")
+    assert copied != text
+    (tmp_path / "well_bias.sp").write_text(copied)
+    assert len(well_bias_load_problems(tmp_path / "well_bias.sp")) == 2
+
+
+def test_substrate_estimate_has_the_array_units():
+    array = pass_units(logical_lines(ROOT / "spice" / "budrail_pass_array.spice"))
+    estimate = pass_units(logical_lines(ROOT / "benches" / "pnp_substrate.sp"))
+    assert estimate == {"xpsp": array["xmp"]}

@@ -1,5 +1,6 @@
 well bias generator with the pass array on WELL
 .include spice/budrail_well_bias.spice
+.include spice/budrail_pass_array.spice
 
 * supply, block current meter
 VSUPPLY VIN 0 {vdd} ac 1
@@ -13,11 +14,10 @@ XMN_REF_OUT IBIAS NREFERENCE 0 0 sg13_lv_nmos w=1u l=10u ng=1
 
 * pass array, 10 mA load
 * The gate source is returned to VIN, so in the AC run the gate and VOUT follow VIN
-* and only WELL is left to the generator under test.
+* and only WELL is left to the generator under test. The sense drain is held at VOUT.
 VGATE VIN GATE {vsg}
-XMP VOUT GATE VIN WELL_PASS sg13_lv_pmos w=4u l=0.13u ng=2 m=250
+XPASS VIN GATE VOUT WELL_PASS VOUT 0 budrail_pass_array
 VMETER_WELL WELL_PASS WELL 0
-XC_WELL_SUB WELL_PASS 0 cparasitic c=0.3p                ; pass n-well to substrate, estimate
 ILOAD VOUT 0 10m
 XC_OUT VOUT 0 cap_cmim w=365u l=365u
 * The clamp keeps the bisection convergent when VSG is too small for 10 mA.
