@@ -20,10 +20,10 @@ packages:
 layout: packages
 
 # regulator benches at the typical corner, on the drawn core
-sim: packages layout
+sim: packages declared
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
 
-signoff: layout
+signoff: declared
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: packages
@@ -33,9 +33,12 @@ test: packages
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
 
-# tests, the drawn core and its own rule check, then every sign-off configuration, then the open items
-check: test rules
+# tests, the drawn core and its own rule check, then every sign-off configuration, the replica
+# areas as simulated against the drawn ones, then the open items
+check: test rules declared
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) layout/replica_area.py check build/gds/budrail_well_bias.gds \
+		build/signoff/budrail_well_bias/spec/well_bias/tt/cells.spice || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # results table of the README and the datasheet curves, from the last sign-off run,
@@ -49,6 +52,6 @@ datasheet: model
 # the model over wide sweeps at three loads, beside the transistors; a failed run is recorded too
 MODEL_RECORDS := build/model_records
 MODEL_COMMAND := signoff sim design/datasheet.toml model_records --corner tt,slow,fast --at iload=0.0001,0.001,0.01 --samples 0
-model: packages layout
+model: packages declared
 	-$(MODEL_COMMAND) -j $(JOBS) --out $(MODEL_RECORDS) > $(MODEL_RECORDS).log 2>&1
 	$(PYTHON) tools/model_records.py --runs $(MODEL_RECORDS)/spec/model_records --command "$(MODEL_COMMAND)"

@@ -20,6 +20,7 @@ TRACK = 0.6       # pitch of Metal2 tracks and Metal3 trunks
 WIRE = 0.3        # their width
 PAD = 0.29        # Metal1 landing of a Via1
 GAP = 0.6         # Activ to Activ between devices of a row
+GUARD = 1.4       # n-well tie ring to the outer edge of its substrate guard ring
 
 
 # kit steps
@@ -192,10 +193,15 @@ class Bar:
 
 
 class Group:
-    """Rows inside one tie ring: kind "ptap" on the substrate, "ntap" in its own n-well."""
+    """Rows inside one tie ring: kind "ptap" on the substrate, "ntap" in its own n-well.
 
-    def __init__(self, kind, net, items):
+    fit sizes the ring to the group's own rows instead of the whole column. guard names the net of a
+    substrate tie ring drawn around the n-well, outside its own ring.
+    """
+
+    def __init__(self, kind, net, items, fit=False, guard=None):
         self.kind, self.net, self.items = kind, net, items
+        self.fit, self.guard = fit, guard
 
 
 class Column:
@@ -269,11 +275,18 @@ class Column:
     def finish(self):
         """Rings, trunks and ports, once every row is placed."""
         cell = self.cell
-        left = min(device.x for device in devices(self)) - 1.6
-        right = max(device.x + device.width for device in devices(self)) + 1.6
+        left, right = extent(devices(self))
+        outer = right
         for group, top, bottom, bars in self.rings:
-            ring(cell, group.kind, left, bottom, right, top, bars)
-            self.joins.append((group.net, right - 0.2, top - 0.2))
+            x0, x1 = extent([device for item in group.items if isinstance(item, Row) for device in item.devices]) \
+                if group.fit else (left, right)
+            ring(cell, group.kind, x0, bottom, x1, top, bars)
+            self.joins.append((group.net, x1 - 0.2, top - 0.2))
+            if group.guard:
+                x0, bottom, x1, top = x0 - GUARD, bottom - GUARD, x1 + GUARD, top + GUARD
+                ring(cell, "ptap", x0, bottom, x1, top)
+                self.joins.append((group.guard, x1 - 0.2, top - 0.2))
+            outer = max(outer, x1)
         if self.capacitor:
             plates = self.place_capacitor(left)
         nets = {}
@@ -284,7 +297,7 @@ class Column:
         for net, points in self.extra.items():
             nets.setdefault(net, []).extend(y for _, y in points)
         trunked = [net for net in nets if len(nets[net]) > 1 or net in self.ports]
-        start = max(right + 1.0, plates[0] + 2.0) if self.capacitor else right + 1.0
+        start = max(outer + 1.0, plates[0] + 2.0) if self.capacitor else outer + 1.0
         self.trunk_x = {net: start + TRACK * index for index, net in enumerate(trunked)}
         for net, y, xs in self.channels:
             ends = xs + ([self.trunk_x[net]] if net in self.trunk_x else [])
@@ -336,6 +349,11 @@ class Column:
         via_up(cell, x_top, y_plate, "m5")
         box(cell, "m5", right, y_strip - 0.5, x_bottom + 0.5, y_strip + 0.5)
         via_up(cell, x_bottom, y_strip, "m5")
+
+
+def extent(placed):
+    """Left and right edge of a tie ring around these devices."""
+    return min(device.x for device in placed) - 1.6, max(device.x + device.width for device in placed) + 1.6
 
 
 def ring(cell, kind, x0, y0, x1, y1, bars=()):
@@ -441,15 +459,18 @@ def well_bias():
                              "X": ("dummy", "VSS", "VSS")}[key]
         return nmos(name, drain, gate, "VSS", "2u", "8u")
 
-    # Magic puts the junction area of a whole net on the lowest device whose source and drain are both on it, and
-    # as=0 on the rest. The VIN mirror with its dummies sits under the replica so that area lands on a dummy.
+    # A finger with source and drain on one net comes out of Magic with as=0, and the kit's model then sizes its
+    # junction from w alone, 28% more than the replica has. The first such finger on a net gets the area of the
+    # whole net instead. The VIN mirror with its dummies sits under the replica so that this lands on a dummy, and
+    # layout/replica_area.py declares the replica's own areas from the GDS.
     groups = [
         Group("ntap", "REP", [
             Row([replica(key) for key in "X" + "R" * 11 + "X"]),
             Row([pmos("XMP_LEVEL", "LEVEL", "LEVEL", "REP", "100u", "0.35u", 10)]),
-        ]),
+        ], fit=True, guard="VSS"),
         Group("ntap", "VIN", [Row([mirror(key) for key in "XBBFBBSBBFBBX"])]),
-        Group("ntap", "WELL", [Row([pmos("XMP_DRIVE", "VSS", "LEVEL", "WELL", "250u", "0.35u", 25) for _ in range(5)])]),
+        Group("ntap", "WELL", [Row([pmos("XMP_DRIVE", "VSS", "LEVEL", "WELL", "250u", "0.35u", 25) for _ in range(5)])],
+              guard="VSS"),
         Group("ptap", "VSS", [Row([sink(key) for key in "XBBBBBBX"]), Bar(), Row([sink(key) for key in "XBBBRBBBX"])]),
     ]
     # 12 pF in two units, because one MIM may not exceed 5625 um2
