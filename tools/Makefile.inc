@@ -6,7 +6,7 @@ CROSSINGS := build/signoff/crossings
 .PHONY: crossings
 
 # The run ends OPEN or FAIL while any crossing misses, and the report is written all the same.
-crossings: layout
+crossings: declared
 	-signoff run design/crossings.toml --only spec -j $(JOBS) > build/crossings.log 2>&1
-	@test -s $(CROSSINGS)/spec/table.md || { echo "crossings: no table from signoff, see build/crossings.log" >&2; exit 1; }
-	$(PYTHON) tools/crossings_report.py --log build/crossings.log --table $(CROSSINGS)/spec/table.md --out doc/crossings.md
+	@test -s $(CROSSINGS)/spec/values.csv || { echo "crossings: no values from signoff, see build/crossings.log" >&2; exit 1; }
+	$(PYTHON) tools/crossings_report.py --log build/crossings.log --values $(CROSSINGS)/spec/values.csv --out doc/crossings.md
