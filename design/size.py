@@ -78,8 +78,8 @@ DEVICES = [
     Device("pass_array", SENSE_UNITS, 10e-3, "tt", 7.5, "same VSG as XMP, four of its 2 um fingers"),
     Device("pass_array", SENSE_UNITS, 0.1e-3, "tt", 21.5, "same VSG as XMP at light load"),
     Device("pass_array", ("XML",), 0.1e-3, "tt", None, "leakage replica, off with its gate on VIN, sized as a share of the array"),
-    Device("pass_array", ("XMLD",), 0.1e-3, "tt", None, "diode of the minimum-load mirror, sized by the 1:70 ratio, not by gm/ID"),
-    Device("pass_array", ("XMLO",), 0.1e-3, "tt", None, "minimum-load sink, 70 times XMLD"),
+    Device("pass_array", ("XMLD",), 0.1e-3, "tt", None, "diode of the minimum-load mirror, sized by the 1:35 ratio, not by gm/ID"),
+    Device("pass_array", ("XMLO",), 0.1e-3, "tt", None, "minimum-load sink, 35 times XMLD"),
     # well bias
     Device("well_bias", ("XMP_BIAS",), 10e-3, "tt", 15.5, "PMOS diode of the 1 uA from the reference"),
     Device("well_bias", ("XMP_FEED",), 10e-3, "tt", 15.5, "copy of XMP_BIAS into the NMOS mirror"),

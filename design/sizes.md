@@ -7,8 +7,8 @@ Each row is one transistor at the operating point it shows in an op run of the w
 | Run | Corner | Load | VOUT (V) |
 | --- | --- | --- | --- |
 | op_tt_10m.txt | tt | 10 mA | 0.8008 |
-| op_tt_0.1m.txt | tt | 100 uA | 0.8019 |
-| op_ss_hot_low_10m.txt | ss_hot_low | 10 mA | 0.8000 |
+| op_tt_0.1m.txt | tt | 100 uA | 0.8020 |
+| op_ss_hot_low_10m.txt | ss_hot_low | 10 mA | 0.8001 |
 
 ## Error amplifier
 
@@ -22,51 +22,54 @@ Each row is one transistor at the operating point it shows in an op run of the w
 | XMPC | 10 mA | tt | 4 | 5.78 uA | 0.866 | 0.000 | 3.65 | 3.7 | 2.22 | 2 | 0.90 | long diode in strong inversion, PCAS falls as the sense share grows | table L 2, W scaled by 2, table VDS 0.6, 2 um fingers against 5 um swept |
 | XMPNC | 10 mA | tt | 2 | 278 nA | 0.651 | 0.000 | 18.40 | 18.5 | 2.14 | 2 | 0.93 | copy of XMPB into the NCAS diode | table VDS 0.6, 2 um fingers against 5 um swept |
 | XMNC | 10 mA | tt | 8 | 1.26 uA | 0.549 | 0.000 | 5.69 | 6 | 0.55 | 0.5 | 0.91 | long diode, strong inversion to set NCAS one VDsat above the mirror | table L 2, W scaled by 4, table VDS 0.6, 0.5 um fingers against 10 um swept |
-| XMPNA | 10 mA | tt | 2 | 982 nA | 0.651 | 0.000 | 7.79 | 8 | 0.86 | 0.7 | 0.81 | sense share into the NCAS diode, raises NCAS with the mirror current | table VDS 0.6, 0.7 um fingers against 5 um swept |
+| XMPNA | 10 mA | tt | 2 | 981 nA | 0.651 | 0.000 | 7.79 | 8 | 0.86 | 0.7 | 0.81 | sense share into the NCAS diode, raises NCAS with the mirror current | table VDS 0.6, 0.7 um fingers against 5 um swept |
 | XMT | 10 mA | tt | 2 | 2.01 uA | 0.295 | 0.000 | 14.48 | 14.5 | 1.96 | 2 | 1.02 | fixed tail at the XMNB density | table VDS 0.2, 2 um fingers against 10 um swept |
-| XM1 | 10 mA | tt | 0.5 | 52.9 uA | 0.627 | 0.295 | 20.06 | 20 | 39.60 | 40 | 1.01 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
-| XM1 | 100 uA | tt | 0.5 | 2.82 uA | 0.619 | 0.396 | 30.93 | 30.5 | 51.34 | 40 | 0.78 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
-| XM2 | 10 mA | tt | 0.5 | 52.4 uA | 0.632 | 0.295 | 20.11 | 20 | 39.27 | 40 | 1.02 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
-| XM2 | 100 uA | tt | 0.5 | 2.73 uA | 0.628 | 0.396 | 30.98 | 30.5 | 49.57 | 40 | 0.81 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
-| XMF1 | 10 mA | tt | 2 | 2.96 uA | 0.279 | 0.000 | 18.50 | 18.5 | 23.95 | 24 | 1.00 | fixed fold source at the XMPB density | table VDS 0.2 |
+| XM1 | 10 mA | tt | 0.5 | 52.8 uA | 0.627 | 0.295 | 20.06 | 20 | 39.57 | 40 | 1.01 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
+| XM1 | 100 uA | tt | 0.5 | 2.71 uA | 0.617 | 0.397 | 30.98 | 30.5 | 49.21 | 40 | 0.81 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
+| XM2 | 10 mA | tt | 0.5 | 52.4 uA | 0.632 | 0.295 | 20.11 | 20 | 39.25 | 40 | 1.02 | input pair at full load, near weak inversion for gm at 1 MHz | table VSB 0 |
+| XM2 | 100 uA | tt | 0.5 | 2.61 uA | 0.628 | 0.397 | 31.03 | 30.5 | 47.45 | 40 | 0.84 | input pair at light load, weak inversion | near the table peak of 31.2, table VSB 0 |
+| XMF1 | 10 mA | tt | 2 | 2.96 uA | 0.278 | 0.000 | 18.50 | 18.5 | 23.95 | 24 | 1.00 | fixed fold source at the XMPB density | table VDS 0.2 |
 | XMF2 | 10 mA | tt | 2 | 2.96 uA | 0.273 | 0.000 | 18.50 | 18.5 | 23.94 | 24 | 1.00 | fixed fold source at the XMPB density | table VDS 0.2 |
-| XMC1 | 10 mA | tt | 0.5 | 52.7 uA | 0.536 | 0.279 | 9.70 | 10.5 | 22.75 | 20 | 0.88 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
-| XMC1 | 100 uA | tt | 0.5 | 2.67 uA | 0.822 | 0.185 | 25.67 | 26.5 | 26.62 | 20 | 0.75 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
-| XMC2 | 10 mA | tt | 0.5 | 53 uA | 0.272 | 0.273 | 9.40 | 10 | 23.35 | 20 | 0.86 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
-| XMC2 | 100 uA | tt | 0.5 | 2.76 uA | 0.062 | 0.175 | 22.53 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
-| XMN5 | 10 mA | tt | 0.5 | 52.7 uA | 0.140 | 0.246 | 20.80 | - | - | 48 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
-| XMN5 | 100 uA | tt | 0.5 | 2.67 uA | 0.027 | 0.167 | 29.18 | - | - | 48 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
-| XMN6 | 10 mA | tt | 0.5 | 53 uA | 0.396 | 0.259 | 20.99 | 21 | 49.59 | 48 | 0.97 | NMOS cascode of the mirror at 53 uA, wide so GATE reaches 0.45 V at slow | table VSB 0 |
-| XMN6 | 100 uA | tt | 0.5 | 2.76 uA | 0.757 | 0.205 | 31.06 | 30.5 | 50.11 | 48 | 0.96 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
-| XMN3 | 10 mA | tt | 2 | 52.7 uA | 0.246 | 0.000 | 9.34 | 9.7 | 18.46 | 16 | 0.87 | mirror diode side, strong inversion at full load for matching |  |
-| XMN3 | 100 uA | tt | 2 | 2.67 uA | 0.167 | 0.000 | 24.09 | 25 | 19.88 | 16 | 0.80 | mirror diode side at light load |  |
-| XMN4 | 10 mA | tt | 2 | 53 uA | 0.259 | 0.000 | 9.34 | 9.7 | 18.55 | 16 | 0.86 | mirror output side, matched to XMN3 | table VDS 0.2 |
-| XMN4 | 100 uA | tt | 2 | 2.76 uA | 0.205 | 0.000 | 23.99 | 25 | 20.22 | 16 | 0.79 | mirror output side at light load |  |
-| XMNS | 10 mA | tt | 1 | 187 uA | 0.424 | 0.000 | 9.62 | 9.5 | 30.27 | 32 | 1.06 | sense diode, takes the 1/62.5 copy of the pass current | 4 um fingers against 10 um swept |
-| XMNS | 100 uA | tt | 1 | 3.03 uA | 0.198 | 0.000 | 28.33 | 28.5 | 31.94 | 32 | 1.00 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
-| XMTA | 10 mA | tt | 1 | 103 uA | 0.295 | 0.000 | 8.81 | 9 | 16.08 | 14 | 0.87 | adaptive tail, a copy of the sense current | table VDS 0.2 |
-| XMTA | 100 uA | tt | 1 | 3.45 uA | 0.396 | 0.000 | 25.47 | 26.5 | 18.19 | 14 | 0.77 | adaptive tail at light load |  |
+| XMC1 | 10 mA | tt | 0.5 | 52.7 uA | 0.536 | 0.278 | 9.70 | 10.5 | 22.74 | 20 | 0.88 | PMOS cascode at 40 uA, 0.3 V of VSD above the fold node | table VDS 0.6, table VSB 0 |
+| XMC1 | 100 uA | tt | 0.5 | 2.6 uA | 0.822 | 0.186 | 25.79 | 26.5 | 25.92 | 20 | 0.77 | PMOS cascode at light load, weak inversion | table VDS 0.6, table VSB 0 |
+| XMC2 | 10 mA | tt | 0.5 | 52.9 uA | 0.272 | 0.273 | 9.41 | 10 | 23.33 | 20 | 0.86 | PMOS cascode at 40 uA, matched to XMC1 | table VDS 0.2, table VSB 0 |
+| XMC2 | 100 uA | tt | 0.5 | 2.69 uA | 0.059 | 0.175 | 22.50 | - | - | 20 | - | in triode, GATE is near VIN at light load | VDS below VDsat |
+| XMN5 | 10 mA | tt | 0.5 | 52.7 uA | 0.140 | 0.246 | 20.81 | - | - | 48 | - | in triode, MIRROR sits only tens of mV above SRC1 |  |
+| XMN5 | 100 uA | tt | 0.5 | 2.6 uA | 0.026 | 0.166 | 29.18 | - | - | 48 | - | in triode, MIRROR sits only mV above SRC1 | VDS below VDsat |
+| XMN6 | 10 mA | tt | 0.5 | 52.9 uA | 0.396 | 0.259 | 20.99 | 21 | 49.56 | 48 | 0.97 | NMOS cascode of the mirror at 53 uA, wide so GATE reaches 0.45 V at slow | table VSB 0 |
+| XMN6 | 100 uA | tt | 0.5 | 2.69 uA | 0.760 | 0.206 | 31.08 | 30.5 | 48.82 | 48 | 0.98 | NMOS cascode of the mirror at light load | near the table peak of 31.2, table VDS 0.6, table VSB 0 |
+| XMN3 | 10 mA | tt | 2 | 52.7 uA | 0.246 | 0.000 | 9.34 | 9.7 | 18.45 | 16 | 0.87 | mirror diode side, strong inversion at full load for matching |  |
+| XMN3 | 100 uA | tt | 2 | 2.6 uA | 0.166 | 0.000 | 24.22 | 25 | 19.36 | 16 | 0.83 | mirror diode side at light load |  |
+| XMN4 | 10 mA | tt | 2 | 52.9 uA | 0.259 | 0.000 | 9.34 | 9.7 | 18.54 | 16 | 0.86 | mirror output side, matched to XMN3 | table VDS 0.2 |
+| XMN4 | 100 uA | tt | 2 | 2.69 uA | 0.206 | 0.000 | 24.11 | 25 | 19.70 | 16 | 0.81 | mirror output side at light load |  |
+| XMNS | 10 mA | tt | 1 | 187 uA | 0.424 | 0.000 | 9.62 | 9.5 | 30.24 | 32 | 1.06 | sense diode, takes the 1/62.5 copy of the pass current | 4 um fingers against 10 um swept |
+| XMNS | 100 uA | tt | 1 | 2.79 uA | 0.195 | 0.000 | 28.54 | 28.5 | 29.40 | 32 | 1.09 | sense diode at light load, weak inversion | 4 um fingers against 10 um swept |
+| XMTA | 10 mA | tt | 1 | 103 uA | 0.295 | 0.000 | 8.81 | 9 | 16.07 | 14 | 0.87 | adaptive tail, a copy of the sense current | table VDS 0.2 |
+| XMTA | 100 uA | tt | 1 | 3.21 uA | 0.397 | 0.000 | 25.78 | 26.5 | 16.95 | 14 | 0.83 | adaptive tail at light load |  |
 | XMSF | 10 mA | tt | 1 | 17.8 uA | 0.619 | 0.000 | 9.56 | 10 | 3.25 | 3 | 0.92 | sense copy into the PMOS diode XMPS | 3 um fingers against 10 um swept |
-| XMSF | 100 uA | tt | 1 | 436 nA | 0.866 | 0.000 | 27.81 | 28.5 | 3.85 | 3 | 0.78 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
+| XMSF | 100 uA | tt | 1 | 404 nA | 0.869 | 0.000 | 28.06 | 28.5 | 3.57 | 3 | 0.84 | sense copy at light load | table VDS 0.6, 3 um fingers against 10 um swept |
 | XMPS | 10 mA | tt | 1 | 17.8 uA | 0.581 | 0.000 | 7.99 | 8 | 7.89 | 8 | 1.01 | PMOS diode of the adaptive fold sources, same density as XMF1A |  |
-| XMPS | 100 uA | tt | 1 | 436 nA | 0.334 | 0.000 | 26.21 | 26.5 | 8.30 | 8 | 0.96 | PMOS diode at light load | table VDS 0.4 |
-| XMF1A | 10 mA | tt | 1 | 103 uA | 0.279 | 0.000 | 7.92 | 8 | 54.21 | 48 | 0.89 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
-| XMF1A | 100 uA | tt | 1 | 2.57 uA | 0.185 | 0.000 | 26.01 | 26.5 | 52.83 | 48 | 0.91 | adaptive fold source at light load, weak inversion |  |
-| XMF2A | 10 mA | tt | 1 | 102 uA | 0.273 | 0.000 | 7.91 | 8 | 54.12 | 48 | 0.89 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
-| XMF2A | 100 uA | tt | 1 | 2.57 uA | 0.175 | 0.000 | 25.99 | 26.5 | 52.73 | 48 | 0.91 | adaptive fold source at light load, weak inversion |  |
+| XMPS | 100 uA | tt | 1 | 404 nA | 0.331 | 0.000 | 26.51 | 26.5 | 7.69 | 8 | 1.04 | PMOS diode at light load | table VDS 0.4 |
+| XMF1A | 10 mA | tt | 1 | 103 uA | 0.278 | 0.000 | 7.92 | 8 | 54.16 | 48 | 0.89 | adaptive fold source at 80 uA, just in saturation under the lowered PCAS | table VDS 0.2 |
+| XMF1A | 100 uA | tt | 1 | 2.38 uA | 0.186 | 0.000 | 26.32 | 26.5 | 48.98 | 48 | 0.98 | adaptive fold source at light load, weak inversion |  |
+| XMF2A | 10 mA | tt | 1 | 102 uA | 0.273 | 0.000 | 7.91 | 8 | 54.08 | 48 | 0.89 | adaptive fold source at 80 uA, matched to XMF1A | table VDS 0.2 |
+| XMF2A | 100 uA | tt | 1 | 2.38 uA | 0.175 | 0.000 | 26.30 | 26.5 | 48.89 | 48 | 0.98 | adaptive fold source at light load, weak inversion |  |
 
 ## Pass array
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.408 | 6.34 | 6.5 | 643.84 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
-| XMP | 10 mA | tt | 0.13 | 10 mA | 0.399 | -0.590 | 7.59 | 7.5 | 495.20 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
-| XMP | 100 uA | tt | 0.13 | 130 uA | 0.398 | -0.590 | 21.94 | 22 | 381.33 | 500 | 1.31 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
-| XMS1 to XMS4 | 10 mA | ss_hot_low | 0.13 | 48.5 uA | 0.616 | -0.408 | 6.43 | 6.5 | 2.11 | 4 x 2 | 0.95 | same VSG as XMP, four of its 2 um fingers | 2 um fingers against 5 um swept |
-| XMS1 to XMS4 | 10 mA | tt | 0.13 | 46.7 uA | 0.776 | -0.590 | 7.37 | 7.5 | 2.18 | 4 x 2 | 0.92 | same VSG as XMP, four of its 2 um fingers | table VDS 0.6, 2 um fingers against 5 um swept |
-| XMS1 to XMS4 | 100 uA | tt | 0.13 | 758 nA | 1.002 | -0.590 | 22.09 | 21.5 | 1.45 | 4 x 2 | 1.38 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 2 um fingers against 5 um swept |
+| XMP | 10 mA | ss_hot_low | 0.13 | 10 mA | 0.280 | -0.405 | 6.35 | 6.5 | 641.49 | 500 | 0.78 | sizing corner, VDsat just under the 0.28 V of VSD left at 1.08 V | table VDS 0.2, 2 um fingers against 5 um swept |
+| XMP | 10 mA | tt | 0.13 | 10 mA | 0.399 | -0.588 | 7.59 | 7.5 | 494.68 | 500 | 1.01 | full load at tt | 2 um fingers against 5 um swept |
+| XMP | 100 uA | tt | 0.13 | 120 uA | 0.398 | -0.588 | 22.06 | 22 | 350.24 | 500 | 1.43 | light load at tt, weak inversion | near the table peak of 23.0, 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 10 mA | ss_hot_low | 0.13 | 48.3 uA | 0.616 | -0.405 | 6.44 | 6.5 | 2.10 | 4 x 2 | 0.95 | same VSG as XMP, four of its 2 um fingers | 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 10 mA | tt | 0.13 | 46.7 uA | 0.776 | -0.588 | 7.37 | 7.5 | 2.17 | 4 x 2 | 0.92 | same VSG as XMP, four of its 2 um fingers | table VDS 0.6, 2 um fingers against 5 um swept |
+| XMS1 to XMS4 | 100 uA | tt | 0.13 | 698 nA | 1.005 | -0.588 | 22.23 | 21.5 | 1.34 | 4 x 2 | 1.49 | same VSG as XMP at light load | near the table peak of 23.2, table VDS 0.6, 2 um fingers against 5 um swept |
+| XML | 100 uA | tt | 0.13 | 200 nA | 0.991 | -0.588 | 20.60 | - | - | 100 | - | leakage replica, off with its gate on VIN, sized as a share of the array |  |
+| XMLD | 100 uA | tt | 1 | 200 nA | 0.209 | 0.000 | 28.11 | - | - | 2 | - | diode of the minimum-load mirror, sized by the 1:35 ratio, not by gm/ID |  |
+| XMLO | 100 uA | tt | 1 | 11.6 uA | 0.802 | 0.000 | 27.22 | - | - | 70 | - | minimum-load sink, 35 times XMLD |  |
 
-The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 644 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.34 in the regulator simulation (VDsat 0.268 V), and the table predicts 5.52 for that width.
+The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD. At a gm/ID of 6.5 the table asks for 641 um. The drawn 125 units of w=4u ng=2 give 500 um, which runs at a gm/ID of 6.35 in the regulator simulation (VDsat 0.267 V), and the table predicts 5.53 for that width.
 
 ## Well bias
 
@@ -74,12 +77,12 @@ The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | XMP_BIAS | 10 mA | tt | 4 | 997 nA | 0.424 | 0.000 | 15.38 | 15.5 | 9.10 | 8 | 0.88 | PMOS diode of the 1 uA from the reference | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
 | XMP_FEED | 10 mA | tt | 4 | 253 nA | 1.047 | 0.000 | 15.38 | 15.5 | 2.28 | 2 | 0.88 | copy of XMP_BIAS into the NMOS mirror | table L 2, W scaled by 2, table VDS 0.6, 1 um fingers against 5 um swept |
-| XMP_SOURCE | 10 mA | tt | 4 | 125 nA | 0.590 | 0.000 | 15.38 | 15.5 | 1.13 | 1 | 0.88 | standing current of the well driver | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
+| XMP_SOURCE | 10 mA | tt | 4 | 125 nA | 0.588 | 0.000 | 15.38 | 15.5 | 1.13 | 1 | 0.88 | standing current of the well driver | table L 2, W scaled by 2, 1 um fingers against 5 um swept |
 | XMN_BIAS | 10 mA | tt | 8 | 253 nA | 0.153 | 0.000 | 28.98 | 27 | 12.35 | 24 | 1.94 | NMOS mirror diode in weak inversion, long against DIBL | table L 2, W scaled by 4, 2 um fingers against 10 um swept |
 | XMN_REPLICA | 10 mA | tt | 8 | 25.5 nA | 0.474 | 0.000 | 28.68 | 26.5 | 1.02 | 2 | 1.96 | replica sink at the XMN_BIAS density | table L 2, W scaled by 4, table VDS 0.4, 2 um fingers against 10 um swept |
 | XREP1 to XREP11 | 10 mA | tt | 0.13 | 0 A | 0.000 | -0.587 | - | - | - | 11 x 4 | - | junction replicas with no channel current |  |
 | XMP_LEVEL | 10 mA | tt | 0.35 | 25.6 nA | 0.138 | 0.000 | 30.21 | 29 | 1.95 | 100 | 51.28 | level shift in weak inversion at the XMP_DRIVE density | near the table peak of 29.4, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
-| XMP_DRIVE | 10 mA | tt | 0.35 | 314 nA | 0.610 | 0.000 | 30.22 | 29 | 13.62 | 1250 | 91.78 | well driver in weak inversion, wide for headroom at slow | near the table peak of 29.5, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
+| XMP_DRIVE | 10 mA | tt | 0.35 | 335 nA | 0.612 | 0.000 | 30.22 | 29 | 14.57 | 1250 | 85.79 | well driver in weak inversion, wide for headroom at slow | near the table peak of 29.5, table L 0.25, W scaled by 1.4, drawn more than 2x off the table |
 
 ## Current reference
 
@@ -105,7 +108,6 @@ The pass array is sized at ss_hot_low, where 10 mA must pass with 0.28 V of VSD.
 
 | Instance | Load | Corner | L (um) | ID | VDS (V) | VSB (V) | gm/ID sim | gm/ID target | W sized (um) | W drawn (um) | Drawn/sized | Reason | Note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMBL | 100 uA | tt | 0.5 | 22.2 uA | 0.802 | 0.000 | 31.22 | - | - | 1800 | - | bleeder, sized by its current at VGS 0.1 V (23 uA at tt, 450 uA at fast), not by gm/ID |  |
 
 ## Method
 
