@@ -15,13 +15,14 @@ XMS2 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
 XMS3 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
 XMS4 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
 
-* minimum load, 7 times the array's off current
+* minimum load from the array's own leakage
 * The replica is 25 units with gates on VIN in the array's well, so it follows the
-* array's leakage over process, temperature and forward bias, and the NMOS mirror
-* takes 35 times its current out of VOUT: 11 uA at tt, 26 uA at tt and 85 C, 150 uA
-* at fast (quiescent bench). At fast and 0.1 mA the gate then sits at VIN - 0.165 V,
-* where the amplifier keeps VOUT at 0.811 V. With no sink the gate rises to
-* VIN - 0.12 V and VOUT to 0.818 V, 0.824 V at three sigma.
+* array's leakage over process, temperature and forward bias. The sink is 35 times
+* the diode's width, and about 58 times its current at tt, because its drain sits at
+* VOUT and the diode's at 0.21 V. It takes 11 uA at tt, 26 uA at tt and 85 C, and
+* 150 uA at fast (quiescent bench). At fast and 0.1 mA the gate then sits at
+* VIN - 0.165 V, where the amplifier keeps VOUT at 0.811 V. With no sink the gate
+* rises to VIN - 0.12 V and VOUT to 0.818 V, 0.824 V at three sigma.
 XML LEAK VIN VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=25
 XMLD LEAK LEAK VSS VSS sg13_lv_nmos w=2u l=1u
 XMLO VOUT LEAK VSS VSS sg13_lv_nmos w=2u l=1u m=35
