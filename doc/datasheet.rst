@@ -71,11 +71,11 @@ How it works
 
 The error amplifier is an NMOS-input folded cascode. It compares FB, which the rppd divider sets to 0.75 VOUT, with VREF, and its single-ended output drives the gate of the pass device. The NMOS pair suits a 0.6 V reference on a 1.08 V supply. Four sense fingers spread through the pass array copy 1/62.5 of the pass current, and the amplifier adds a share of it to its tail and to its fold sources, so it gets faster as the load grows. At 0.1 mA the tail is 2 uA. Both cascode biases follow the sense current too, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
 
-The loop is compensated by a 5.5 pF Miller capacitor from VOUT to GATE. The crossover moves from 1.2 to 2.6 MHz at 0.1 mA to about 17 MHz at 10 mA, and the phase margin stays between 50.6 and 67.6 degrees over load at the three corners (curve below). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
+The loop is compensated by a 5.5 pF Miller capacitor from VOUT to GATE. The crossover moves from 1.2 to 1.9 MHz at 0.1 mA to about 17 MHz at 10 mA, and the phase margin stays between 49.1 and 63.4 degrees over load at the three corners (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
 
-The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.68 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.10 and 0.37 uA over process and temperature. A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
+The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.69 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.14 and 0.43 uA over process and temperature (well sweep of ``make datasheet``). A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
 
-The divider (eight 12.5 kOhm rppd segments) also carries a bleeder, an NMOS in weak inversion from VOUT to VSS with its gate on the 0.1 V tap. At fast and 0.1 mA the pass array would pass the minimum load only with its gate within about 0.1 V of VIN, where the amplifier has little gain left. The bleeder's current rises with process and temperature the way the pass leakage does, so it raises the minimum load exactly where that leakage is large. Its cost in quiescent current is in the table below.
+The pass array also carries the regulator's minimum load. At fast and 0.1 mA the array passes 108 uA already at VSG 0.11 V, so with only the load and the divider the gate would have to sit within about 0.1 V of VIN, where the amplifier has little gain left. A replica of 25 pass units with their gates on VIN sits in the array's well, and an NMOS mirror, 35 times wider on its output side, takes a multiple of its off current out of VOUT (about 58 times at tt, because the output sits at VOUT and the diode at 0.21 V). The sink follows the array's own leakage over process, temperature and forward bias: 11 uA at tt, 26 uA at tt and 85 C, 150 uA at fast. At fast and 0.1 mA the gate then sits 0.165 V below VIN. The quiescent current that this costs is in the table below.
 
 The reference is a beta multiplier in weak inversion with 48 kOhm of rppd. It sinks 2 uA from the amplifier (IEA) and 1 uA from the well-bias generator (IWELL). Its start-up pulls the PMOS mirror down while the NMOS diode is off and draws under 0.2 uA once the reference runs.
 
@@ -86,7 +86,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 05:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -106,91 +106,91 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with 
    * - function
      - 0.775 to 0.825 V
      - 0.801
-     - 0.8045 at fast ramp_us=10
+     - 0.805 at fast ramp_us=10
      - met
      - extracted core
    * - bias_startup
      - 0.775 to 0.825 V
      - 0.801
-     - 0.8045 at fast ramp_us=1000
+     - 0.805 at fast ramp_us=1000
      - met
      - extracted core
    * - vout
      - 0.775 to 0.825 V
-     - 0.8057
-     - 0.8109 at fast sample 8
+     - 0.8061
+     - 0.8152 at fast sample 8
      - met
      - extracted core
    * - load_regulation (stretch)
      - at most 5 mV
-     - 0.9746
-     - 4.597 at sf_hot_high
-     - met
+     - 1.053
+     - 7.79 at fast
+     - missed
      - extracted core
    * - psrr_1k
      - at least 40 dB
-     - 52.16
-     - 45.12 at ss_hot_low iload=0.01
+     - 52.17
+     - 45.17 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - psrr_1meg
      - at least 20 dB
-     - 24.92
-     - 21.46 at ss_hot_low iload=0.01
+     - 24.86
+     - 21.39 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - psrr_1meg_stretch (stretch)
      - at least 30 dB
-     - 24.92
-     - 21.46 at ss_hot_low iload=0.01
+     - 24.86
+     - 21.39 at ss_hot_low iload=0.01
      - missed
      - extracted core
    * - phase_margin
      - at least 45 deg
-     - 51.92
-     - 50.57 at slow iload=0.0001
+     - 49.06
+     - 49.06 at tt iload=0.0001
      - met
      - extracted core
    * - undershoot
      - at most 60 mV
-     - 32.84
-     - 40.74 at ss_hot_low
+     - 33.53
+     - 43.64 at ss_hot_low
      - met
      - extracted core
    * - overshoot
      - at most 60 mV
-     - 31.88
-     - 41.19 at ss_hot_low
+     - 32.78
+     - 43.77 at ss_hot_low
      - met
      - extracted core
    * - well_current
      - at most 2 uA
-     - 0.1704
-     - 0.3745 at fast iload=0.01
+     - 0.2097
+     - 0.4289 at fast iload=0.01
      - met
      - extracted core
    * - noise
      - at most 60 uVrms
-     - 27.72
-     - 32.13 at ss_hot_low iload=0.0001
+     - 28.03
+     - 33.36 at ss_hot_low iload=0.0001
      - met
      - extracted core
    * - quiescent
      - at most 120 uA
-     - 56.79
-     - 56.79 at tt iload=0.0001
+     - 45.74
+     - 45.74 at tt iload=0.0001
      - met
      - extracted core
    * - model_noise
      - at most 20 %
-     - 0.02043
-     - 0.5159 at fast iload=0.01
+     - 0.02055
+     - 0.4328 at fast iload=0.01
      - met
      - model against the extracted core
    * - startup_forward_bias
      - 0.35 to 0.75 V
-     - 0.5868
-     - 0.4064 at ss_hot_low ramp_us=10
+     - 0.5877
+     - 0.4046 at ss_hot_low ramp_us=10
      - met
      - extracted core
    * - startup_reference_current
@@ -201,44 +201,62 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with 
      - extracted core
    * - well_forward_bias
      - 0.35 to 0.75 V
-     - 0.5868
-     - 0.4064 at ss_hot_low iload=0.01
+     - 0.5877
+     - 0.4046 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - well_current_floor
      - at least 0.05 uA
-     - 0.1704
-     - 0.09866 at slow iload=0.01
+     - 0.2097
+     - 0.1397 at slow iload=0.01
      - met
      - extracted core
    * - well_replica_headroom
      - at least 50 mV
-     - 370.4
-     - 71.85 at slow iload=0.01
+     - 365.3
+     - 62.96 at slow iload=0.01
      - met
      - extracted core
    * - well_driver_headroom
      - at least 0 mV
-     - 506.5
-     - 315.1 at slow iload=0.01
+     - 505.6
+     - 311.3 at slow iload=0.01
      - met
      - extracted core
    * - well_source_headroom
      - at least 0 mV
-     - 447.7
-     - 244.5 at ss_hot_low iload=0.01
+     - 448.6
+     - 242.7 at ss_hot_low iload=0.01
      - met
      - extracted core
-   * - startup_vout_floor
-     - at least -0.05 V
-     - 3.044e-12
-     - 2.159e-13 at ss_hot_low ramp_us=10
+   * - startup_peak
+     - at most 60 mV
+     - 13.16
+     - 17.74 at sf_hot_high ramp_us=10
      - met
+     - extracted core
+   * - startup_full_load
+     - 0.775 to 0.825 V
+     - 0.8008
+     - 0.8032 at fast ramp_us=10 rload=80
+     - met
+     - extracted core
+   * - quiescent_temperature
+     - at most 120 uA
+     - 64.96
+     - 64.96 at tt iload=0.0001 temp=85
+     - met
+     - extracted core
+   * - quiescent_corners
+     - at most 120 uA
+     - 45.74
+     - 203.7 at fast iload=0.0001
+     - missed
      - extracted core
    * - gate_phase_margin
      - at least 45 deg
-     - 53.25
-     - 51.02 at slow iload=0.0001
+     - 50.36
+     - 50.36 at tt iload=0.0001
      - met
      - extracted core
    * - pass_junction_area
@@ -249,32 +267,32 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with 
      - extracted core
    * - vout_3sigma_light
      - 0.775 to 0.825 V
-     - 0.8074
-     - 0.8127 at fast, 3sigma of 30 samples
+     - 0.8076
+     - 0.8168 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - vout_3sigma_mid
      - 0.775 to 0.825 V
-     - 0.8065
-     - 0.8101 at fast, 3sigma of 30 samples
+     - 0.8067
+     - 0.8107 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - vout_3sigma_full
      - 0.775 to 0.825 V
-     - 0.8062
+     - 0.8063
      - 0.8087 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - well_current_samples
      - at most 2 uA
-     - 0.1862
-     - 0.3923 at fast iload=0.01 sample 1
+     - 0.2324
+     - 0.4524 at fast iload=0.01 sample 2
      - met
      - extracted core
    * - well_forward_bias_samples
      - 0.35 to 0.75 V
-     - 0.5896
-     - 0.6782 at slow iload=0.01 sample 24
+     - 0.5909
+     - 0.6824 at slow iload=0.01 sample 2
      - met
      - extracted core
    * - reference_current_samples
@@ -286,25 +304,25 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 02:48 UTC, with 
    * - psrr_1k_samples
      - at least 40 dB
      - 
-     - 44.2 at ss_hot_low iload=0.01 sample 21
+     - 44.31 at ss_hot_low iload=0.01 sample 21
      - met
      - extracted core
    * - psrr_1meg_samples
      - at least 20 dB
      - 
-     - 21.32 at ss_hot_low iload=0.01 sample 1
+     - 21.25 at ss_hot_low iload=0.01 sample 1
      - met
      - extracted core
    * - undershoot_samples
      - at most 60 mV
      - 
-     - 42.52 at ss_hot_low sample 27
+     - 45.38 at ss_hot_low sample 27
      - met
      - extracted core
    * - overshoot_samples
      - at most 60 mV
      - 
-     - 43.01 at ss_hot_low sample 27
+     - 45.67 at ss_hot_low sample 27
      - met
      - extracted core
 
@@ -317,11 +335,11 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 
 .. figure:: plots/psrr_model.png
 
-   Supply rejection at tt from 10 Hz to 100 MHz at 0.1 and 10 mA, transistors against the model. The row asks for 20 dB up to 1 MHz at 10 mA. At 0.1 mA the loop crosses over near 1.2 MHz and the rejection dips to 0 dB there.
+   Supply rejection at tt from 10 Hz to 100 MHz at 0.1 and 10 mA, transistors against the model. The row asks for 20 dB up to 1 MHz at 10 mA. At 0.1 mA the loop crosses over near 1.2 MHz and the rejection dips to -0.5 dB near 1.6 MHz (doc/model_records.md).
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 10 mA at the three corners: 24.6 to 24.9 dB at 1 MHz, and 21.5 dB at ss_hot_low, the worst crossing.
+   Supply rejection at 10 mA at the three corners: 24.5 to 24.9 dB at 1 MHz, and 21.4 dB at ss_hot_low, the worst crossing.
 
 .. figure:: plots/noise_model.png
 
@@ -350,94 +368,14 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 Quiescent current
 -----------------
 
-The specification limits the quiescent current at tt only, where it is 56.8 uA. The bleeder makes it grow with the pass leakage when hot, to 531 uA at fast. The table gives the current drawn from VIN at 0.1 mA less the load, and the bleeder's share, at every corner of design/crossings.toml (``signoff sim design/crossings.toml quiescent`` at the 18 corners, 2026-12-25 02:40 UTC, extracted core).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process, VIN, temperature
-     - Quiescent (uA)
-     - Bleeder (uA)
-   * - tt
-     - tt, 1.2 V, 27 C
-     - 56.8
-     - 22.2
-   * - slow
-     - ss, 1.08 V, -20 C
-     - 28.3
-     - 0.41
-   * - fast
-     - ff, 1.32 V, 85 C
-     - 531.1
-     - 461.6
-   * - ss_hot_low
-     - ss, 1.08 V, 85 C
-     - 75.2
-     - 40.0
-   * - sf_hot_high
-     - sf, 1.32 V, 85 C
-     - 121.1
-     - 79.2
-   * - ff_cold_low
-     - ff, 1.08 V, -20 C
-     - 49.8
-     - 15.4
-   * - ff_hot_low
-     - ff, 1.08 V, 85 C
-     - 528.3
-     - 460.7
-   * - ss_cold_high
-     - ss, 1.32 V, -20 C
-     - 29.2
-     - 0.41
-   * - sf_hot_low
-     - sf, 1.08 V, 85 C
-     - 119.7
-     - 79.0
-   * - fs_hot_low
-     - fs, 1.08 V, 85 C
-     - 315.8
-     - 263.5
-   * - sf_cold_low
-     - sf, 1.08 V, -20 C
-     - 31.5
-     - 1.10
-   * - fs_cold_low
-     - fs, 1.08 V, -20 C
-     - 37.6
-     - 6.63
-   * - ss_hot_high
-     - ss, 1.32 V, 85 C
-     - 76.3
-     - 40.0
-   * - fs_hot_high
-     - fs, 1.32 V, 85 C
-     - 317.7
-     - 263.8
-   * - ff_cold_high
-     - ff, 1.32 V, -20 C
-     - 50.8
-     - 15.4
-   * - sf_cold_low_bcs
-     - sf, 1.08 V, -20 C, passives bcs
-     - 34.3
-     - 1.10
-   * - tt_res_wcs
-     - tt, 1.2 V, 27 C, passives wcs
-     - 54.3
-     - 22.2
-   * - tt_res_bcs
-     - tt, 1.2 V, 27 C, passives bcs
-     - 59.8
-     - 22.2
+The specification limits the quiescent current at tt, 1.2 V and 0.1 mA, where it is 45.7 uA (full run, extracted core). Project rows hold it from -20 to 85 C at tt (35.2 to 65.0 uA) and at every CI corner. It grows with the pass leakage when hot, because the minimum load follows that leakage: 204 uA at fast, which misses the every-corner row and stands in signoff/pending. The current at each of the 18 corners of design/crossings.toml is in the quiescent table of doc/crossings.md, written by ``make crossings``.
 
 The model
 ---------
 
 model/budrail_model.py describes the regulator by Kirchhoff's current law at its five signal nodes (GATE, VOUT, FB, WELL, VREF). Each block enters as its admittance matrix, measured by model/bench.py with every port held at the operating point that the blocks settle to together: the amplifier with the pass gate voltage that the load needs, the pass array at the well voltage that the well-bias generator gives for the pass-well current, the divider with VOUT held and FB open. The same solution gives the supply gain, the transimpedance from each noise source to VOUT, and the DC output voltage (the amplifier's short-circuit current at the set point, divided by its transconductance, shifts FB). The noise sources are the amplifier's input-referred noise, the 10 kOhm VREF source (4kTR), the divider's noise at FB, the well-bias generator's noise through the pass array's gmb, and the reference's two output currents through the blocks that they bias. The pass array's own noise and the ripple path through the sense fingers are left out. Both are small at 10 kHz, where the loop gain is large.
 
-The bench prints the model's output noise at 10 kHz beside the regulator's .noise for the locked row (within 0.6% at the three corners at 10 mA), and its rejection at 1 kHz and 1 MHz beside the regulator's .ac (within 1.7 dB at 1 kHz and 0.2 dB at 1 MHz, at 0.1 to 10 mA). ``make model`` records both curves from 1 Hz to 100 MHz at 0.1, 1 and 10 mA in doc/model_records.md. A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise by 38 to 41% while the model, built from the blocks, does not, so the model row catches it.
+The bench prints the model's output noise at 10 kHz beside the regulator's .noise for the locked row (within 0.6% at the three corners at 10 mA), and its rejection at 1 kHz and 1 MHz beside the regulator's .ac. ``make model`` records both curves from 1 Hz to 100 MHz at 0.1, 1 and 10 mA at the three corners in doc/model_records.md, and the agreement at 0.1 to 10 mA given here comes from that record (the least rejection up to 100 MHz within 0.4 dB, the rejection at 1 MHz within 0.15 dB, and the noise at 10 kHz within 2.6%). A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise by 38 to 41% while the model, built from the blocks, does not, so the model row catches it.
 
 Drawn core
 ----------
@@ -450,7 +388,7 @@ layout/core.py draws the three cells of the control core with the kit's PCells, 
 
 .. figure:: plots/core_well_bias.png
 
-   Well-bias generator, 103.8 um by 168.4 um, with the 12 pF WELL-to-VIN bypass.
+   Well-bias generator, 106.2 um by 169.5 um, with the 12 pF WELL-to-VIN bypass and VSS guard rings around the REP and WELL wells.
 
 .. figure:: plots/core_reference.png
 
@@ -526,4 +464,4 @@ The forward-biased p+/n-well junction of the pass sources also forms a vertical 
 
 If the PSP junction current is read as the PNP's emitter current instead, the substrate current is beta / (1 + beta) of the well current, 0.09 uA at tt and 0.26 uA at fast. Either way it is under 1 uA, small against the quiescent current. The kit's pnpMPA has a buried layer under its well, which the pass well does not, so its beta is an estimate for this structure.
 
-The n-well capacitance of the pass array to the substrate is not in the netlist, because the pass array has no VSS port and is not drawn. The 12 pF WELL-to-VIN capacitor is much larger, so the well's tracking of VIN is set by it.
+The pass array's n-well junction to the substrate is in its schematic, as the kit's ddnwpsub junction for an estimated 40 um by 40 um well. The kit's Magic rules extract no such junction for the drawn REP and WELL wells. Added to a copy of the generator's schematic, it moves the rejection at 1 MHz by 0.03 to 0.05 dB, because the 12 pF WELL-to-VIN capacitor sets the well's tracking of VIN.

@@ -148,7 +148,7 @@ The start-up bench read the reference current from the PMOS diode of the amplifi
 Layout of the replica and the bypass
 ------------------------------------
 
-Magic gives the whole junction area of a net to the lowest device whose source and drain are both on that net and as = 0 to the rest. In the first draft the replica units (source, drain and gate on VIN) took 119 um2 of junction instead of about 23 um2, which halved the pass-well current in the extracted run. The VIN mirror of the generator and its dummies now sit below the replica, so the area lands on a dummy. The 12 pF bypass is drawn as two 45 um by 90 um MIM units, because one MIM may not exceed 5625 um2 (MIM.g).
+Magic gives the whole junction area of a net to the first device whose source and drain are both on that net. In the first draft the replica units (source, drain and gate on VIN) took 119 um2 of junction instead of about 23 um2, which halved the pass-well current in the extracted run. The VIN mirror of the generator and its dummies were placed below the replica, so that area lands on a dummy. That did not give the replica its drawn area (see the replica junction areas below). The 12 pF bypass is drawn as two 45 um by 90 um MIM units, because one MIM may not exceed 5625 um2 (MIM.g).
 
 Spacing between two wide lines
 ------------------------------
@@ -174,3 +174,49 @@ Junction leakage of a scaled pnpMPA
 -----------------------------------
 
 For the substrate current of the pass array's parasitic PNP, one pnpMPA with a = 170p gave a negative base current at 85 C (beta of -3.7 at tt). In ngspice 45 the device's well-to-substrate leakage term grows with the square of the area factor while every other current grows with it, which left 49 nA flowing from the well to the substrate. The estimate now uses 85 copies of the 2 um2 device with m, which leaves about 0.5 nA of that leakage at 85 C, 1% of the collector current.
+
+Quiescent current over temperature
+----------------------------------
+
+The bleeder of the first cut (an NMOS in weak inversion from VOUT to VSS, gate on a 0.1 V tap) follows NMOS threshold and temperature, not the leakage of the pass PMOS that it takes up. At tt, 1.2 V and 0.1 mA the quiescent current was 56.8 uA at 27 C and 196.2 uA at 85 C, 150 uA of it in the bleeder, and 531 uA at fast (quiescent bench, schematic). The locked row is judged at 27 C only.
+
+The minimum load now comes from the pass array itself. A replica of 25 pass units with their gates on VIN sits in the array's well, and an NMOS mirror takes a multiple of its off current out of VOUT. It follows the array's leakage over process, temperature and forward bias. A project row holds the quiescent current at tt from -20 to 85 C, and a second one at every CI corner. The attempts on the mirror ratio, given as output width over diode width (quiescent and regulation benches, extracted core):
+
+1. 1:175: the gate stayed 0.24 to 0.26 V below VIN, and the quiescent current was 93 uA at tt and 27 C, 176 uA at tt and 85 C and 829 uA at fast. Too strong.
+2. 1:70: 38.7, 57.3 and 92.6 uA at tt and -20, 27 and 85 C, 360 uA at fast and 168 uA at sf_hot_high. VOUT at fast and 0.1 mA was 0.8086 V, 0.8143 V at mean plus three sigma over 30 samples. The least light-load margin was 47.7 degrees (sf_cold_low_bcs).
+3. 1:35: 35.2, 45.7 and 65.0 uA at tt and -20, 27 and 85 C, 204 uA at fast and 103 uA at sf_hot_high (full run). VOUT at fast is 0.8110 V, 0.8168 V at three sigma, with the gate 0.165 V below VIN.
+4. A sink of one device against the replica (no minimum load in effect): 48.6 uA at fast, but VOUT rose to 0.818 V there, 0.8243 V at three sigma against the 0.825 V limit. The amplifier then holds the gate 0.12 V below VIN, where the fold source and the output cascode have no headroom left.
+
+The 1:35 mirror is kept. At fast the array passes 108 uA at VSG 0.11 V, so a quiescent current under 120 uA there needs the gate within about 0.12 V of VIN, which costs the VOUT row its margin. The every-corner row stays in signoff/pending with 204 uA at fast. Of the crossings, ff_hot_low misses it as well (181 uA, make crossings). The vout stretch row (load regulation) is missed at fast (7.8 mV against 5 mV), because VOUT at 0.1 mA now sits higher there.
+
+Well-bias block bench with the old array
+----------------------------------------
+
+The block bench of the well-bias generator loaded WELL with 250 pass units, copied by hand when the array had 250. After the array was halved the bench kept the old copy, so the pass-well current doubled there and the forward bias read about 16 mV low. The bench now includes spice/budrail_pass_array.spice and places the array itself, and a test fails when the bench draws pass units of its own or loads WELL with anything else.
+
+Replica junction areas in the extracted generator
+-------------------------------------------------
+
+The replica fingers have source and drain on VIN, and Magic merges the two into one terminal. It writes that terminal's area as the drain and leaves as = 0, and the kit's model then computes both junctions from w as for a lone finger. The extracted replica had 29.9 um2 and 205.9 um of junction against 23.3 um2 and 155.3 um drawn, so the replica-to-pass ratio was 5.7 instead of 7.3 and the extracted well current read low (0.374 uA at fast, against 0.429 uA with the drawn areas, full runs before and after). No placement changes this, so the areas are declared instead. ``make declared`` extracts the generator with Magic, and layout/replica_area.py writes each replica finger's source and drain area and perimeter from the GDS into that netlist (build/pex/budrail_well_bias.spice). Both the generator's own configuration and the regulator's simulate from it, and ``make check`` fails when the replica that ngspice simulates differs from the drawn one by more than 5% in area or perimeter (now 1.000 and 1.000).
+
+Well capacitance to the substrate
+---------------------------------
+
+The kit's Magic rules extract no n-well-to-substrate junction and no n-well area capacitance, and its netgen set-up has no such device, so REP and WELL carry only their wiring capacitance to VSS in the extracted netlist (9.8 fF and 137.6 fF). The kit models this junction only inside its isolation box (ddnwpsub). The pass array, which stays schematic, now carries it as an isolation box with the p-well shorted to the well, for an estimated 40 um by 40 um well. For the drawn wells (REP 28.4 by 23.4 um, WELL 99.2 by 17.1 um) the same junction was added to a copy of the generator's schematic: the rejection at 1 MHz and 10 mA fell by 0.03 to 0.05 dB and the well tracking at 1 MHz from 0.94 to 0.93 (psrr bench at tt, fast and ss_hot_low, schematic). The drawn wells are not given the junction in CI, because a device that the extraction cannot see would fail LVS.
+
+A start-up row that could not fail
+----------------------------------
+
+With the resistive start-up load VOUT cannot go below VSS, and the row on the lowest VOUT read about 1e-13 V at every corner. It is replaced by the peak of VOUT during start-up over its final value, held to 60 mV at both ramps (0.03 to 17.7 mV in the full run, the 10 us ramp at sf_hot_high highest), and a row on VOUT after start-up into 80 ohm (10 mA).
+
+Fold sources against the tail at full load
+------------------------------------------
+
+The rule of the note on latching says that each fold source carries more than the whole tail. At 10 mA it no longer holds at slow (96.2 uA of fold against 106.6 uA of tail) and only just at ss_hot_low (103.1 against 104.0 uA), because the adaptive fold sources sit close to triode there (op runs at 10 mA, schematic). Fold sources of 56 um instead of 48 um carried 110.6 uA at slow, but psrr_1k at ss_hot_low fell from 45.6 to 41.8 dB, because the larger mirror current crowds the NMOS mirror. That change was taken back.
+
+In regulation each input device carries half the tail, 53 uA against 96 uA of fold at slow, so the shortfall matters only when the pair is switched fully to one side at full load. The side that loses its fold current then turns its cascode off, and the other side still moves GATE in the direction that corrects VOUT. The latch of the earlier tries came from a tail above the fold at every load and in start-up. The large-signal cases at full load recover at every CI corner: start-up into 80 ohm (10 mA) at both ramps gives 0.7999 to 0.8032 V (project row startup_full_load), and the 0.5 to 10 mA step stays within 45.7 mV over 30 samples at ss_hot_low (undershoot_samples and overshoot_samples, full run).
+
+The fast path is withdrawn
+--------------------------
+
+The capacitively coupled fast path on GATE of the plan is not built and is no longer listed as open. Both cuts failed (see the note on the fast path), and the Miller capacitor from VOUT to GATE already couples a fast drop of VOUT straight into the gate, which carries the first part of the 1 us edge. The step rows hold with about 25% to spare without it (at most 45.7 mV against 60 mV over 30 samples at ss_hot_low, full run).

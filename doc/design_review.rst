@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 to 34). A review of the drawn core and the model gave cases 35 to 42 (its cases 13 and 16 to 21 and a note on the fold sources), and the leakage-following minimum load that replaced the bleeder was reviewed on its own (43 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 8
      - A 1 mA sink on VOUT while VIN is still 0 V drags VOUT volts below VSS.
      - serious
-     - The start-up bench loads VOUT with 800 ohm and prints the lowest VOUT.
-     - startup at both ramps, project row startup_vout_floor (above -50 mV)
+     - The start-up bench loads VOUT with 800 ohm (80 ohm for the full-load row) and prints the lowest VOUT.
+     - startup at both ramps; project rows startup_peak and startup_full_load (case 40)
    * - 9
      - A 1 ms ramp with a step sized for 10 us and 500 separate PSP units takes 25 to 50 minutes a corner.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 17
      - No fast path on GATE. The load step passed at 13 corners, with the least room at ff, 85 C, 1.08 V with cap_cmim and rppd at wcs (56.2 mV undershoot, 58.7 mV overshoot, simulated on an earlier bias without the bleeder). The step is not run with mismatch.
      - minor
-     - Listed in signoff/pending (fast_path). A mismatch run of load_step is not set up yet.
-     - load_step at every corner; make crossings
+     - The fast path is withdrawn from the plan (design notes). The step is run over 30 samples at ss_hot_low (at most 45.7 mV).
+     - load_step at every corner; undershoot_samples and overshoot_samples; make crossings
    * - 18
      - The crossing report was written before the last netlist change, so two phase-margin misses in it no longer held.
      - minor
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At fast and 0.1 mA the 500 um pass array passes the 108 uA minimum load at VSG 0.11 V, near the top of the amplifier's output swing, and VOUT rose to 0.836 V (0.845 V in the worst mismatch sample).
      - serious (vout)
      - A weak-inversion NMOS bleeder from VOUT to VSS with its gate on a 0.1 V divider tap, 1800 um. It draws 23 uA at tt and grows about 20 times at ff and 85 C, like the leakage. VOUT at fast is now 0.815 V nominal and 0.822 V in the worst sample. The change was reviewed as cases 20 to 22.
-     - vout, 30 samples at every corner; quiescent at tt; make crossings (ff_hot_low)
+     - vout, 30 samples at every corner; quiescent at tt; make crossings (ff_hot_low). The bleeder was replaced by a leakage-following minimum load (case 35).
    * - 20
      - At fast and 0.1 mA GATE sits at VIN - 0.205 V, where the output cascode has 28 mV across it against 169 mV for saturation, so VOUT carries about 15 mV of built-in error (0.815 V). With VREF raised by 9.45 mV to stand for a 3-sigma offset, VOUT is 0.827 V at fast and at sf, 85 C, 1.32 V. The row passes on 30 samples, whose worst is about 2 sigma. Two fold-source PMOS need about 0.2 V at 85 C, so the output cannot stay saturated above VIN - 0.2 V.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The plan's current budget no longer holds with the bleeder: the quiescent current is 531 uA at fast, 118 uA at sf_hot_low and 312 uA at fs_hot_low, and the bleeder draws 40 uA at ss and 85 C.
      - minor
      - The datasheet states the hot figures. The specification limits the quiescent current at tt only (54.7 uA).
-     - quiescent at tt; make crossings records the quiescent current at every crossing
+     - quiescent at tt; quiescent_temperature and quiescent_corners (case 35); make crossings records the quiescent current at every crossing
    * - 23
      - The crossings were run and judged by a runner of our own (tools/crossings.py), not by signoff, and no crossing was held in CI, although the least margins of the design (rejection at 1 MHz, load step, VOUT) lie at crossings.
      - serious
@@ -182,3 +182,67 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - None. The datasheet states the ramp range.
      - startup at ramp_us 10 and 1000
+   * - 35
+     - Drawn-core review 13. The quiescent current at tt, 1.2 V, 0.1 mA was 56.8 uA at 27 C, 117.9 uA at 63 C and 196.2 uA at 85 C, 150 uA of it in the bleeder, and 531 uA at fast. The bleeder follows NMOS threshold and temperature, not the pass leakage, and the locked row is judged at 27 C only.
+     - blocking
+     - The bleeder is replaced by a minimum load that follows the pass array's own leakage: 25 pass units with gates on VIN in the array's well, mirrored 1:35 out of VOUT (design notes). At tt the quiescent current is 35.2, 45.7 and 65.0 uA at -20, 27 and 85 C. At fast it is 204 uA, met at the other four CI corners. The every-corner row stays in signoff/pending after three attempts on the ratio, because below about 120 uA at fast VOUT loses its margin. The quiescent bench prints VIN - GATE (0.165 V at fast and 0.1 mA).
+     - project rows quiescent_temperature (tt at -20, 27, 85 C) and quiescent_corners (pending at fast); vout_3sigma_light at fast (0.8168 V); make crossings
+   * - 36
+     - Drawn-core review 16. The well-bias block bench loaded WELL with 250 pass units while the array has 125, which doubled the pass-well current and read the forward bias about 16 mV low.
+     - serious
+     - The bench includes spice/budrail_pass_array.spice and places the array itself.
+     - tests/test_benches.py (a bench that draws pass units of its own or loads WELL with anything else fails); well_bias row of signoff/budrail_well_bias.toml
+   * - 37
+     - Drawn-core review 17. The extracted replica fingers carried as = 0, and the kit's model recomputed their junctions: 29.9 um2 simulated against 23.3 um2 drawn, a replica-to-pass ratio of 5.7 against 7.3. No n-well capacitance to VSS was extracted for REP, WELL or the pass well.
+     - serious
+     - The replica's areas are declared from the GDS on Magic's netlist (layout/replica_area.py, ``make declared``), and both the block and the regulator simulate from it: 23.32 um2 and 155.3 um simulated against 23.32 um2 and 155.3 um drawn. The pass well carries the kit's n-well junction (ddnwpsub, in an isolation box with the p-well shorted) in the schematic. The kit's Magic rules extract no such junction for the drawn REP and WELL wells, so they carry only wiring capacitance. Adding it to a copy of the schematic moved psrr_1meg by 0.03 to 0.05 dB (psrr bench, schematic).
+     - make check (replica area within 5% of the drawn one, with tests in tests/test_replica_area.py); well_current rows at five corners
+   * - 38
+     - Drawn-core review 18. The forward-biased REP well (a vertical PNP emitter by design) had no local substrate tie; the nearest p-tap was 34 to 57 um away.
+     - serious
+     - A VSS p+ ring 0.6 um outside the REP and WELL wells, and the REP well cut from 99.2 by 23.4 um to 28.4 by 23.4 um (eleven units, two end dummies and the level shift).
+     - signoff/budrail_well_bias.toml (DRC, LVS); make rules (LU.b)
+   * - 39
+     - Drawn-core review 19. The core's ports are narrow Metal3 pins in a bundle, VIN and VSS are 0.39 um wide, and core.py opens with a small general placer and router.
+     - serious
+     - Not done yet. It belongs to drawing the pass array beside the core, which is later work.
+     - none yet
+   * - 40
+     - Drawn-core review 20. The row on the lowest VOUT during start-up could not fail: with a resistive load VOUT reads about 1e-13 V at every corner.
+     - minor
+     - Replaced by the VOUT peak over its final value (at most 60 mV; 17.7 mV at sf_hot_high and the 10 us ramp) and by VOUT after start-up into 80 ohm (0.7999 to 0.8032 V).
+     - project rows startup_peak and startup_full_load at both ramps and five corners
+   * - 41
+     - Drawn-core review 21. doc/crossings.md said "met on the schematic" in every row while the core was extracted, and the datasheet's quiescent table over the crossings and its model agreement at 0.1 to 10 mA named runs whose records were not kept.
+     - minor
+     - doc/crossings.md gives each figure's source as the README does and lists the quiescent current at every corner. The datasheet takes both from the committed records of ``make crossings`` (doc/crossings.md) and ``make model`` (doc/model_records.md) and names them.
+     - tests/test_crossings_report.py; make crossings; make model
+   * - 42
+     - Drawn-core review, note. At slow and ss_hot_low and 10 mA the fold sources carry less than the whole tail (96.2 against 106.6 uA at slow), against the rule of the design notes.
+     - minor
+     - The rule is no longer held, and the design notes say why: in regulation each input device carries half the tail, and when the pair is switched fully to one side the other side still moves GATE the right way. Wider adaptive fold sources (56 um) restored it but cost 3.7 dB of psrr_1k at ss_hot_low, and were taken back.
+     - project row startup_full_load (start-up into 80 ohm at both ramps and five corners); undershoot_samples and overshoot_samples at ss_hot_low
+   * - 43
+     - Minimum-load review. The first wiring of the change (the replica in the pass array, the mirror in the divider, joined by a LEAK port) left the amplifier's block bench, the model's decks and the planted model fault on the old port lists, so the amplifier's row, model_noise and the fault check could not run, and design/size.py had no rows for the new devices.
+     - blocking
+     - The replica and the mirror both sit in the pass array, which gains a VSS port, and the divider is back to its resistors and capacitors. Every bench, model deck and the fault patch use the new ports, and design/size.py has rows for XML, XMLD and XMLO.
+     - signoff run of every configuration; the faults check; pytest
+   * - 44
+     - Minimum-load review. The load regulation stretch row regresses at the hot fast corners (5.42 mV at fast and 6.59 mV at ff_hot_low with the 1:70 mirror, against 4.03 and 4.65 mV with the bleeder), because the sink does not fall with VOUT the way the bleeder on a divider tap did. Over 30 samples at fast the gate sits 0.186 to 0.197 V below VIN, above the 0.19 V that the change's description claimed.
+     - minor (stretch row)
+     - None in the circuit. The mirror is now 1:35 for the quiescent current (case 35), which costs more: 7.8 mV at fast. The stated bound is corrected to 0.165 V at fast and 0.1 mA, nominal.
+     - load_regulation (stretch) at every corner; quiescent prints gate_headroom_v
+   * - 45
+     - Minimum-load review. The replica's drain node had no estimated wire load, where GATE, VOUT and FB have one. 50 fF to VIN and 50 fF to VSS moved no figure (psrr at fast and tt).
+     - minor
+     - 50 fF from LEAK to VSS.
+     - psrr at every corner
+   * - 46
+     - Minimum-load review. At 0.1 mA the least rejection up to 1 MHz at ss_hot_low fell from 1.6 to 0.16 dB, because the lighter minimum load leaves the output pole lower. No row holds the rejection at light load.
+     - minor
+     - None yet. The rejection at light load and above the loop is the next piece of work.
+     - none yet
+   * - 47
+     - Minimum-load review, cases that held. Quiescent current at tt over 30 samples: 84.5 to 100.9 uA at 85 C with the 1:70 mirror (6.5% of the sink per sigma). VOUT over 30 samples at fast, ff_hot_low and sf_hot_high: 0.7972 to 0.8127 V. Light-load margin at 11 corners: least 47.7 degrees (sf_cold_low_bcs), 46.3 to 48.8 over 30 samples there. Start-up at seven corners and brown-outs to 0.6 and 0.9 V with 1 us edges at tt, fast, slow and ff_cold_high recover; the sink peaks at 554 uA at fast while WELL lags VIN, which pulls VOUT down, not up. Noise at most 31.2 uVrms (sf_hot_high, 0.1 mA), 1.6 uVrms of it from the replica and mirror at fast.
+     - none
+     - The change stands. quiescent_temperature, vout rows, stability, startup, noise at every corner

@@ -2,7 +2,7 @@
 
 Budrail is a capacitor-less 0.8 V low-dropout regulator for IHP SG13G2. It feeds the analog rail of a wearable ECG and EEG front end from a noisy 1.08 to 1.32 V supply, delivers up to 10 mA into 200 pF of on-chip cap_cmim, and is meant to reject supply ripple by 20 dB out to 1 MHz. The pass PMOS runs with its n-well forward biased below VIN, which lowers its threshold and raises gm and gmb. The forward bias comes from a replica p+/n-well junction held at a fixed current, so it follows temperature instead of being a fixed 0.5 V.
 
-Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. The pass array, the divider and the 200 pF output capacitor stay schematic. A numpy model (model/) describes the regulator by Kirchhoff's current law over block admittances that it takes from block simulations at the same corner, and it is held to the transistors' output noise at 10 kHz.
+Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. Magic gives the replica fingers of the well-bias generator no source area, so that block is simulated from Magic's netlist with the replica's areas declared from the GDS (layout/replica_area.py), and `make check` holds the simulated replica to the drawn one. The pass array, the divider and the 200 pF output capacitor stay schematic. A numpy model (model/) describes the regulator by Kirchhoff's current law over block admittances that it takes from block simulations at the same corner, and it is held to the transistors' output noise at 10 kHz.
 
 ## Block diagram
 
@@ -25,9 +25,9 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 | budrail | spice/budrail.spice | top level: the five blocks and 200 pF of cap_cmim on VOUT |
 | budrail_reference | spice/budrail_reference.spice | beta-multiplier current reference on rppd with start-up, sinks 2 uA (IEA) and 1 uA (IWELL) |
 | budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail, fold sources and both cascode biases adapted from SENSE, 5.5 pF Miller capacitor from VOUT to GATE |
-| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5) and a gate-to-VIN capacitor |
+| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5), a gate-to-VIN capacitor, and the minimum load: a leakage replica of 25 units whose off current a 1:35 NMOS mirror takes out of VOUT |
 | budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 25 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
-| budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, a 0.75 pF capacitor across the top segments, and a weak-inversion bleeder on VOUT that follows the pass leakage |
+| budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, and a 0.75 pF capacitor across the top segments |
 
 The design is explained in doc/datasheet.rst, the failures met on the way in doc/design_notes.rst, and the findings of the plan review with their covering runs in doc/design_review.rst.
 
@@ -37,45 +37,48 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 02:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | 0.775 to 0.825 V | 0.801 | 0.801 at tt ramp_us=10 | met | extracted core |
-| function | 0.775 to 0.825 V | 0.801 | 0.8045 at fast ramp_us=10 | met | extracted core |
-| bias_startup | 0.775 to 0.825 V | 0.801 | 0.8045 at fast ramp_us=1000 | met | extracted core |
-| vout | 0.775 to 0.825 V | 0.8057 | 0.8109 at fast sample 8 | met | extracted core |
-| load_regulation (stretch) | at most 5 mV | 0.9746 | 4.597 at sf_hot_high | met | extracted core |
-| psrr_1k | at least 40 dB | 52.16 | 45.12 at ss_hot_low iload=0.01 | met | extracted core |
-| psrr_1meg | at least 20 dB | 24.92 | 21.46 at ss_hot_low iload=0.01 | met | extracted core |
-| psrr_1meg_stretch (stretch) | at least 30 dB | 24.92 | 21.46 at ss_hot_low iload=0.01 | missed | extracted core |
-| phase_margin | at least 45 deg | 51.92 | 50.57 at slow iload=0.0001 | met | extracted core |
-| undershoot | at most 60 mV | 32.84 | 40.74 at ss_hot_low | met | extracted core |
-| overshoot | at most 60 mV | 31.88 | 41.19 at ss_hot_low | met | extracted core |
-| well_current | at most 2 uA | 0.1704 | 0.3745 at fast iload=0.01 | met | extracted core |
-| noise | at most 60 uVrms | 27.72 | 32.13 at ss_hot_low iload=0.0001 | met | extracted core |
-| quiescent | at most 120 uA | 56.79 | 56.79 at tt iload=0.0001 | met | extracted core |
-| model_noise | at most 20 % | 0.02043 | 0.5159 at fast iload=0.01 | met | model against the extracted core |
-| startup_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low ramp_us=10 | met | extracted core |
+| function | 0.775 to 0.825 V | 0.801 | 0.805 at fast ramp_us=10 | met | extracted core |
+| bias_startup | 0.775 to 0.825 V | 0.801 | 0.805 at fast ramp_us=1000 | met | extracted core |
+| vout | 0.775 to 0.825 V | 0.8061 | 0.8152 at fast sample 8 | met | extracted core |
+| load_regulation (stretch) | at most 5 mV | 1.053 | 7.79 at fast | missed | extracted core |
+| psrr_1k | at least 40 dB | 52.17 | 45.17 at ss_hot_low iload=0.01 | met | extracted core |
+| psrr_1meg | at least 20 dB | 24.86 | 21.39 at ss_hot_low iload=0.01 | met | extracted core |
+| psrr_1meg_stretch (stretch) | at least 30 dB | 24.86 | 21.39 at ss_hot_low iload=0.01 | missed | extracted core |
+| phase_margin | at least 45 deg | 49.06 | 49.06 at tt iload=0.0001 | met | extracted core |
+| undershoot | at most 60 mV | 33.53 | 43.64 at ss_hot_low | met | extracted core |
+| overshoot | at most 60 mV | 32.78 | 43.77 at ss_hot_low | met | extracted core |
+| well_current | at most 2 uA | 0.2097 | 0.4289 at fast iload=0.01 | met | extracted core |
+| noise | at most 60 uVrms | 28.03 | 33.36 at ss_hot_low iload=0.0001 | met | extracted core |
+| quiescent | at most 120 uA | 45.74 | 45.74 at tt iload=0.0001 | met | extracted core |
+| model_noise | at most 20 % | 0.02055 | 0.4328 at fast iload=0.01 | met | model against the extracted core |
+| startup_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low ramp_us=10 | met | extracted core |
 | startup_reference_current | 1.2 to 3.0 uA | 1.995 | 1.616 at slow ramp_us=10 | met | extracted core |
-| well_forward_bias | 0.35 to 0.75 V | 0.5868 | 0.4064 at ss_hot_low iload=0.01 | met | extracted core |
-| well_current_floor | at least 0.05 uA | 0.1704 | 0.09866 at slow iload=0.01 | met | extracted core |
-| well_replica_headroom | at least 50 mV | 370.4 | 71.85 at slow iload=0.01 | met | extracted core |
-| well_driver_headroom | at least 0 mV | 506.5 | 315.1 at slow iload=0.01 | met | extracted core |
-| well_source_headroom | at least 0 mV | 447.7 | 244.5 at ss_hot_low iload=0.01 | met | extracted core |
-| startup_vout_floor | at least -0.05 V | 3.044e-12 | 2.159e-13 at ss_hot_low ramp_us=10 | met | extracted core |
-| gate_phase_margin | at least 45 deg | 53.25 | 51.02 at slow iload=0.0001 | met | extracted core |
+| well_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low iload=0.01 | met | extracted core |
+| well_current_floor | at least 0.05 uA | 0.2097 | 0.1397 at slow iload=0.01 | met | extracted core |
+| well_replica_headroom | at least 50 mV | 365.3 | 62.96 at slow iload=0.01 | met | extracted core |
+| well_driver_headroom | at least 0 mV | 505.6 | 311.3 at slow iload=0.01 | met | extracted core |
+| well_source_headroom | at least 0 mV | 448.6 | 242.7 at ss_hot_low iload=0.01 | met | extracted core |
+| startup_peak | at most 60 mV | 13.16 | 17.74 at sf_hot_high ramp_us=10 | met | extracted core |
+| startup_full_load | 0.775 to 0.825 V | 0.8008 | 0.8032 at fast ramp_us=10 rload=80 | met | extracted core |
+| quiescent_temperature | at most 120 uA | 64.96 | 64.96 at tt iload=0.0001 temp=85 | met | extracted core |
+| quiescent_corners | at most 120 uA | 45.74 | 203.7 at fast iload=0.0001 | missed | extracted core |
+| gate_phase_margin | at least 45 deg | 50.36 | 50.36 at tt iload=0.0001 | met | extracted core |
 | pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | extracted core |
-| vout_3sigma_light | 0.775 to 0.825 V | 0.8074 | 0.8127 at fast, 3sigma of 30 samples | met | extracted core |
-| vout_3sigma_mid | 0.775 to 0.825 V | 0.8065 | 0.8101 at fast, 3sigma of 30 samples | met | extracted core |
-| vout_3sigma_full | 0.775 to 0.825 V | 0.8062 | 0.8087 at fast, 3sigma of 30 samples | met | extracted core |
-| well_current_samples | at most 2 uA | 0.1862 | 0.3923 at fast iload=0.01 sample 1 | met | extracted core |
-| well_forward_bias_samples | 0.35 to 0.75 V | 0.5896 | 0.6782 at slow iload=0.01 sample 24 | met | extracted core |
+| vout_3sigma_light | 0.775 to 0.825 V | 0.8076 | 0.8168 at fast, 3sigma of 30 samples | met | extracted core |
+| vout_3sigma_mid | 0.775 to 0.825 V | 0.8067 | 0.8107 at fast, 3sigma of 30 samples | met | extracted core |
+| vout_3sigma_full | 0.775 to 0.825 V | 0.8063 | 0.8087 at fast, 3sigma of 30 samples | met | extracted core |
+| well_current_samples | at most 2 uA | 0.2324 | 0.4524 at fast iload=0.01 sample 2 | met | extracted core |
+| well_forward_bias_samples | 0.35 to 0.75 V | 0.5909 | 0.6824 at slow iload=0.01 sample 2 | met | extracted core |
 | reference_current_samples | 1.2 to 3.0 uA | 1.888 | 2.722 at fast ramp_us=10 sample 17 | met | extracted core |
-| psrr_1k_samples | at least 40 dB |  | 44.2 at ss_hot_low iload=0.01 sample 21 | met | extracted core |
-| psrr_1meg_samples | at least 20 dB |  | 21.32 at ss_hot_low iload=0.01 sample 1 | met | extracted core |
-| undershoot_samples | at most 60 mV |  | 42.52 at ss_hot_low sample 27 | met | extracted core |
-| overshoot_samples | at most 60 mV |  | 43.01 at ss_hot_low sample 27 | met | extracted core |
+| psrr_1k_samples | at least 40 dB |  | 44.31 at ss_hot_low iload=0.01 sample 21 | met | extracted core |
+| psrr_1meg_samples | at least 20 dB |  | 21.25 at ss_hot_low iload=0.01 sample 1 | met | extracted core |
+| undershoot_samples | at most 60 mV |  | 45.38 at ss_hot_low sample 27 | met | extracted core |
+| overshoot_samples | at most 60 mV |  | 45.67 at ss_hot_low sample 27 | met | extracted core |
 
 <!-- end of results -->
 
@@ -86,7 +89,8 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 02:48 UTC, with bu
 | Command | What it does |
 |---|---|
 | `make sim` | draws the core, then runs the eight regulator benches at the typical corner and prints their figures |
-| `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending; CI calls this through .ci/run |
+| `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), writes the declared well-bias netlist, runs `signoff run` on every configuration in signoff/, holds the replica junction that ngspice simulates within 5% of the drawn one (layout/replica_area.py), and prints signoff/pending; CI calls this through .ci/run |
+| `make declared` | extracts the well-bias generator with Magic (`signoff extract`) and writes build/pex/budrail_well_bias.spice with the replica's source and drain areas taken from the GDS |
 | `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
@@ -95,7 +99,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 02:48 UTC, with bu
 
 ## Verification
 
-signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, builds the model, runs the regulator's own .noise and .ac, and prints the model's error in output noise at 10 kHz for the row model_noise, with its rejection at 1 kHz and 1 MHz beside the transistors'. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, builds the model, runs the regulator's own .noise and .ac, and prints the model's error in output noise at 10 kHz for the row model_noise, with its rejection at 1 kHz and 1 MHz beside the transistors'. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
 
 ## Files
 
