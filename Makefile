@@ -6,7 +6,7 @@ CONFIG := signoff/budrail.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCHES := startup regulation psrr stability load_step well_current noise quiescent
 GDS := $(foreach cell,reference well_bias error_amp,build/gds/budrail_$(cell).gds)
-PACKAGES := numpy pytest gdstk klayout matplotlib
+PACKAGES := numpy scipy pytest gdstk klayout matplotlib
 
 .PHONY: packages sim signoff check test rules datasheet model
 
@@ -49,9 +49,13 @@ datasheet: model
 	signoff sim design/crossings.toml well_current --corner tt,slow,fast --at iload=0.01 --at temp=-20,0,27,45,65,85 --samples 0 -j $(JOBS) --out $(WELL_SWEEP) > $(WELL_SWEEP).log 2>&1 || { cat $(WELL_SWEEP).log; exit 1; }
 	$(PYTHON) tools/plots.py --well-runs $(WELL_SWEEP)/spec --records $(MODEL_RECORDS)/spec/model_records
 
-# the model over wide sweeps at three loads, beside the transistors; a failed run is recorded too
+# the model over wide sweeps at three loads, beside the transistors, and over temperature at tt;
+# a failed run is recorded too
 MODEL_RECORDS := build/model_records
 MODEL_COMMAND := signoff sim design/datasheet.toml model_records --corner tt,slow,fast --at iload=0.0001,0.001,0.01 --samples 0
+MODEL_TEMPERATURE := signoff sim design/datasheet.toml model_records --corner tt --at iload=0.0001,0.001,0.01 --at temp=-20,85 --samples 0
 model: packages declared
 	-$(MODEL_COMMAND) -j $(JOBS) --out $(MODEL_RECORDS) > $(MODEL_RECORDS).log 2>&1
-	$(PYTHON) tools/model_records.py --runs $(MODEL_RECORDS)/spec/model_records --command "$(MODEL_COMMAND)"
+	-$(MODEL_TEMPERATURE) -j $(JOBS) --out $(MODEL_RECORDS)_temperature > $(MODEL_RECORDS)_temperature.log 2>&1
+	$(PYTHON) tools/model_records.py --runs $(MODEL_RECORDS)/spec/model_records $(MODEL_RECORDS)_temperature/spec/model_records \
+		--command "\`$(MODEL_COMMAND)\` and \`$(MODEL_TEMPERATURE)\`"

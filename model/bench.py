@@ -3,12 +3,12 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -23,6 +23,8 @@ NOISE_FREQUENCY = 10e3
 BENCH_GRID = {"points": 10, "fstart": 10, "fstop": 100e6}
 RECORD_GRID = {"points": 20, "fstart": 1, "fstop": 100e6}
 ITERATIONS = 10
+# the amplifier's poles are fitted below this frequency (Hz)
+FIT_STOP = 100e6
 PLACEHOLDER = re.compile(r"\{(\w+)\}")
 
 
@@ -96,31 +98,31 @@ def reference(sim):
     iea, iwell = sim.value("reference_op.txt", "iea_a"), sim.value("reference_op.txt", "iwell_a")
     if not (0 < iea < 1e-4 and 0 < iwell < 1e-4):
         raise BenchError(f"reference: outputs {iea:.3g} A and {iwell:.3g} A, not running")
-    _, iea_noise = sim.sweep("reference_iea_noise.txt")
-    _, iwell_noise = sim.sweep("reference_iwell_noise.txt")
-    return {"iea": iea, "iwell": iwell,
-            "iea_noise": np.abs(vector(iea_noise, "onoise_spectrum")),
-            "iwell_noise": np.abs(vector(iwell_noise, "onoise_spectrum"))}
+    return {"iea": iea, "iwell": iwell}
 
 
 def divider(sim, vout):
     sim.run("divider", vout=vout)
     freq, from_vout = sim.sweep("divider_from_vout.txt")
     _, from_fb = sim.sweep("divider_from_fb.txt")
-    _, noise = sim.sweep("divider_noise.txt")
-    beta = vector(from_vout, "v(fb)")
-    fb_admittance = 1 / vector(from_fb, "v(fb)")
-    fb_to_vout = -vector(from_fb, "i(vout)") / vector(from_fb, "v(fb)")
-    block = model.Block("divider", {
-        ("fb", "fb"): fb_admittance,
-        ("fb", "vout"): -beta * fb_admittance,
-        ("vout", "fb"): fb_to_vout,
-        ("vout", "vout"): -vector(from_vout, "i(vout)") - fb_to_vout * beta,
-    })
-    return {"freq": freq, "block": block,
-            "beta": sim.value("divider_op.txt", "fb_v") / vout,
-            "current": sim.value("divider_op.txt", "divider_a"),
-            "noise": np.abs(vector(noise, "onoise_spectrum") * fb_admittance)}
+    ratio = sim.value("divider_op.txt", "fb_v") / vout
+    fb_impedance = vector(from_fb, "v(fb)")
+    # FB = ratio (VOUT + s Rtop Cff VOUT) / (1 + s Rth Cff) near DC, so Cff comes from the phase of FB/VOUT
+    top = vector(from_vout, "v(fb)") / ratio - 1
+    index = mid_band(freq)
+    return model.Divider(ratio=ratio, r_thevenin=float(np.real(fb_impedance[0])),
+                         c_feedforward=float(np.imag(top[index])) / (2 * np.pi * freq[index])
+                         / (float(np.real(fb_impedance[0])) * (1 / ratio - 1)),
+                         g_load=-float(np.real(vector(from_vout, "i(vout)")[0])))
+
+
+def mid_band(freq, target=1e4):
+    return int(np.argmin(np.abs(np.log10(freq / target))))
+
+
+def capacitance(freq, admittance, target=1e4):
+    index = mid_band(freq, target)
+    return float(np.imag(admittance[index])) / (2 * np.pi * freq[index])
 
 
 def gate_for(sim, target, vout, well, sense):
@@ -160,63 +162,111 @@ def operating_point(sim, ref, vout, load):
     raise BenchError(f"the block operating point did not settle in {ITERATIONS} passes")
 
 
-def admittances(sim, name, files, rows):
-    """Block admittance matrix from runs that drive one port each: Y[row, port] = -i(source of row)."""
-    table = {}
-    for port, file in files.items():
-        _, vectors = sim.sweep(file)
-        for row, source in rows.items():
-            table[(row, port)] = -vector(vectors, f"i({source})", file)
-    return model.Block(name, table)
+def driven(sim, file, source):
+    """Current into a held port, per volt on the driven port: -i(source)."""
+    freq, vectors = sim.sweep(file)
+    return freq, -vector(vectors, f"i({source})", file)
 
 
 def pass_array(sim, op, vout):
     sim.run("pass_array", gate=op["gate"], vout=vout, well=op["well"], sense=op["sense"])
-    files = {port: f"pass_from_{port}.txt" for port in ("gate", "vout", "well", "vin")}
-    return admittances(sim, "pass_array", files, {"gate": "vgate", "vout": "vout", "well": "vwell"})
+    freq, out_gate = driven(sim, "pass_from_gate.txt", "vout")
+    _, out_vout = driven(sim, "pass_from_vout.txt", "vout")
+    _, out_well = driven(sim, "pass_from_well.txt", "vout")
+    _, gate_vout = driven(sim, "pass_from_vout.txt", "vgate")
+    _, gate_vin = driven(sim, "pass_from_vin.txt", "vgate")
+    _, well_well = driven(sim, "pass_from_well.txt", "vwell")
+    c_gate_drain = -capacitance(freq, gate_vout)
+    return model.PassArray(
+        gm=float(np.real(out_gate[0])), gmb=float(np.real(out_well[0])), gds=float(np.real(out_vout[0])),
+        c_gate_source=-capacitance(freq, gate_vin), c_gate_drain=c_gate_drain,
+        c_drain=capacitance(freq, out_vout) - c_gate_drain, c_well_drain=capacitance(freq, out_well),
+        g_junction=float(np.real(well_well[0])), c_well=capacitance(freq, well_well))
+
+
+def fit_poles(freq, response):
+    """Two real poles (rad/s) of a response normalised to 1 at DC, by least squares on the complex values."""
+    s = 2j * np.pi * freq
+
+    def residual(logs):
+        first, second = np.exp(logs)
+        error = response - 1 / ((1 + s / first) * (1 + s / second))
+        return np.concatenate([error.real, error.imag])
+
+    fit = optimize.least_squares(residual, np.log([2 * np.pi * 1e7, 2 * np.pi * 1e8]))
+    if not fit.success:
+        raise BenchError(f"pole fit failed: {fit.message}")
+    return tuple(sorted(float(pole) for pole in np.exp(fit.x)))
+
+
+def fit_noise(freq, density):
+    """White floor (V/rtHz) and flicker corner (Hz) of an input-referred noise density."""
+    power = density ** 2
+
+    def residual(logs):
+        floor, corner = np.exp(logs)
+        return np.log(floor * (1 + corner / freq)) - np.log(power)
+
+    fit = optimize.least_squares(residual, np.log([float(power[-1]), 1e4]))
+    if not fit.success:
+        raise BenchError(f"noise fit failed: {fit.message}")
+    floor, corner = np.exp(fit.x)
+    return float(np.sqrt(floor)), float(corner)
 
 
 def error_amp(sim, op, ref, vout):
     values = dict(gate=op["gate"], vout=vout, vref=VREF, iea=ref["iea"], sense=op["sense_current"])
     sim.run("error_amp", gate_inductance=1e-12, **values)
-    files = {"fb": "amp_from_fb.txt", "vref": "amp_from_vref.txt", "gate": "amp_from_gate.txt",
-             "vout": "amp_from_comp.txt", "vin": "amp_from_vin.txt"}
-    block = admittances(sim, "error_amp", files,
-                        {"gate": "vgate", "vout": "vcomp", "fb": "vfb", "vref": "vref"})
-    _, from_bias = sim.sweep("amp_from_bias.txt")
+    freq, gate_fb = driven(sim, "amp_from_fb.txt", "vgate")
+    _, fb_fb = driven(sim, "amp_from_fb.txt", "vfb")
+    _, gate_gate = driven(sim, "amp_from_gate.txt", "vgate")
+    _, gate_comp = driven(sim, "amp_from_comp.txt", "vgate")
+    _, gate_vin = driven(sim, "amp_from_vin.txt", "vgate")
+    gm = -float(np.real(gate_fb[0]))
+    if not gm > 0:
+        raise BenchError(f"error_amp: FB to GATE transconductance {gm:.3g} S is not positive")
+    band = freq <= FIT_STOP
+    pole1, pole2 = fit_poles(freq[band], gate_fb[band] / gate_fb[0])
+    c_miller = -capacitance(freq, gate_comp)
     short_current = sim.value("amp_op.txt", "gate_a")
     sim.run("error_amp_noise", gate_inductance=1e6, **values)
-    _, noise = sim.sweep("amp_noise.txt")
-    return {"block": block, "short_current": short_current,
-            "bias_to_gate": np.abs(vector(from_bias, "i(vgate)")),
-            "noise": np.abs(vector(noise, "inoise_spectrum"))}
+    noise_freq, noise = sim.sweep("amp_noise.txt")
+    white, corner = fit_noise(noise_freq, np.abs(vector(noise, "inoise_spectrum")))
+    return model.Amplifier(
+        gm=gm, pole1=pole1, pole2=pole2, g_out=float(np.real(gate_gate[0])),
+        c_out=capacitance(freq, gate_gate) - c_miller, c_miller=c_miller,
+        g_supply=-float(np.real(gate_vin[0])), c_supply=-capacitance(freq, gate_vin),
+        c_input=capacitance(freq, fb_fb), noise_white=white, flicker_corner=corner,
+        offset=-short_current / gm)
 
 
 def well_bias(sim, op, ref):
     well_voltage(sim, op["well_current"], ref["iwell"])
-    _, impedance = sim.sweep("well_impedance.txt")
+    freq, impedance = sim.sweep("well_impedance.txt")
     _, tracking = sim.sweep("well_tracking.txt")
-    _, from_bias = sim.sweep("well_from_bias.txt")
     _, noise = sim.sweep("well_noise.txt")
     admittance = 1 / vector(impedance, "v(well)")
-    block = model.Block("well_bias", {("well", "well"): admittance,
-                                      ("well", "vin"): -admittance * vector(tracking, "v(well)")})
-    return {"block": block,
-            "noise": np.abs(vector(noise, "onoise_spectrum") * admittance),
-            "bias_to_well": np.abs(vector(from_bias, "v(well)") * admittance)}
+    g_out = float(np.real(admittance[0]))
+    # the driver's conductance rolls off as g / (1 + s / bandwidth): Im Y = -g w / bandwidth well below it
+    low = mid_band(freq, 1e3)
+    bandwidth = -g_out * 2 * np.pi * freq[low] / float(np.imag(admittance[low]))
+    return model.WellBias(g_out=g_out, bandwidth=bandwidth,
+                          tracking=float(np.real(vector(tracking, "v(well)")[0])),
+                          c_bypass=capacitance(freq, admittance, 1e7)), \
+        {"freq": freq, "noise": np.abs(vector(noise, "onoise_spectrum"))}
 
 
 def output(sim, vout):
     sim.run("output", vout=vout)
-    _, vectors = sim.sweep("output.txt")
-    return model.shunt("output", "vout", -vector(vectors, "i(vout)"))
+    freq, vectors = sim.sweep("output.txt")
+    return capacitance(freq, -vector(vectors, "i(vout)"))
 
 
 def regulator(sim, load):
     sim.run("regulator", vref=VREF, iload=load)
-    _, psrr = sim.sweep("regulator_psrr.txt")
+    freq, psrr = sim.sweep("regulator_psrr.txt")
     _, noise = sim.sweep("regulator_noise.txt")
-    return {"vout": sim.value("regulator_op.txt", "vout_v"),
+    return {"freq": freq, "vout": sim.value("regulator_op.txt", "vout_v"),
             "supply_gain": vector(psrr, "v(vout)"),
             "noise": np.abs(vector(noise, "onoise_spectrum"))}
 
@@ -226,48 +276,42 @@ def regulator(sim, load):
 def build(sim, load, temp):
     ref = reference(sim)
     first = divider(sim, 0.8)
-    vout = VREF / first["beta"]
+    vout = VREF / first.ratio
     div = divider(sim, vout)
-    op = operating_point(sim, ref, vout, load + div["current"])
-    amp = error_amp(sim, op, ref, vout)
-    well = well_bias(sim, op, ref)
-    freq = div["freq"]
-    blocks = [amp["block"], pass_array(sim, op, vout), well["block"], div["block"], output(sim, vout),
-              model.shunt("vref_source", "vref", np.full(freq.size, 1 / VREF_SOURCE))]
-    gm_amp = -float(np.real(amp["block"].entry("gate", "fb")[0]))
-    sources = [
-        ("gate", np.abs(amp["block"].entry("gate", "fb")) * amp["noise"]),
-        ("vref", np.full(freq.size, model.resistor_noise(VREF_SOURCE, temp))),
-        ("fb", div["noise"]),
-        ("well", well["noise"]),
-        ("gate", amp["bias_to_gate"] * ref["iea_noise"]),
-        ("well", well["bias_to_well"] * ref["iwell_noise"]),
-    ]
-    supply_gain, to_vout = model.solve(blocks, freq.size)
-    return {"freq": freq, "blocks": blocks, "op": op, "reference": ref,
-            "output_resistance": model.output_resistance(to_vout),
-            "supply_gain": supply_gain, "noise": model.noise_density(to_vout, sources),
-            "vout": model.vout_dc(VREF, div["beta"], amp["short_current"], gm_amp),
-            "amp_gm": gm_amp}
+    op = operating_point(sim, ref, vout, load + div.g_load * vout)
+    well, well_noise = well_bias(sim, op, ref)
+    regulator = model.Regulator(amp=error_amp(sim, op, ref, vout), array=pass_array(sim, op, vout), well=well,
+                                divider=div, c_output=output(sim, vout), r_reference=VREF_SOURCE, vref=VREF,
+                                temp_c=temp)
+    return {"regulator": regulator, "op": op, "well_noise": well_noise}
 
 
-def pass_terms(blocks):
-    """gm, gmb and gds of the pass array at the lowest frequency, from its admittances."""
-    array = next(block for block in blocks if block.name == "pass_array")
-    return {name: abs(float(np.real(array.entry("vout", port)[0])))
-            for name, port in (("gm", "gate"), ("gmb", "well"), ("gds", "vout"))}
+UNITS = [("g", "us", 1e6), ("c_", "pf", 1e12), ("pole", "mhz", 1 / (2e6 * np.pi)), ("bandwidth", "khz", 1 / (2e3 * np.pi)),
+         ("r_", "kohm", 1e-3), ("noise", "nv", 1e9), ("offset", "mv", 1e3), ("flicker", "khz", 1e-3)]
 
 
-def figures(result, transistors):
-    freq = result["freq"]
-    model_noise = at_frequency(freq, result["noise"], NOISE_FREQUENCY)
+def parameters(regulator):
+    """Every named parameter, printed with its unit; ratios and tracking are bare."""
+    printed = {}
+    for block in ("amp", "array", "well", "divider"):
+        for name, value in vars(getattr(regulator, block)).items():
+            unit = next(((suffix, scale) for prefix, suffix, scale in UNITS if name.startswith(prefix)), None)
+            printed[f"{block}_{name}" + (f"_{unit[0]}" if unit else "")] = value * (unit[1] if unit else 1)
+    printed["c_output_pf"] = regulator.c_output * 1e12
+    return printed
+
+
+def figures(result, transistors, freq):
+    regulator = result["regulator"]
+    well_noise = np.interp(freq, result["well_noise"]["freq"], result["well_noise"]["noise"])
+    model_noise = at_frequency(freq, model.noise_density(regulator, freq, well_noise), NOISE_FREQUENCY)
     transistor_noise = at_frequency(freq, transistors["noise"], NOISE_FREQUENCY)
     if not transistor_noise > 0:
         raise BenchError("the regulator's noise at 10 kHz is not positive")
-    rejection = model.psrr_db(result["supply_gain"])
+    rejection = model.psrr_db(model.supply_gain(regulator, freq))
     measured = model.psrr_db(transistors["supply_gain"])
-    terms = pass_terms(result["blocks"])
-    return {
+    model_vout = model.vout_dc(regulator)
+    values = {
         "noise_error_pct": 100 * abs(model_noise - transistor_noise) / transistor_noise,
         "model_noise_10k_nv": 1e9 * model_noise,
         "transistor_noise_10k_nv": 1e9 * transistor_noise,
@@ -275,19 +319,24 @@ def figures(result, transistors):
         "transistor_psrr_1k_db": at_frequency(freq, measured, 1e3),
         "model_psrr_1meg_db": at_frequency(freq, rejection, 1e6),
         "transistor_psrr_1meg_db": at_frequency(freq, measured, 1e6),
-        "model_vout_v": result["vout"],
-        "model_output_resistance_mohm": 1e3 * result["output_resistance"],
+        "model_vout_v": model_vout,
         "transistor_vout_v": transistors["vout"],
-        "amp_gm_us": 1e6 * result["amp_gm"],
-        "pass_gm_ms": 1e3 * terms["gm"],
-        "pass_gmb_ms": 1e3 * terms["gmb"],
-        "pass_gds_ms": 1e3 * terms["gds"],
+        "model_output_resistance_mohm": 1e3 * model.dc_output_resistance(regulator),
     }
+    values["psrr_1k_error_db"] = abs(values["model_psrr_1k_db"] - values["transistor_psrr_1k_db"])
+    values["psrr_1meg_error_db"] = abs(values["model_psrr_1meg_db"] - values["transistor_psrr_1meg_db"])
+    values["vout_error_mv"] = 1e3 * abs(model_vout - transistors["vout"])
+    return {**values, **parameters(regulator)}
 
 
 def write_record(path, result, transistors):
-    columns = np.column_stack([result["freq"], model.psrr_db(result["supply_gain"]),
-                               model.psrr_db(transistors["supply_gain"]), result["noise"], transistors["noise"]])
+    """The model at the transistors' frequencies, beside them."""
+    freq = transistors["freq"]
+    regulator = result["regulator"]
+    well_noise = np.interp(freq, result["well_noise"]["freq"], result["well_noise"]["noise"])
+    columns = np.column_stack([freq, model.psrr_db(model.supply_gain(regulator, freq)),
+                               model.psrr_db(transistors["supply_gain"]),
+                               model.noise_density(regulator, freq, well_noise), transistors["noise"]])
     np.savetxt(path, columns, header="frequency model_psrr_db transistor_psrr_db model_noise transistor_noise",
                comments="")
 
@@ -304,7 +353,7 @@ def main(argv=None):
         sim = Simulator(folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], grid)
         result = build(sim, load, temp)
         transistors = regulator(sim, load)
-        values = figures(result, transistors)
+        values = figures(result, transistors, transistors["freq"])
         if args.records:
             write_record(folder / "record.txt", result, transistors)
     except KeyError as error:

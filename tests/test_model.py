@@ -15,25 +15,28 @@ from measure import MeasureError  # noqa: E402
 
 FREQ = np.logspace(1, 8, 71)
 BETA = 0.75
+FAR = 1e30
 
 
-def loop(freq, amp_gm, amp_go, amp_c, pass_gm=0.1, pass_gds=5e-3, load=1 / 80):
-    """A regulator of ideal parts: one-pole amplifier, pass transconductance, ideal divider."""
-    count = freq.size
-    full = lambda value: np.full(count, value, complex)  # noqa: E731
-    amplifier = model.Block("amp", {("gate", "fb"): full(-amp_gm), ("gate", "vref"): full(amp_gm),
-                                    ("gate", "gate"): amp_go + 2j * np.pi * freq * amp_c})
-    array = model.Block("pass_array", {("vout", "gate"): full(pass_gm), ("vout", "vout"): full(pass_gds),
-                                       ("vout", "well"): full(0.02),
-                                 ("vout", "vin"): full(-(pass_gm + pass_gds))})
-    divider = model.Block("divider", {("fb", "fb"): full(1.0), ("fb", "vout"): full(-BETA)})
-    return [amplifier, array, divider, model.shunt("load", "vout", full(load)),
-            model.shunt("vref_source", "vref", full(1e-4)), model.shunt("well", "well", full(1.0))]
+def regulator(amp_gm=1e-3, amp_go=1e-6, amp_c=5e-12, pass_gm=0.1, pass_gds=5e-3, load=1 / 80, **changes):
+    """A regulator of ideal parts: one-pole amplifier, pass transconductance, ideal divider, no capacitors."""
+    amp = model.Amplifier(gm=amp_gm, pole1=FAR, pole2=FAR, g_out=amp_go, c_out=amp_c, c_miller=0.0,
+                          g_supply=0.0, c_supply=0.0, c_input=0.0, noise_white=0.0, flicker_corner=0.0,
+                          offset=0.0)
+    array = model.PassArray(gm=pass_gm, gmb=0.02, gds=pass_gds, c_gate_source=0.0, c_gate_drain=0.0,
+                            c_drain=0.0, c_well_drain=0.0, g_junction=0.0, c_well=0.0)
+    well = model.WellBias(g_out=1.0, bandwidth=FAR, tracking=1.0, c_bypass=0.0)
+    divider = model.Divider(ratio=BETA, r_thevenin=1e-9, c_feedforward=0.0, g_load=load)
+    parts = {"amp": amp, "array": array, "well": well, "divider": divider}
+    for name, values in changes.items():
+        for key, value in values.items():
+            setattr(parts[name], key, value)
+    return model.Regulator(c_output=0.0, r_reference=0.0, vref=0.6, temp_c=26.85, **parts)
 
 
 def test_one_pole_loop_rejection():
     gm, go, c, pass_gm, pass_gds, load = 1e-3, 1e-6, 5e-12, 0.1, 5e-3, 1 / 80
-    gain, _ = model.solve(loop(FREQ, gm, go, c), FREQ.size)
+    gain = model.supply_gain(regulator(gm, go, c, pass_gm, pass_gds, load), FREQ)
     amplifier = gm / (go + 2j * np.pi * FREQ * c)
     expected = (pass_gm + pass_gds) / (pass_gds + load + pass_gm * BETA * amplifier)
     assert np.allclose(gain, expected, rtol=1e-9)
@@ -42,38 +45,74 @@ def test_one_pole_loop_rejection():
     assert rejection[0] > rejection[-1]
 
 
-def test_amplifier_noise_sees_the_divider_noise_gain():
-    _, to_vout = model.solve(loop(FREQ, 1e3, 1e-6, 0), FREQ.size)
-    density = np.full(FREQ.size, 50e-9)
-    output = model.noise_density(to_vout, [("gate", 1e3 * density)])
-    assert output == pytest.approx(density / BETA, rel=1e-3)
+def test_a_gate_that_follows_vin_leaves_only_gds():
+    tracking = regulator(amp_gm=0.0, amp_c=0.0, amp={"g_supply": 1e-6})
+    assert model.supply_gain(tracking, [10.0])[0] == pytest.approx(5e-3 / (5e-3 + 1 / 80))
+    held = regulator(amp_gm=0.0, amp_c=0.0)
+    assert model.supply_gain(held, [10.0])[0] == pytest.approx((0.1 + 5e-3) / (5e-3 + 1 / 80))
 
 
-def test_reference_resistor_noise_is_4ktr():
-    assert model.resistor_noise(10e3, 26.85) == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300 / 10e3))
-    _, to_vout = model.solve(loop(FREQ, 1e3, 1e-6, 0), FREQ.size)
-    output = model.noise_density(to_vout, [("vref", np.full(FREQ.size, model.resistor_noise(10e3, 26.85)))])
+def test_a_well_that_lags_vin_adds_gmb():
+    lagging = regulator(amp_gm=0.0, amp_c=0.0, amp={"g_supply": 1e-6}, well={"tracking": 0.5})
+    assert model.supply_gain(lagging, [10.0])[0] == pytest.approx((5e-3 + 0.5 * 0.02) / (5e-3 + 1 / 80))
+    bypassed = regulator(amp_gm=0.0, amp_c=0.0, amp={"g_supply": 1e-6}, well={"tracking": 0.5, "c_bypass": 1e-6})
+    assert abs(model.supply_gain(bypassed, [1e9])[0]) == pytest.approx(5e-3 / (5e-3 + 1 / 80), rel=1e-3)
+
+
+def test_reference_source_noise_is_4ktr_through_the_loop():
+    assert model.thermal(10e3, 26.85) == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300 * 10e3))
+    quiet = regulator(amp_gm=1e3)
+    quiet.r_reference = 10e3
+    output = model.noise_density(quiet, [10.0])
     assert output[0] == pytest.approx(12.871e-9 / BETA, rel=1e-3)
 
 
-def test_uncorrelated_sources_add_in_power():
-    _, to_vout = model.solve(loop(FREQ, 1e3, 1e-6, 0), FREQ.size)
-    one = model.noise_density(to_vout, [("gate", np.full(FREQ.size, 3e-6))])
-    two = model.noise_density(to_vout, [("gate", np.full(FREQ.size, 3e-6)), ("gate", np.full(FREQ.size, 4e-6))])
-    assert two == pytest.approx(one * 5 / 3)
+def test_amplifier_noise_floor_and_flicker_corner():
+    noisy = regulator(amp_gm=1e3, amp={"noise_white": 10e-9, "flicker_corner": 1e3})
+    assert model.input_noise(noisy, [1e3])[0] == pytest.approx(np.sqrt(2) * 10e-9, rel=1e-6)
+    assert model.input_noise(noisy, [1e7])[0] == pytest.approx(10e-9, rel=1e-3)
+    assert model.noise_density(noisy, [1e3])[0] == pytest.approx(np.sqrt(2) * 10e-9 / BETA, rel=1e-3)
+
+
+def test_well_noise_reaches_vout_through_gmb():
+    held = regulator(amp_gm=0.0, amp_c=0.0)
+    output = model.noise_density(held, [10.0], well_noise=1e-6)
+    assert output[0] == pytest.approx(0.02 * 1e-6 / (5e-3 + 1 / 80), rel=1e-6)
 
 
 def test_output_resistance_of_the_loop():
     gm, go, pass_gm, pass_gds, load = 1e-3, 1e-6, 0.1, 5e-3, 1 / 80
-    _, to_vout = model.solve(loop(FREQ, gm, go, 0, pass_gm, pass_gds, load), FREQ.size)
     expected = 1 / (pass_gds + load + pass_gm * BETA * gm / go)
-    assert model.output_resistance(to_vout) == pytest.approx(expected, rel=1e-6)
+    assert model.dc_output_resistance(regulator(gm, go, 0, pass_gm, pass_gds, load)) == pytest.approx(expected, rel=1e-6)
 
 
-def test_vout_falls_when_the_amplifier_pushes_the_gate_up():
-    assert model.vout_dc(0.6, BETA, 0.0, 1e-3) == pytest.approx(0.8)
-    assert model.vout_dc(0.6, BETA, 1e-6, 1e-3) == pytest.approx(0.599 / BETA)
-    assert model.vout_dc(0.6, BETA, -1e-6, 1e-3) == pytest.approx(0.601 / BETA)
+def test_divider_ratio_with_feedforward_and_input_capacitance():
+    flat = regulator(divider={"r_thevenin": 18.75e3, "c_feedforward": 1e-12}, amp={"c_input": 3e-12})
+    s = model.s_of([1.0, 1e12])
+    ratio = model.divider_ratio(flat, s)
+    assert ratio[0] == pytest.approx(BETA, rel=1e-6)
+    assert abs(ratio[1]) == pytest.approx(1 / 4, rel=1e-3)
+
+
+def test_vout_falls_when_the_amplifier_needs_a_negative_offset():
+    assert model.vout_dc(regulator()) == pytest.approx(0.8)
+    assert model.vout_dc(regulator(amp={"offset": -1e-3})) == pytest.approx(0.599 / BETA)
+    assert model.vout_dc(regulator(amp={"offset": 1e-3})) == pytest.approx(0.601 / BETA)
+
+
+def test_pole_fit_finds_two_known_poles():
+    freq = np.logspace(1, 8, 71)
+    s = 2j * np.pi * freq
+    first, second = 2 * np.pi * 30e6, 2 * np.pi * 200e6
+    poles = bench.fit_poles(freq, 1 / ((1 + s / first) * (1 + s / second)))
+    assert poles == pytest.approx((first, second), rel=1e-3)
+
+
+def test_noise_fit_finds_floor_and_corner():
+    freq = np.logspace(1, 8, 71)
+    white, corner = bench.fit_noise(freq, 8e-9 * np.sqrt(1 + 2e4 / freq))
+    assert white == pytest.approx(8e-9, rel=1e-3)
+    assert corner == pytest.approx(2e4, rel=1e-3)
 
 
 def simulator(tmp_path):
@@ -115,18 +154,20 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 
 def test_figures_pick_10khz_and_refuse_a_silent_regulator():
-    result = {"freq": FREQ, "noise": np.full(FREQ.size, 90e-9), "supply_gain": np.full(FREQ.size, 0.1),
-              "blocks": loop(FREQ, 1e-3, 1e-6, 5e-12), "vout": 0.8, "amp_gm": 1e-3, "output_resistance": 0.01}
-    transistors = {"noise": np.where(FREQ < 9e3, 1e-6, 100e-9), "supply_gain": np.full(FREQ.size, 0.01),
-                   "vout": 0.8}
-    values = bench.figures(result, transistors)
-    assert values["noise_error_pct"] == pytest.approx(10.0)
-    assert values["model_psrr_1k_db"] == pytest.approx(20.0)
-    assert values["transistor_psrr_1meg_db"] == pytest.approx(40.0)
-    assert values["pass_gmb_ms"] == pytest.approx(20.0)
+    result = {"regulator": regulator(), "well_noise": {"freq": FREQ, "noise": np.zeros(FREQ.size)}}
+    model_gain = model.supply_gain(result["regulator"], FREQ)
+    transistors = {"noise": np.where(FREQ < 9e3, 1e-6, 100e-9), "supply_gain": model_gain / 10, "vout": 0.7995}
+    values = bench.figures(result, transistors, FREQ)
+    assert values["model_noise_10k_nv"] == pytest.approx(0.0, abs=1e-3)
+    assert values["noise_error_pct"] == pytest.approx(100.0)
+    assert values["psrr_1k_error_db"] == pytest.approx(20.0)
+    assert values["psrr_1meg_error_db"] == pytest.approx(20.0)
+    assert values["vout_error_mv"] == pytest.approx(0.5)
+    assert values["array_gmb_us"] == pytest.approx(20e3)
+    assert values["divider_ratio"] == pytest.approx(BETA)
     transistors["noise"] = np.zeros(FREQ.size)
     with pytest.raises(bench.BenchError):
-        bench.figures(result, transistors)
+        bench.figures(result, transistors, FREQ)
 
 
 def instance(text, name):

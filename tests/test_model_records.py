@@ -57,9 +57,25 @@ def test_a_failed_run_is_listed(tmp_path):
     bad.mkdir()
     write(good / "record.txt", np.full(FREQ.size, 30.0), np.full(FREQ.size, 30.0),
           np.full(FREQ.size, 1e-9), np.full(FREQ.size, 1e-9))
+    (good / "command.log").write_text("model_vout_v = 0.8012\ntransistor_vout_v = 0.8009\n")
     (bad / "command.log").write_text("model bench: the block operating point did not settle\n")
-    text = model_records.report(tmp_path, "signoff sim", datetime.datetime(2026, 1, 1))
-    assert "| tt | 10 mA | 30.00 |" in text
-    assert "| fast | 0.1 mA | failed: model bench: the block operating point did not settle |" in text
+    text = model_records.report([tmp_path], "signoff sim", datetime.datetime(2026, 1, 1))
+    assert "| tt | corner | 10 mA | 30.00 |" in text
+    assert "| 0.8012 / 0.8009 |" in text
+    assert "| fast | corner | 0.1 mA | failed: model bench: the block operating point did not settle |" in text
     with pytest.raises(MeasureError):
-        model_records.report(tmp_path / "none", "signoff sim", datetime.datetime(2026, 1, 1))
+        model_records.report([tmp_path / "none"], "signoff sim", datetime.datetime(2026, 1, 1))
+
+
+def test_temperature_runs_and_a_run_without_its_dc_figures(tmp_path):
+    hot, silent = tmp_path / "tt_iload_0.001_temp_85", tmp_path / "tt_iload_0.001_temp_-20"
+    for folder in (hot, silent):
+        folder.mkdir()
+        write(folder / "record.txt", np.full(FREQ.size, 30.0), np.full(FREQ.size, 30.0),
+              np.full(FREQ.size, 1e-9), np.full(FREQ.size, 1e-9))
+    (hot / "command.log").write_text("model_vout_v = 0.8040\ntransistor_vout_v = 0.8031\n")
+    (silent / "command.log").write_text("model_vout_v = 0.8040\n")
+    text = model_records.report([tmp_path], "signoff sim", datetime.datetime(2026, 1, 1))
+    assert "| tt | 85 | 1 mA | 30.00 |" in text
+    assert "| 0.8040 / 0.8031 |" in text
+    assert "| tt | -20 | 1 mA | failed:" in text

@@ -24,10 +24,6 @@ alter @vfb[acmag] = 1
 ac dec {points} {fstart} {fstop}
 wrdata amp_from_fb.txt i(vgate) i(vcomp) i(vfb) i(vref)
 alter @vfb[acmag] = 0
-alter @vref[acmag] = 1
-ac dec {points} {fstart} {fstop}
-wrdata amp_from_vref.txt i(vgate) i(vcomp) i(vfb) i(vref)
-alter @vref[acmag] = 0
 alter @vgate[acmag] = 1
 ac dec {points} {fstart} {fstop}
 wrdata amp_from_gate.txt i(vgate) i(vcomp) i(vfb) i(vref)
@@ -40,9 +36,5 @@ alter @vin[acmag] = 1
 ac dec {points} {fstart} {fstop}
 wrdata amp_from_vin.txt i(vgate) i(vcomp) i(vfb) i(vref)
 alter @vin[acmag] = 0
-alter @ibias[acmag] = 1
-ac dec {points} {fstart} {fstop}
-wrdata amp_from_bias.txt i(vgate) i(vcomp) i(vfb) i(vref)
-alter @ibias[acmag] = 0
 .endc
 .end

@@ -12,7 +12,7 @@ op
 let well_v = v(well)
 wrdata well_op.txt well_v
 
-* output impedance, tracking of VIN, and the path from the bias current
+* output impedance and tracking of VIN
 alter @iwell[acmag] = 1
 ac dec {points} {fstart} {fstop}
 wrdata well_impedance.txt v(well)
@@ -21,10 +21,6 @@ alter @vin[acmag] = 1
 ac dec {points} {fstart} {fstop}
 wrdata well_tracking.txt v(well)
 alter @vin[acmag] = 0
-alter @ibias[acmag] = 1
-ac dec {points} {fstart} {fstop}
-wrdata well_from_bias.txt v(well)
-alter @ibias[acmag] = 0
 
 destroy all
 noise v(well) vin dec {points} {fstart} {fstop}
