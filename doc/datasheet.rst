@@ -86,7 +86,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 05:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:35 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,8 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 05:39 UTC, with 
      - extracted core
    * - model_noise
      - at most 20 %
-     - 0.02055
-     - 0.4328 at fast iload=0.01
+     - 0.2014
+     - 0.706 at fast iload=0.01
      - met
      - model against the extracted core
    * - startup_forward_bias
@@ -265,6 +265,30 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 05:39 UTC, with 
      - 170 at tt iload=0.01
      - met
      - extracted core
+   * - model_psrr_1k
+     - at most 3 dB
+     - 0.5463
+     - 1.586 at fast iload=0.01
+     - met
+     - model against the extracted core
+   * - model_psrr_1meg
+     - at most 3 dB
+     - 0.03854
+     - 0.2017 at fast iload=0.01
+     - met
+     - model against the extracted core
+   * - model_vout_agreement
+     - at most 3 mV
+     - 0.002197
+     - 0.0712 at fast iload=0.0001
+     - met
+     - model against the extracted core
+   * - model_vout
+     - 0.775 to 0.825 V
+     - 0.8018
+     - 0.8111 at fast iload=0.0001
+     - met
+     - model against the extracted core
    * - vout_3sigma_light
      - 0.775 to 0.825 V
      - 0.8076
@@ -373,9 +397,166 @@ The specification limits the quiescent current at tt, 1.2 V and 0.1 mA, where it
 The model
 ---------
 
-model/budrail_model.py describes the regulator by Kirchhoff's current law at its five signal nodes (GATE, VOUT, FB, WELL, VREF). Each block enters as its admittance matrix, measured by model/bench.py with every port held at the operating point that the blocks settle to together: the amplifier with the pass gate voltage that the load needs, the pass array at the well voltage that the well-bias generator gives for the pass-well current, the divider with VOUT held and FB open. The same solution gives the supply gain, the transimpedance from each noise source to VOUT, and the DC output voltage (the amplifier's short-circuit current at the set point, divided by its transconductance, shifts FB). The noise sources are the amplifier's input-referred noise, the 10 kOhm VREF source (4kTR), the divider's noise at FB, the well-bias generator's noise through the pass array's gmb, and the reference's two output currents through the blocks that they bias. The pass array's own noise and the ripple path through the sense fingers are left out. Both are small at 10 kHz, where the loop gain is large.
+model/budrail_model.py writes the regulator's small-signal and DC behaviour in named parameters, and model/bench.py takes each parameter from a block run at the same corner, with every block held at the operating point that the blocks settle to together. The regulator's own .ac, .noise and operating point are run only to be compared with. With s = jw, the amplifier's transconductance is Gm(s) = gm / ((1 + s/p1)(1 + s/p2)), the divider gives FB = beta(s) VOUT with the amplifier's input capacitance on FB, and the well follows VIN by
 
-The bench prints the model's output noise at 10 kHz beside the regulator's .noise for the locked row (within 0.6% at the three corners at 10 mA), and its rejection at 1 kHz and 1 MHz beside the regulator's .ac. ``make model`` records both curves from 1 Hz to 100 MHz at 0.1, 1 and 10 mA at the three corners in doc/model_records.md, and the agreement at 0.1 to 10 mA given here comes from that record (the least rejection up to 100 MHz within 0.4 dB, the rejection at 1 MHz within 0.15 dB, and the noise at 10 kHz within 2.6%). A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise by 38 to 41% while the model, built from the blocks, does not, so the model row catches it.
+.. code-block:: text
+
+   kw(s) = (gw kw0 / (1 + s/ww) + gj + s Cw) / (gw / (1 + s/ww) + gj + s Cw)      Cw = Cbypass + Cwell
+
+The gate node has Yg(s) = go + s (Co + Cc + Cgs + Cgd), and with Cm = Cc + Cgd
+
+.. code-block:: text
+
+   A(s)    = (Gm(s) beta(s) + s Cm) / Yg(s)            gate per volt of VOUT
+   B(s)    = (gsupply + s (Csupply + Cgs)) / Yg(s)     gate per volt of VIN, loop open
+   Yo(s)   = Gload + gds + s (Cout + Cdrain + Cm)      VOUT with the gate held
+   T(s)    = (gm - s Cm) A(s) / Yo(s)                  loop gain
+   I(s)    = gm (1 - B) + s Cm B + gds + (gmb + s Cwd)(1 - kw)
+   VOUT/VIN = I(s) / (Yo(s) (1 + T(s)))                 Zout = 1 / (Yo(s) (1 + T(s)))
+
+so the supply reaches VOUT through gds and through whatever share of the ripple the gate and the well fail to follow, divided by the loop. The output noise is the noise at FB (the amplifier's input noise en^2 = ew^2 (1 + fc/f), 4kTR of the 10 kOhm VREF source behind the input capacitance, 4kTR of the divider's Thevenin resistance) times (gm - s Cm) Gm(s) / (Yg Yo (1 + T)), plus the well-bias generator's open-circuit noise times gmb / (Yo (1 + T)). The DC output is VOUT = (VREF + Vos) / beta, where Vos is the offset at which the amplifier holds the pass gate that the load needs: its systematic offset and its finite gain against that gate voltage together.
+
+The parameters at 10 mA, from ``signoff sim signoff/budrail.toml model`` at the three corners on 2026-12-25 05:54 UTC (control core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - amplifier gm (uS), p1, p2 (MHz)
+     - 947, 158, 1120
+     - 1074, 162, 1064
+     - 831, 135, 2966
+   * - go (uS), Co, Cc (pF)
+     - 2.90, 0.15, 5.51
+     - 2.06, 0.16, 6.05
+     - 17.4, 0.21, 4.96
+   * - gsupply (uS), Csupply, Cin (pF)
+     - 1.26, 0.03, 0.11
+     - 0.17, 0.03, 0.11
+     - 15.5, 0.04, 0.11
+   * - input noise floor (nV/rtHz), flicker corner (kHz), offset (mV)
+     - 8.9, 484, 0.58
+     - 7.3, 546, 0.02
+     - 11.0, 430, 2.39
+   * - pass gm, gmb, gds (mS)
+     - 76.1, 21.1, 5.36
+     - 76.2, 20.2, 8.79
+     - 75.1, 19.6, 4.38
+   * - Cgs, Cgd, Cdrain, Cwd (pF)
+     - 2.49, 0.22, 2.31, 7.10
+     - 2.70, 0.23, 2.56, 6.99
+     - 2.28, 0.22, 1.74, 11.8
+   * - gj (uS), Cwell (pF)
+     - 6.60, 0.79
+     - 6.22, 0.85
+     - 8.47, 0.71
+   * - well gw (uS), ww (kHz), kw0, Cbypass (pF)
+     - 10.1, 91.6, 0.965, 12.9
+     - 8.89, 86.1, 0.960, 14.2
+     - 14.4, 114, 0.969, 11.7
+   * - divider beta, Rth (kOhm), Cff (pF), Gload (uS)
+     - 0.75, 18.6, 0.63, 10.1
+     - 0.75, 20.3, 0.70, 9.23
+     - 0.75, 16.9, 0.56, 11.1
+   * - Cout (pF)
+     - 200
+     - 220
+     - 180
+
+Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
+
+The same run, at all five CI corners and three loads, gives the agreement below. The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - PSRR 1 kHz, model / transistors (dB)
+     - PSRR 1 MHz (dB)
+     - Noise 10 kHz (nV/rtHz)
+     - VOUT (V)
+   * - tt, 0.1 mA
+     - 55.4 / 56.2
+     - 2.14 / 2.02
+     - 102.6 / 100.2
+     - 0.8018 / 0.8018
+   * - tt, 1 mA
+     - 56.7 / 57.8
+     - 13.91 / 13.72
+     - 87.5 / 87.6
+     - 0.8010 / 0.8010
+   * - tt, 10 mA
+     - 51.6 / 52.2
+     - 24.89 / 24.86
+     - 88.3 / 88.5
+     - 0.8008 / 0.8008
+   * - slow, 0.1 mA
+     - 58.1 / 58.3
+     - 1.79 / 1.67
+     - 87.1 / 84.9
+     - 0.8005 / 0.8005
+   * - slow, 1 mA
+     - 58.3 / 59.1
+     - 14.11 / 13.95
+     - 73.1 / 73.3
+     - 0.8004 / 0.8004
+   * - slow, 10 mA
+     - 51.5 / 51.2
+     - 24.72 / 24.75
+     - 77.4 / 77.6
+     - 0.8000 / 0.8000
+   * - fast, 0.1 mA
+     - 51.0 / 65.9
+     - 6.78 / 6.89
+     - 112.5 / 110.8
+     - 0.8111 / 0.8110
+   * - fast, 1 mA
+     - 50.4 / 52.9
+     - 14.27 / 14.06
+     - 102.9 / 103.0
+     - 0.8050 / 0.8050
+   * - fast, 10 mA
+     - 46.5 / 48.1
+     - 24.67 / 24.47
+     - 102.2 / 102.9
+     - 0.8032 / 0.8032
+   * - ss_hot_low, 0.1 mA
+     - 53.8 / 54.5
+     - -0.17 / -0.05
+     - 123.1 / 119.1
+     - 0.8026 / 0.8026
+   * - ss_hot_low, 1 mA
+     - 54.5 / 55.2
+     - 11.17 / 11.04
+     - 103.0 / 103.0
+     - 0.8010 / 0.8010
+   * - ss_hot_low, 10 mA
+     - 45.8 / 45.2
+     - 21.44 / 21.39
+     - 105.4 / 105.7
+     - 0.8000 / 0.8000
+   * - sf_hot_high, 0.1 mA
+     - 51.5 / 57.8
+     - 3.08 / 3.14
+     - 118.0 / 115.2
+     - 0.8066 / 0.8066
+   * - sf_hot_high, 1 mA
+     - 53.3 / 54.7
+     - 12.69 / 12.53
+     - 103.9 / 103.8
+     - 0.8024 / 0.8023
+   * - sf_hot_high, 10 mA
+     - 49.6 / 50.6
+     - 23.48 / 23.42
+     - 104.0 / 104.2
+     - 0.8016 / 0.8016
+
+At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 15 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
+
+A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise while the model, built from the blocks, does not, so the model_noise row catches it. A planted slip inside the divider (FB taken one segment too high, 7/8 of VOUT) reaches the model through the divider's block run, and the model's own VOUT (row model_vout) leaves 0.8 V +-25 mV at every corner.
 
 Drawn core
 ----------

@@ -220,3 +220,8 @@ The fast path is withdrawn
 --------------------------
 
 The capacitively coupled fast path on GATE of the plan is not built and is no longer listed as open. Both cuts failed (see the note on the fast path), and the Miller capacitor from VOUT to GATE already couples a fast drop of VOUT straight into the gate, which carries the first part of the 1 us edge. The step rows hold with about 25% to spare without it (at most 45.7 mV against 60 mV over 30 samples at ss_hot_low, full run).
+
+Inductive output of the well-bias generator in the model
+--------------------------------------------------------
+
+The first parameter set read the WELL-to-VIN bypass from the generator's output admittance at 10 kHz and got -15.5 pF at tt. Below about 100 kHz the output of the PMOS driver is inductive (98.6 kOhm at 10 Hz, 103 + j10.3 kOhm at 10 kHz), because its transconductance rolls off, and that outweighs the 12 pF there. The model now gives the driver a conductance gw / (1 + s/ww), with ww taken from the phase of the admittance at 1 kHz (92 kHz at tt), and reads the bypass at 10 MHz, where it dominates (12.9 pF at tt). With that the model's rejection at 1 MHz agrees with the transistors within 0.04 dB at tt and 10 mA (model bench).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 to 34). A review of the drawn core and the model gave cases 35 to 42 (its cases 13 and 16 to 21 and a note on the fold sources), and the leakage-following minimum load that replaced the bleeder was reviewed on its own (43 onwards). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 to 34). A review of the drawn core and the model gave cases 35 to 42 (its cases 13 and 16 to 21 and a note on the fold sources), and the leakage-following minimum load that replaced the bleeder was reviewed on its own (43 to 47). The model's findings of the same review (its cases 14, 15 and 15a) are cases 48 to 50. The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +246,18 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Minimum-load review, cases that held. Quiescent current at tt over 30 samples: 84.5 to 100.9 uA at 85 C with the 1:70 mirror (6.5% of the sink per sigma). VOUT over 30 samples at fast, ff_hot_low and sf_hot_high: 0.7972 to 0.8127 V. Light-load margin at 11 corners: least 47.7 degrees (sf_cold_low_bcs), 46.3 to 48.8 over 30 samples there. Start-up at seven corners and brown-outs to 0.6 and 0.9 V with 1 us edges at tt, fast, slow and ff_cold_high recover; the sink peaks at 554 uA at fast while WELL lags VIN, which pulls VOUT down, not up. Noise at most 31.2 uVrms (sf_hot_high, 0.1 mA), 1.6 uVrms of it from the replica and mirror at fast.
      - none
      - The change stands. quiescent_temperature, vout rows, stability, startup, noise at every corner
+   * - 48
+     - Drawn-core review 14. The model joined the blocks' full admittance tables by Kirchhoff's law, which is the regulator's own small-signal solution in two steps. It agreed with the transistors to 0.02 to 0.5% in noise and 0.001 dB at 1 MHz by construction, so model_noise could only fail through wiring, and it had no named gm, gds, capacitance or pole.
+     - blocking
+     - model/budrail_model.py is rewritten in named parameters (amplifier gm, two fitted poles, output conductance, Miller capacitor, supply coupling, input noise floor and flicker corner; pass gm, gmb, gds, Cgs, Cgd; well conductance, bandwidth and bypass; divider ratio, Thevenin resistance and feed-forward capacitor), with the loop gain, supply gain, output impedance and noise written out. It takes no tabulated admittance. At 10 mA it agrees within 1.6 dB at 1 kHz, 0.2 dB at 1 MHz and 0.7% in noise at 10 kHz. At 0.1 mA it misses the 1 kHz rejection by up to 15 dB at fast, where the sense path that it leaves out sets it (datasheet).
+     - model_noise, model_psrr_1k, model_psrr_1meg at five corners; tests/test_model.py (each equation against a case worked by hand)
+   * - 49
+     - Drawn-core review 15. The planted model fault (FB of the amplifier on VOUT at the top level) moves no figure of the model, because the model never reads the top level.
+     - serious
+     - Kept, and a second fault takes the divider's FB tap one segment too high (tests/faults/divider_tap_high.patch). The divider's block run carries the ratio of 7/8 into the model, whose VOUT falls near 0.69 V, and the project row model_vout fails at every corner.
+     - faults check of signoff/budrail.toml (spec:model_noise and spec:model_vout)
+   * - 50
+     - Drawn-core review 15a. The model's DC error was neither recorded nor held, and its load regulation was the small-signal output resistance at 10 mA.
+     - serious
+     - The model gives VOUT = (VREF + Vos) / beta at every load, Vos being the offset at which the amplifier holds the pass gate that the load needs. It agrees with the transistors' operating point within 0.08 mV at 0.1, 1 and 10 mA at five corners, and ``make model`` records it against load and temperature. The load regulation of the datasheet is the transistors' (regulation bench).
+     - model_vout_agreement at 0.1, 1 and 10 mA and five corners; doc/model_records.md

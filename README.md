@@ -2,7 +2,7 @@
 
 Budrail is a capacitor-less 0.8 V low-dropout regulator for IHP SG13G2. It feeds the analog rail of a wearable ECG and EEG front end from a noisy 1.08 to 1.32 V supply, delivers up to 10 mA into 200 pF of on-chip cap_cmim, and is meant to reject supply ripple by 20 dB out to 1 MHz. The pass PMOS runs with its n-well forward biased below VIN, which lowers its threshold and raises gm and gmb. The forward bias comes from a replica p+/n-well junction held at a fixed current, so it follows temperature instead of being a fixed 0.5 V.
 
-Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. Magic gives the replica fingers of the well-bias generator no source area, so that block is simulated from Magic's netlist with the replica's areas declared from the GDS (layout/replica_area.py), and `make check` holds the simulated replica to the drawn one. The pass array, the divider and the 200 pF output capacitor stay schematic. A numpy model (model/) describes the regulator by Kirchhoff's current law over block admittances that it takes from block simulations at the same corner, and it is held to the transistors' output noise at 10 kHz.
+Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control core (reference, error amplifier and well-bias generator) is drawn by layout/core.py and signed off from its extracted netlist. Magic gives the replica fingers of the well-bias generator no source area, so that block is simulated from Magic's netlist with the replica's areas declared from the GDS (layout/replica_area.py), and `make check` holds the simulated replica to the drawn one. The pass array, the divider and the 200 pF output capacitor stay schematic. A numpy and scipy model (model/) writes the loop gain, the supply rejection, the output impedance, the output noise and the DC output voltage in named parameters (the amplifier's gm, poles and output conductance, the pass array's gm, gmb, gds and capacitances, the well generator's conductance and bypass, the divider's ratio) that it takes from block simulations at the same corner. It is held to the transistors' output noise at 10 kHz, their rejection at 1 kHz and 1 MHz, and their DC output voltage.
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 06:35 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with bu
 | well_current | at most 2 uA | 0.2097 | 0.4289 at fast iload=0.01 | met | extracted core |
 | noise | at most 60 uVrms | 28.03 | 33.36 at ss_hot_low iload=0.0001 | met | extracted core |
 | quiescent | at most 120 uA | 45.74 | 45.74 at tt iload=0.0001 | met | extracted core |
-| model_noise | at most 20 % | 0.02055 | 0.4328 at fast iload=0.01 | met | model against the extracted core |
+| model_noise | at most 20 % | 0.2014 | 0.706 at fast iload=0.01 | met | model against the extracted core |
 | startup_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low ramp_us=10 | met | extracted core |
 | startup_reference_current | 1.2 to 3.0 uA | 1.995 | 1.616 at slow ramp_us=10 | met | extracted core |
 | well_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low iload=0.01 | met | extracted core |
@@ -69,6 +69,10 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with bu
 | quiescent_corners | at most 120 uA | 45.74 | 203.7 at fast iload=0.0001 | missed | extracted core |
 | gate_phase_margin | at least 45 deg | 50.36 | 50.36 at tt iload=0.0001 | met | extracted core |
 | pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | extracted core |
+| model_psrr_1k | at most 3 dB | 0.5463 | 1.586 at fast iload=0.01 | met | model against the extracted core |
+| model_psrr_1meg | at most 3 dB | 0.03854 | 0.2017 at fast iload=0.01 | met | model against the extracted core |
+| model_vout_agreement | at most 3 mV | 0.002197 | 0.0712 at fast iload=0.0001 | met | model against the extracted core |
+| model_vout | 0.775 to 0.825 V | 0.8018 | 0.8111 at fast iload=0.0001 | met | model against the extracted core |
 | vout_3sigma_light | 0.775 to 0.825 V | 0.8076 | 0.8168 at fast, 3sigma of 30 samples | met | extracted core |
 | vout_3sigma_mid | 0.775 to 0.825 V | 0.8067 | 0.8107 at fast, 3sigma of 30 samples | met | extracted core |
 | vout_3sigma_full | 0.775 to 0.825 V | 0.8063 | 0.8087 at fast, 3sigma of 30 samples | met | extracted core |
@@ -84,7 +88,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with bu
 
 ## Tools and commands
 
-`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, pytest, gdstk, klayout, matplotlib) with pip.
+`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, scipy, pytest, gdstk, klayout, matplotlib) with pip.
 
 | Command | What it does |
 |---|---|
@@ -94,12 +98,12 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 05:39 UTC, with bu
 | `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
-| `make model` | records the model and the transistors from 1 Hz to 100 MHz at 0.1, 1 and 10 mA at the three corners (`signoff sim design/datasheet.toml model_records`) in doc/model_records.md |
+| `make model` | records the model and the transistors from 1 Hz to 100 MHz and their DC VOUT at 0.1, 1 and 10 mA at the three corners, and at -20 and 85 C at tt (`signoff sim design/datasheet.toml model_records`), in doc/model_records.md |
 | `make datasheet` | rewrites the results tables here and in doc/datasheet.rst from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
 
 ## Verification
 
-signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, builds the model, runs the regulator's own .noise and .ac, and prints the model's error in output noise at 10 kHz for the row model_noise, with its rejection at 1 kHz and 1 MHz beside the transistors'. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at five corners: the three locked ones and two crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), and its mismatch rows run 30 fixed-seed samples where matching sets the figure. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, takes the model's parameters from them and prints each by name, runs the regulator's own .noise, .ac and operating point, and prints the model's error in output noise at 10 kHz (row model_noise), in rejection at 1 kHz and 1 MHz at 10 mA (rows model_psrr_1k and model_psrr_1meg, within 3 dB) and in DC VOUT at 0.1, 1 and 10 mA (row model_vout_agreement, within 3 mV). The row model_vout holds the model's own VOUT to 0.8 V +-25 mV. Planted faults are a compensation capacitor returned to the wrong node in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), the divider's FB tap taken one segment too high, which the divider's block run carries into the model (caught by model_vout), and the input pair's drains exchanged in the layout (caught by LVS). The regulator has no logic, so there is no logic bench, flow or logic fault.
 
 ## Files
 
@@ -108,7 +112,7 @@ signoff/budrail.toml (kind models) includes the locked limits and holds every ro
 | spice/ | the blocks and the top level |
 | benches/ | the eight regulator testbenches, benches/measure.py (their figures), the block benches in benches/blocks/, and the substrate PNP estimate (pnp_substrate.sp) |
 | layout/ | core.py (the drawn core), rules.py (our own LU.b and wide-metal spacing check), the corners of the analog configurations |
-| model/ | budrail_model.py (the equations), bench.py (block simulations, the model and the comparison) and the block decks in model/decks/ |
+| model/ | budrail_model.py (the equations in named parameters), bench.py (block simulations, the parameters taken from them, and the comparison) and the block decks in model/decks/ |
 | design/ | gm/ID sweep decks, the sizing script, design/sizing.toml, the crossings configuration design/crossings.toml, and design/datasheet.toml (the model records and the substrate PNP estimate, outside CI) |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
 | tools/ | the results-table writer, the crossings report and model records writers, and the datasheet plots |
