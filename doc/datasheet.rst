@@ -401,7 +401,7 @@ model/budrail_model.py writes the regulator's small-signal and DC behaviour in n
 
 .. code-block:: text
 
-   kw(s) = (gw kw0 / (1 + s/ww) + gj + s Cw) / (gw / (1 + s/ww) + gj + s Cw)      Cw = Cbypass + Cwell
+   kw(s) = (gw kw0 / (1 + s/ww) + gj + s (Cbypass + Cws)) / (gw / (1 + s/ww) + gj + s (Cbypass + Cwell))
 
 The gate node has Yg(s) = go + s (Co + Cc + Cgs + Cgd), and with Cm = Cc + Cgd
 
@@ -466,7 +466,7 @@ The parameters at 10 mA, from ``signoff sim signoff/budrail.toml model`` at the 
      - 220
      - 180
 
-Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
+Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
 
 The same run, at all five CI corners and three loads, gives the agreement below. The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
 

@@ -176,12 +176,14 @@ def pass_array(sim, op, vout):
     _, gate_vout = driven(sim, "pass_from_vout.txt", "vgate")
     _, gate_vin = driven(sim, "pass_from_vin.txt", "vgate")
     _, well_well = driven(sim, "pass_from_well.txt", "vwell")
+    _, well_vin = driven(sim, "pass_from_vin.txt", "vwell")
     c_gate_drain = -capacitance(freq, gate_vout)
     return model.PassArray(
         gm=float(np.real(out_gate[0])), gmb=float(np.real(out_well[0])), gds=float(np.real(out_vout[0])),
         c_gate_source=-capacitance(freq, gate_vin), c_gate_drain=c_gate_drain,
         c_drain=capacitance(freq, out_vout) - c_gate_drain, c_well_drain=capacitance(freq, out_well),
-        g_junction=float(np.real(well_well[0])), c_well=capacitance(freq, well_well))
+        g_junction=float(np.real(well_well[0])), c_well_source=-capacitance(freq, well_vin),
+        c_well=capacitance(freq, well_well))
 
 
 def fit_poles(freq, response):

@@ -32,7 +32,8 @@ class PassArray:
     c_drain: float        # VOUT to the other held ports, Cgd excluded (F)
     c_well_drain: float   # transcapacitance from WELL to the drain current (F)
     g_junction: float     # forward-biased source junctions, WELL to VIN (S)
-    c_well: float         # WELL to VIN and the substrate within the array (F)
+    c_well_source: float  # WELL to VIN within the array (F)
+    c_well: float         # WELL to every other node within the array, VIN included (F)
 
 
 @dataclass
@@ -85,13 +86,8 @@ def well_tracking(regulator, s):
     """WELL over VIN: the generator and the pass sources pull WELL toward VIN, the bypass holds it there."""
     well, array = regulator.well, regulator.array
     driver = well.g_out / (1 + s / well.bandwidth)
-    toward_vin = driver * well.tracking + array.g_junction + s * (well.c_bypass + array.c_well)
+    toward_vin = driver * well.tracking + array.g_junction + s * (well.c_bypass + array.c_well_source)
     return toward_vin / (driver + array.g_junction + s * (well.c_bypass + array.c_well))
-
-
-def well_admittance(regulator, s):
-    well, array = regulator.well, regulator.array
-    return well.g_out / (1 + s / well.bandwidth) + array.g_junction + s * (well.c_bypass + array.c_well)
 
 
 # the loop

@@ -24,7 +24,8 @@ def regulator(amp_gm=1e-3, amp_go=1e-6, amp_c=5e-12, pass_gm=0.1, pass_gds=5e-3,
                           g_supply=0.0, c_supply=0.0, c_input=0.0, noise_white=0.0, flicker_corner=0.0,
                           offset=0.0)
     array = model.PassArray(gm=pass_gm, gmb=0.02, gds=pass_gds, c_gate_source=0.0, c_gate_drain=0.0,
-                            c_drain=0.0, c_well_drain=0.0, g_junction=0.0, c_well=0.0)
+                            c_drain=0.0, c_well_drain=0.0, g_junction=0.0, c_well_source=0.0,
+                            c_well=0.0)
     well = model.WellBias(g_out=1.0, bandwidth=FAR, tracking=1.0, c_bypass=0.0)
     divider = model.Divider(ratio=BETA, r_thevenin=1e-9, c_feedforward=0.0, g_load=load)
     parts = {"amp": amp, "array": array, "well": well, "divider": divider}
