@@ -41,11 +41,12 @@ check: test rules declared
 		build/signoff/budrail_well_bias/spec/well_bias/tt/cells.spice || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# results table of the README and the datasheet curves, from the last sign-off run,
+# results table of the README, the model's tables and the datasheet curves, from the last sign-off run,
 # the well sweep over temperature and the model records (make model, run first)
 WELL_SWEEP := build/well_temperature
 datasheet: model
 	$(PYTHON) tools/results_table.py --values build/signoff/budrail/spec/values.csv --readme README.md
+	$(PYTHON) tools/model_tables.py --runs build/signoff/budrail/spec/model
 	signoff sim design/crossings.toml well_current --corner tt,slow,fast --at iload=0.01 --at temp=-20,0,27,45,65,85 --samples 0 -j $(JOBS) --out $(WELL_SWEEP) > $(WELL_SWEEP).log 2>&1 || { cat $(WELL_SWEEP).log; exit 1; }
 	$(PYTHON) tools/plots.py --well-runs $(WELL_SWEEP)/spec --records $(MODEL_RECORDS)/spec/model_records
 

@@ -86,7 +86,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:35 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,8 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:35 UTC, with 
      - model against the extracted core
    * - model_psrr_1meg
      - at most 3 dB
-     - 0.03854
-     - 0.2017 at fast iload=0.01
+     - 0.03297
+     - 0.1301 at fast iload=0.01
      - met
      - model against the extracted core
    * - model_vout_agreement
@@ -416,7 +416,13 @@ The gate node has Yg(s) = go + s (Co + Cc + Cgs + Cgd), and with Cm = Cc + Cgd
 
 so the supply reaches VOUT through gds and through whatever share of the ripple the gate and the well fail to follow, divided by the loop. The output noise is the noise at FB (the amplifier's input noise en^2 = ew^2 (1 + fc/f), 4kTR of the 10 kOhm VREF source behind the input capacitance, 4kTR of the divider's Thevenin resistance) times (gm - s Cm) Gm(s) / (Yg Yo (1 + T)), plus the well-bias generator's open-circuit noise times gmb / (Yo (1 + T)). The DC output is VOUT = (VREF + Vos) / beta, where Vos is the offset at which the amplifier holds the pass gate that the load needs: its systematic offset and its finite gain against that gate voltage together.
 
-The parameters at 10 mA, from ``signoff sim signoff/budrail.toml model`` at the three corners on 2026-12-25 05:54 UTC (control core extracted):
+Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
+
+The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
+
+.. model tables: written by tools/model_tables.py, do not edit by hand
+
+The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.toml`` on 2026-12-25 06:44 UTC (control core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -430,12 +436,12 @@ The parameters at 10 mA, from ``signoff sim signoff/budrail.toml model`` at the 
      - 1074, 162, 1064
      - 831, 135, 2966
    * - go (uS), Co, Cc (pF)
-     - 2.90, 0.15, 5.51
+     - 2.9, 0.15, 5.51
      - 2.06, 0.16, 6.05
      - 17.4, 0.21, 4.96
    * - gsupply (uS), Csupply, Cin (pF)
      - 1.26, 0.03, 0.11
-     - 0.17, 0.03, 0.11
+     - 0.166, 0.03, 0.11
      - 15.5, 0.04, 0.11
    * - input noise floor (nV/rtHz), flicker corner (kHz), offset (mV)
      - 8.9, 484, 0.58
@@ -446,29 +452,27 @@ The parameters at 10 mA, from ``signoff sim signoff/budrail.toml model`` at the 
      - 76.2, 20.2, 8.79
      - 75.1, 19.6, 4.38
    * - Cgs, Cgd, Cdrain, Cwd (pF)
-     - 2.49, 0.22, 2.31, 7.10
-     - 2.70, 0.23, 2.56, 6.99
+     - 2.49, 0.22, 2.31, 7.1
+     - 2.69, 0.23, 2.56, 6.99
      - 2.28, 0.22, 1.74, 11.8
-   * - gj (uS), Cwell (pF)
-     - 6.60, 0.79
-     - 6.22, 0.85
-     - 8.47, 0.71
+   * - gj (uS), Cws, Cwell (pF)
+     - 6.6, 0.48, 0.79
+     - 6.22, 0.51, 0.84
+     - 8.47, 0.43, 0.71
    * - well gw (uS), ww (kHz), kw0, Cbypass (pF)
      - 10.1, 91.6, 0.965, 12.9
-     - 8.89, 86.1, 0.960, 14.2
+     - 8.88, 86.1, 0.960, 14.1
      - 14.4, 114, 0.969, 11.7
    * - divider beta, Rth (kOhm), Cff (pF), Gload (uS)
-     - 0.75, 18.6, 0.63, 10.1
-     - 0.75, 20.3, 0.70, 9.23
-     - 0.75, 16.9, 0.56, 11.1
+     - 0.750, 18.6, 0.63, 10.1
+     - 0.750, 20.3, 0.70, 9.23
+     - 0.750, 16.9, 0.56, 11.1
    * - Cout (pF)
      - 200
      - 220
      - 180
 
-Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
-
-The same run, at all five CI corners and three loads, gives the agreement below. The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
+The agreement at every load and corner of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -480,79 +484,81 @@ The same run, at all five CI corners and three loads, gives the agreement below.
      - VOUT (V)
    * - tt, 0.1 mA
      - 55.4 / 56.2
-     - 2.14 / 2.02
+     - 2.06 / 2.02
      - 102.6 / 100.2
      - 0.8018 / 0.8018
    * - tt, 1 mA
      - 56.7 / 57.8
-     - 13.91 / 13.72
+     - 13.83 / 13.72
      - 87.5 / 87.6
      - 0.8010 / 0.8010
    * - tt, 10 mA
      - 51.6 / 52.2
-     - 24.89 / 24.86
+     - 24.82 / 24.86
      - 88.3 / 88.5
      - 0.8008 / 0.8008
-   * - slow, 0.1 mA
-     - 58.1 / 58.3
-     - 1.79 / 1.67
-     - 87.1 / 84.9
-     - 0.8005 / 0.8005
-   * - slow, 1 mA
-     - 58.3 / 59.1
-     - 14.11 / 13.95
-     - 73.1 / 73.3
-     - 0.8004 / 0.8004
-   * - slow, 10 mA
-     - 51.5 / 51.2
-     - 24.72 / 24.75
-     - 77.4 / 77.6
-     - 0.8000 / 0.8000
    * - fast, 0.1 mA
      - 51.0 / 65.9
-     - 6.78 / 6.89
+     - 6.75 / 6.89
      - 112.5 / 110.8
      - 0.8111 / 0.8110
    * - fast, 1 mA
      - 50.4 / 52.9
-     - 14.27 / 14.06
+     - 14.20 / 14.06
      - 102.9 / 103.0
      - 0.8050 / 0.8050
    * - fast, 10 mA
      - 46.5 / 48.1
-     - 24.67 / 24.47
+     - 24.60 / 24.47
      - 102.2 / 102.9
      - 0.8032 / 0.8032
-   * - ss_hot_low, 0.1 mA
-     - 53.8 / 54.5
-     - -0.17 / -0.05
-     - 123.1 / 119.1
-     - 0.8026 / 0.8026
-   * - ss_hot_low, 1 mA
-     - 54.5 / 55.2
-     - 11.17 / 11.04
-     - 103.0 / 103.0
-     - 0.8010 / 0.8010
-   * - ss_hot_low, 10 mA
-     - 45.8 / 45.2
-     - 21.44 / 21.39
-     - 105.4 / 105.7
-     - 0.8000 / 0.8000
    * - sf_hot_high, 0.1 mA
      - 51.5 / 57.8
-     - 3.08 / 3.14
+     - 3.04 / 3.14
      - 118.0 / 115.2
      - 0.8066 / 0.8066
    * - sf_hot_high, 1 mA
      - 53.3 / 54.7
-     - 12.69 / 12.53
+     - 12.63 / 12.53
      - 103.9 / 103.8
      - 0.8024 / 0.8023
    * - sf_hot_high, 10 mA
      - 49.6 / 50.6
-     - 23.48 / 23.42
+     - 23.42 / 23.42
      - 104.0 / 104.2
      - 0.8016 / 0.8016
+   * - slow, 0.1 mA
+     - 58.1 / 58.3
+     - 1.71 / 1.67
+     - 87.1 / 84.9
+     - 0.8005 / 0.8005
+   * - slow, 1 mA
+     - 58.3 / 59.1
+     - 14.04 / 13.95
+     - 73.1 / 73.3
+     - 0.8004 / 0.8004
+   * - slow, 10 mA
+     - 51.5 / 51.2
+     - 24.66 / 24.75
+     - 77.4 / 77.6
+     - 0.8000 / 0.8000
+   * - ss_hot_low, 0.1 mA
+     - 53.8 / 54.5
+     - -0.23 / -0.05
+     - 123.1 / 119.1
+     - 0.8026 / 0.8026
+   * - ss_hot_low, 1 mA
+     - 54.5 / 55.2
+     - 11.12 / 11.04
+     - 103.0 / 103.0
+     - 0.8010 / 0.8010
+   * - ss_hot_low, 10 mA
+     - 45.8 / 45.2
+     - 21.39 / 21.39
+     - 105.4 / 105.7
+     - 0.8000 / 0.8000
+
+.. end of model tables
 
 At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 15 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
 

@@ -37,7 +37,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 06:35 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 06:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 06:35 UTC, with bu
 | gate_phase_margin | at least 45 deg | 50.36 | 50.36 at tt iload=0.0001 | met | extracted core |
 | pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | extracted core |
 | model_psrr_1k | at most 3 dB | 0.5463 | 1.586 at fast iload=0.01 | met | model against the extracted core |
-| model_psrr_1meg | at most 3 dB | 0.03854 | 0.2017 at fast iload=0.01 | met | model against the extracted core |
+| model_psrr_1meg | at most 3 dB | 0.03297 | 0.1301 at fast iload=0.01 | met | model against the extracted core |
 | model_vout_agreement | at most 3 mV | 0.002197 | 0.0712 at fast iload=0.0001 | met | model against the extracted core |
 | model_vout | 0.775 to 0.825 V | 0.8018 | 0.8111 at fast iload=0.0001 | met | model against the extracted core |
 | vout_3sigma_light | 0.775 to 0.825 V | 0.8076 | 0.8168 at fast, 3sigma of 30 samples | met | extracted core |
@@ -99,7 +99,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 06:35 UTC, with bu
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at thirteen more corners) and writes doc/crossings.md |
 | `make model` | records the model and the transistors from 1 Hz to 100 MHz and their DC VOUT at 0.1, 1 and 10 mA at the three corners, and at -20 and 85 C at tt (`signoff sim design/datasheet.toml model_records`), in doc/model_records.md |
-| `make datasheet` | rewrites the results tables here and in doc/datasheet.rst from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
+| `make datasheet` | rewrites the results tables here and in doc/datasheet.rst, and the model's parameter and agreement tables in the datasheet, from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
 
 ## Verification
 
@@ -115,6 +115,6 @@ signoff/budrail.toml (kind models) includes the locked limits and holds every ro
 | model/ | budrail_model.py (the equations in named parameters), bench.py (block simulations, the parameters taken from them, and the comparison) and the block decks in model/decks/ |
 | design/ | gm/ID sweep decks, the sizing script, design/sizing.toml, the crossings configuration design/crossings.toml, and design/datasheet.toml (the model records and the substrate PNP estimate, outside CI) |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
-| tools/ | the results-table writer, the crossings report and model records writers, and the datasheet plots |
+| tools/ | the results-table writer, the model's datasheet tables, the crossings report and model records writers, and the datasheet plots |
 | tests/ | pytest suite, with inputs written here in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review table, crossings report, model records |
