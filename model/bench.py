@@ -106,13 +106,11 @@ def divider(sim, vout):
     freq, from_vout = sim.sweep("divider_from_vout.txt")
     _, from_fb = sim.sweep("divider_from_fb.txt")
     ratio = sim.value("divider_op.txt", "fb_v") / vout
-    fb_impedance = vector(from_fb, "v(fb)")
-    # FB = ratio (VOUT + s Rtop Cff VOUT) / (1 + s Rth Cff) near DC, so Cff comes from the phase of FB/VOUT
-    top = vector(from_vout, "v(fb)") / ratio - 1
-    index = mid_band(freq)
-    return model.Divider(ratio=ratio, r_thevenin=float(np.real(fb_impedance[0])),
-                         c_feedforward=float(np.imag(top[index])) / (2 * np.pi * freq[index])
-                         / (float(np.real(fb_impedance[0])) * (1 / ratio - 1)),
+    r_thevenin = float(np.real(vector(from_fb, "v(fb)")[0]))
+    # well below its pole FB / (ratio VOUT) = 1 + s Cff Rth (1 / ratio - 1)
+    lead = vector(from_vout, "v(fb)") / ratio - 1
+    return model.Divider(ratio=ratio, r_thevenin=r_thevenin,
+                         c_feedforward=capacitance(freq, lead) / (r_thevenin * (1 / ratio - 1)),
                          g_load=-float(np.real(vector(from_vout, "i(vout)")[0])))
 
 
@@ -249,13 +247,19 @@ def well_bias(sim, op, ref):
     _, noise = sim.sweep("well_noise.txt")
     admittance = 1 / vector(impedance, "v(well)")
     g_out = float(np.real(admittance[0]))
-    # the driver's conductance rolls off as g / (1 + s / bandwidth): Im Y = -g w / bandwidth well below it
-    low = mid_band(freq, 1e3)
-    bandwidth = -g_out * 2 * np.pi * freq[low] / float(np.imag(admittance[low]))
-    return model.WellBias(g_out=g_out, bandwidth=bandwidth,
+    return model.WellBias(g_out=g_out, bandwidth=driver_bandwidth(freq, admittance),
                           tracking=float(np.real(vector(tracking, "v(well)")[0])),
                           c_bypass=capacitance(freq, admittance, 1e7)), \
         {"freq": freq, "noise": np.abs(vector(noise, "onoise_spectrum"))}
+
+
+def driver_bandwidth(freq, admittance, target=1e3):
+    """Roll-off (rad/s) of a conductance g / (1 + s / bandwidth), from Im Y = -g w / bandwidth well below it."""
+    index = mid_band(freq, target)
+    bandwidth = -float(np.real(admittance[0])) * 2 * np.pi * freq[index] / float(np.imag(admittance[index]))
+    if not bandwidth > 0:
+        raise BenchError(f"well_bias: the output is not inductive at {freq[index]:.3g} Hz, so no roll-off is found")
+    return bandwidth
 
 
 def output(sim, vout):

@@ -198,3 +198,13 @@ def test_a_sweep_off_the_grid_fails(tmp_path):
     (sim.folder / "well_noise.txt").write_text(header + "".join(f" {f:.8e} 1 0\n" for f in grid[:-1]))
     with pytest.raises(bench.BenchError):
         sim.sweep("well_noise.txt")
+
+
+def test_driver_bandwidth_of_an_inductive_output_and_a_capacitive_one():
+    freq = np.logspace(1, 8, 71)
+    s = 2j * np.pi * freq
+    bandwidth = 2 * np.pi * 100e3
+    inductive = 10e-6 / (1 + s / bandwidth)
+    assert bench.driver_bandwidth(freq, inductive) == pytest.approx(bandwidth, rel=0.02)
+    with pytest.raises(bench.BenchError):
+        bench.driver_bandwidth(freq, 10e-6 + s * 12e-12)

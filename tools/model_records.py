@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, at_frequency, integrated_noise  # noqa: E402
+from model_tables import TableError, read_figures  # noqa: E402
 
 RUN = re.compile(r"^(?P<corner>\w+?)_iload_(?P<load>[0-9.e-]+)(?:_temp_(?P<temp>-?[0-9.]+))?$")
-FIGURE = re.compile(r"^(model_vout_v|transistor_vout_v) = (\S+)$")
 COLUMNS = ("frequency", "model_psrr_db", "transistor_psrr_db", "model_noise", "transistor_noise")
 
 INTRODUCTION = """\
@@ -66,14 +66,12 @@ def failure(folder):
 
 def dc_figures(folder):
     """The model's and the transistors' VOUT as the run printed them."""
-    log = folder / "command.log"
-    found = {}
-    for line in log.read_text().splitlines() if log.is_file() else []:
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if len(found) != 2:
-        raise MeasureError(f"{log}: no model_vout_v and transistor_vout_v")
+    try:
+        found = read_figures(folder / "command.log")
+    except TableError as error:
+        raise MeasureError(str(error)) from None
+    if "model_vout_v" not in found or "transistor_vout_v" not in found:
+        raise MeasureError(f"{folder / 'command.log'}: no model_vout_v and transistor_vout_v")
     return found["model_vout_v"], found["transistor_vout_v"]
 
 

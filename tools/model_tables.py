@@ -41,6 +41,21 @@ class TableError(Exception):
     pass
 
 
+def read_figures(log):
+    """{figure: value} of the "name = value" lines that a run printed."""
+    if not log.is_file():
+        raise TableError(f"{log}: missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise TableError(f"{log}: cannot read {line.strip()}") from None
+    return figures
+
+
 def read_runs(folder):
     """{(corner, load): {figure: value}} from each run's command.log."""
     folder = Path(folder)
@@ -51,18 +66,7 @@ def read_runs(folder):
         match = RUN.match(path.name)
         if not match:
             continue
-        log = path / "command.log"
-        if not log.is_file():
-            raise TableError(f"{log}: missing")
-        figures = {}
-        for line in log.read_text().splitlines():
-            found = FIGURE.match(line.strip())
-            if found:
-                try:
-                    figures[found.group(1)] = float(found.group(2))
-                except ValueError:
-                    raise TableError(f"{log}: cannot read {line.strip()}") from None
-        runs[(match["corner"], float(match["load"]))] = figures
+        runs[(match["corner"], float(match["load"]))] = read_figures(path / "command.log")
     if not runs:
         raise TableError(f"{folder}: no model runs")
     return runs
