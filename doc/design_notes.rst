@@ -202,7 +202,7 @@ The replica fingers have source and drain on VIN, and Magic merges the two into 
 Well capacitance to the substrate
 ---------------------------------
 
-The kit's Magic rules extract no n-well-to-substrate junction and no n-well area capacitance, and its netgen set-up has no such device, so REP and WELL carry only their wiring capacitance to VSS in the extracted netlist (9.8 fF and 137.6 fF). The kit models this junction only inside its isolation box (ddnwpsub). The pass array, which stays schematic, now carries it as an isolation box with the p-well shorted to the well, for an estimated 40 um by 40 um well. For the drawn wells (REP 28.4 by 23.4 um, WELL 99.2 by 17.1 um) the same junction was added to a copy of the generator's schematic: the rejection at 1 MHz and 10 mA fell by 0.03 to 0.05 dB and the well tracking at 1 MHz from 0.94 to 0.93 (psrr bench at tt, fast and ss_hot_low, schematic). The drawn wells are not given the junction in CI, because a device that the extraction cannot see would fail LVS.
+The kit's Magic rules extract no n-well-to-substrate junction and no n-well area capacitance, and its netgen set-up has no such device, so REP and WELL carry only their wiring capacitance to VSS in the extracted netlist (9.8 fF and 137.6 fF). The kit models this junction only inside its isolation box (ddnwpsub), and signoff's schematic reader refused ddnwpsub on its own as an unknown subcircuit while it accepts the isolation box. The pass array, which stays schematic, now carries it as an isolation box with the p-well shorted to the well, for an estimated 40 um by 40 um well. For the drawn wells (REP 28.4 by 23.4 um, WELL 99.2 by 17.1 um) the same junction was added to a copy of the generator's schematic: the rejection at 1 MHz and 10 mA fell by 0.03 to 0.05 dB and the well tracking at 1 MHz from 0.94 to 0.93 (psrr bench at tt, fast and ss_hot_low, schematic). The drawn wells are not given the junction in CI, because a device that the extraction cannot see would fail LVS.
 
 A start-up row that could not fail
 ----------------------------------
@@ -225,3 +225,8 @@ Inductive output of the well-bias generator in the model
 --------------------------------------------------------
 
 The first parameter set read the WELL-to-VIN bypass from the generator's output admittance at 10 kHz and got -15.5 pF at tt. Below about 100 kHz the output of the PMOS driver is inductive (98.6 kOhm at 10 Hz, 103 + j10.3 kOhm at 10 kHz), because its transconductance rolls off, and that outweighs the 12 pF there. The model now gives the driver a conductance gw / (1 + s/ww), with ww taken from the phase of the admittance at 1 kHz (92 kHz at tt), and reads the bypass at 10 MHz, where it dominates (12.9 pF at tt). With that the model's rejection at 1 MHz agrees with the transistors within 0.04 dB at tt and 10 mA (model bench).
+
+Minimum load first wired across two blocks
+------------------------------------------
+
+The first cut of the minimum load put the replica in the pass array and its mirror in the divider, joined by a new LEAK port on both. The top level and the benches that wire the blocks themselves were changed, but the amplifier's block bench, the model's decks and the planted model fault still used the old port lists, so the amplifier's row, model_noise and the faults check could not run (found by the review of the change, doc/design_review.rst case 43). The replica and the mirror now both sit in the pass array, which gains only a VSS port, and every deck, the fault patch and design/size.py were brought to the new ports. ``grep -rn budrail_pass_array`` over the tree lists every place that instantiates the array.
