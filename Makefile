@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/budrail.toml
 # every configuration in signoff/, the regulator first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-BENCHES := startup regulation psrr stability load_step well_current noise quiescent
+BENCHES := startup regulation psrr stability load_step line_step well_current noise quiescent
 GDS := $(foreach cell,reference well_bias error_amp,build/gds/budrail_$(cell).gds)
 PACKAGES := numpy scipy pytest gdstk klayout matplotlib
 

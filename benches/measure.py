@@ -112,6 +112,28 @@ def load_step(time, vout, iload, settle=2e-6):
     return undershoot, overshoot
 
 
+LINE_LEVEL = 1.2  # V, between the line step's 1.08 and 1.32 V
+
+
+def line_step(time, vout, vin, settle=2e-6, half_edge=0.6e-6):
+    """Largest VOUT excursion after the rising and after the falling VIN edge, in volts.
+
+    Each is taken against VOUT just before its edge, averaged over settle seconds,
+    and the settled change between the two plateaus (line regulation) comes with them.
+    """
+    rising, falling = crossings(time, vin, LINE_LEVEL)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
+        raise MeasureError(f"line step needs VIN to cross {LINE_LEVEL:g} V once up and then once down")
+    up, down = rising[0], falling[0]
+    before_up = window_mean(time, vout, up - half_edge - settle, up - half_edge)
+    before_down = window_mean(time, vout, down - half_edge - settle, down - half_edge)
+    during_high = (time >= up - half_edge) & (time < down - half_edge)
+    after_down = time >= down - half_edge
+    rise = float(np.max(np.abs(vout[during_high] - before_up)))
+    fall = float(np.max(np.abs(vout[after_down] - before_down)))
+    return rise, fall, before_down - before_up
+
+
 # small-signal
 
 def tian_loop_gain(v_a, i_a, v_b, i_b):
@@ -169,6 +191,10 @@ def at_frequency(freq, values, target):
     return float(np.interp(np.log10(target), np.log10(freq), values))
 
 
+def in_band(freq, start, stop):
+    return (freq >= start * (1 - 1e-9)) & (freq <= stop * (1 + 1e-9))
+
+
 def rejection_db(vout, vin):
     return -20 * np.log10(np.abs(vout / vin))
 
@@ -177,7 +203,7 @@ def integrated_noise(freq, density, start, stop):
     """RMS of a noise density (V/sqrt(Hz)) from start to stop, trapezoidal in power."""
     if start < freq[0] * (1 - 1e-9) or stop > freq[-1] * (1 + 1e-9):
         raise MeasureError(f"band {start:g} to {stop:g} Hz lies outside the sweep")
-    keep = (freq >= start * (1 - 1e-9)) & (freq <= stop * (1 + 1e-9))
+    keep = in_band(freq, start, stop)
     if np.count_nonzero(keep) < 2:
         raise MeasureError("too few noise points in the band")
     return float(np.sqrt(np.trapezoid(density[keep] ** 2, freq[keep])))
@@ -227,16 +253,37 @@ def regulation(folder):
     return figures
 
 
+PSRR_BAND = (10.0, 100e6)
+
+
+def ratio_at(freq, numerator, denominator, target):
+    """Complex ratio of two AC vectors at target, interpolated on a log frequency axis."""
+    ratio = numerator / denominator
+    return complex(at_frequency(freq, ratio.real, target), at_frequency(freq, ratio.imag, target))
+
+
 def psrr(folder):
+    """Closed-loop rejection, and what VIN drives into VOUT when VOUT is held (the loop open).
+
+    With VOUT held the gate follows VIN by kg and the well by kw, so the pass array
+    drives gds + gm (1 - kg) + gmb (1 - kw) per volt of VIN into VOUT.
+    """
     freq, vectors = read_wrdata(folder / "psrr.txt")
+    if freq[0] > PSRR_BAND[0] * (1 + 1e-9) or freq[-1] < PSRR_BAND[1] * (1 - 1e-9):
+        raise MeasureError(f"the sweep must span {PSRR_BAND[0]:g} to {PSRR_BAND[1]:g} Hz")
     vin = vector(vectors, "v(vin)")
     rejection = rejection_db(vector(vectors, "v(vout)"), vin)
-    band = (freq >= 10 * (1 - 1e-9)) & (freq <= 1e6 * (1 + 1e-9))
+    to_1meg = in_band(freq, PSRR_BAND[0], 1e6)
+    whole = in_band(freq, *PSRR_BAND)
+    worst = np.flatnonzero(whole)[np.argmin(rejection[whole])]
     gate = np.abs(vector(vectors, "v(xdut.gate)") / vin)
     well = np.abs(vector(vectors, "v(xdut.well)") / vin)
     figures = {
         "psrr_1k_db": at_frequency(freq, rejection, 1e3),
-        "worst_to_1meg_db": float(np.min(rejection[band])),
+        "psrr_1meg_db": at_frequency(freq, rejection, 1e6),
+        "worst_to_1meg_db": float(np.min(rejection[to_1meg])),
+        "worst_db": float(rejection[worst]),
+        "worst_hz": float(freq[worst]),
         "gate_tracking_1k": at_frequency(freq, gate, 1e3),
         "gate_tracking_1meg": at_frequency(freq, gate, 1e6),
         "well_tracking_1k": at_frequency(freq, well, 1e3),
@@ -246,6 +293,17 @@ def psrr(folder):
     for name in ("gm", "gmb", "gds"):
         figures[f"pass_{name}_ms"] = 1e3 * float(vector(operating, f"pass_{name}")[-1])
     figures["pass_vsd_v"] = float(vector(operating, "pass_vsd")[-1])
+    held_freq, held = read_wrdata(folder / "held.txt")
+    if len(held_freq) != len(freq) or not np.allclose(held_freq, freq):
+        raise MeasureError("the held run has other frequencies than the closed loop")
+    held_vin = vector(held, "v(vin)")
+    gate_open = ratio_at(freq, vector(held, "v(xdut.gate)"), held_vin, 1e6)
+    well_open = ratio_at(freq, vector(held, "v(xdut.well)"), held_vin, 1e6)
+    figures["open_gate_tracking_1meg"] = abs(gate_open)
+    figures["open_well_tracking_1meg"] = abs(well_open)
+    figures["gate_term_1meg_ms"] = figures["pass_gm_ms"] * abs(1 - gate_open)
+    figures["well_term_1meg_ms"] = figures["pass_gmb_ms"] * abs(1 - well_open)
+    figures["supply_current_1meg_ms"] = 1e3 * abs(ratio_at(freq, vector(held, "i_held"), held_vin, 1e6))
     return figures
 
 
@@ -306,6 +364,13 @@ def load_step_bench(folder):
     return {"undershoot_mv": 1e3 * undershoot, "overshoot_mv": 1e3 * overshoot}
 
 
+def line_step_bench(folder):
+    time, vectors = read_wrdata(folder / "line_step.txt")
+    rise, fall, settled = line_step(time, vector(vectors, "v(vout)"), vector(vectors, "v(vin)"))
+    return {"line_step_mv": 1e3 * max(rise, fall), "line_up_mv": 1e3 * rise, "line_down_mv": 1e3 * fall,
+            "line_regulation_mv": 1e3 * settled}
+
+
 def well_current(folder):
     time, vectors = read_wrdata(folder / "well_current.txt")
     stop = time[-1]
@@ -349,6 +414,7 @@ BENCHES = {
     "psrr": psrr,
     "stability": stability,
     "load_step": load_step_bench,
+    "line_step": line_step_bench,
     "well_current": well_current,
     "noise": noise,
     "quiescent": quiescent,

@@ -230,3 +230,33 @@ Minimum load first wired across two blocks
 ------------------------------------------
 
 The first cut of the minimum load put the replica in the pass array and its mirror in the divider, joined by a new LEAK port on both. The top level and the benches that wire the blocks themselves were changed, but the amplifier's block bench, the model's decks and the planted model fault still used the old port lists, so the amplifier's row, model_noise and the faults check could not run (found by the review of the change, doc/design_review.rst case 43). The replica and the mirror now both sit in the pass array, which gains only a VSS port, and every deck, the fault patch and design/size.py were brought to the new ports. ``grep -rn budrail_pass_array`` over the tree lists every place that instantiates the array.
+
+Supply rejection above the loop and at light load
+-------------------------------------------------
+
+With the whole 5.5 pF Miller capacitor from VOUT to GATE, the gate followed VIN by only 0.30 with the loop open at tt and 10 mA, because the capacitor ties it to VOUT against about 2.5 pF to VIN. The pass device then acts as a conductance gm (1 - 0.3), about 53 mS, from VIN to VOUT, ten times its gds (model bench at tt). Within the loop that conductance is divided by the loop gain, and above the loop it meets only the 200 pF, so the regulator amplified its supply near 28 MHz at 10 mA (-2 dB) and near 1.6 MHz at 0.1 mA (-0.6 dB). A gate-to-VIN capacitor does not help while the Miller capacitor is there (note on the rejection at 1 MHz, attempt 2). The attempts, each on a copy of the schematic at tt with the benches named (stability and psrr; line_step is the new bench of a VIN step 1.08 to 1.32 V and back with 1 us edges):
+
+1. All of the compensation into SRC2, the source of the output NMOS cascode, which is referred to VSS (cascode compensation from VOUT): psrr_1meg 43.9 dB at 10 mA and 21.0 dB at 0.1 mA, but the loop broken at the gate had 11 to 19 degrees. 1/gm of XMN6 (17 kOhm at 0.1 mA, 0.8 kOhm at 10 mA) against the 5.5 pF makes a pole below the crossover of the local loop through the pass device.
+2. Split: 2 pF Miller and 3 pF into SRC2, fold sources 9 uA at light load so that gm of XMN6 rises, no gate-to-VIN capacitor: 32.9 dB at 10 mA, 11.6 dB at 0.1 mA, but the least rejection up to 100 MHz was -0.2 dB at 63 MHz (10 mA), and the gate margin 45.5 degrees at 3 mA.
+3. The adaptive tail cut from 14 to 7 um, so that the cascode carries more than the input device at 10 mA: 62 to 65 degrees, but psrr_1k fell to 41.2 dB at tt and 10 mA. At ss, 85 C, 1.08 V the gate sits at 0.425 V and XMN6 left saturation (note on headroom below).
+4. A 1.5 pF capacitor from VIN into SRC2 beside 1 pF Miller and 3 pF into SRC2, so that the current that lifts GATE with VIN comes from the supply itself: 47.0 dB at 10 mA, 22.8 dB at 0.1 mA, line step 2.6 mV at 0.1 mA, but 45.5 degrees at the gate at 10 mA and 47.3 at 0.1 mA (sf, -20 C, 1.08 V, passives bcs).
+5. Fold sources 12 uA and XMN5/XMN6 four times wider for gm per uA: at least 49 degrees, but 59.6 uVrms of noise at 0.1 mA against 60, and VOUT 0.825 V at fast and 0.1 mA (note below).
+6. Fold sources 4 uA, 2.5 pF Miller, 3.5 pF into SRC2 and 3 pF from VIN into SRC2, XMN5/XMN6 192 um, tail 10 um, adaptive fold sources 40 um, XMNC 0.85 um: 49.1 degrees at the gate at 0.1 mA (sf, -20 C, 1.08 V, passives bcs) and at least 52 degrees elsewhere, psrr_1meg at least 31.9 dB at 10 mA at the CI corners, no supply gain at any load (at least 2.4 dB at 10 mA), line step at most 8.6 mV at 0.1 mA (design/crossings.toml, six corners). This was reviewed (doc/design_review.rst, cases 51 to 61).
+7. The 2 pF gate-to-VIN capacitor of the pass array removed. With the feed-forward it only slowed the local loop: 53.3 instead of 49.0 degrees at the gate at 0.1 mA (sf, -20 C, 1.08 V, passives bcs), 35.8 instead of 31.9 dB at 1 MHz at ss, 85 C, 1.08 V, and a line step of 7.9 instead of 8.6 mV there (schematic). The least rejection up to 100 MHz at 10 mA fell from 2.7 to 2.1 dB.
+
+The psrr bench now runs to 100 MHz and repeats the sweep with VOUT held by 1 F, which opens the loop at the operating point. It prints the gate and well tracking of VIN with the loop open at 1 MHz and the terms gds, gm |1 - kg| and gmb |1 - kw| that VIN drives into the held VOUT.
+
+Headroom of the output cascode at full load
+-------------------------------------------
+
+At ss, 85 C, 1.08 V and 10 mA the pass gate sits at 0.425 V, and the NMOS side of the amplifier has to fit XMN6 and XMN4 under it. Each step above raised the cascode current at 10 mA (72 uA with the 10 um tail), and the wider XMN6 lowered its VGS, which put SRC2 higher: XMN6 sat 19 mV inside triode and psrr_1k fell to 39.5 dB there (psrr bench at ss_hot_low). A 32 um mirror (XMN3/XMN4) lowered their VDsat but raised VOUT at fast and 0.1 mA from 0.815 to 0.8225 V, and 64 um by 4 um did worse (0.8296 V), so the mirror stays 16 um by 2 um. The fix is in the bias: XMNC 0.85 um instead of 0.5 um puts NCAS, and so SRC2, about 30 mV lower, and the adaptive fold sources are 40 um instead of 48 um, which brings the cascode current at 10 mA back to 53 uA. XMN6 then has 32 mV and XMN4 19 mV above VDsat at ss_hot_low, and XMN4 8 mV at slow (op runs at 10 mA, schematic). A wider PCAS pull-down (XMPCA 1.5 um) gave XMF2A more room at ss_hot_low, but took XMC2 out of saturation where GATE is high (fast, ff_hot_low), and the amplifier's gain at fast and 10 mA fell to 35 dB (amplifier_gain row, 40 dB). It is back at 1 um.
+
+Adaptive tail at light load
+---------------------------
+
+Raising the adaptive tail back from 10 to 14 um (5/16 to 7/16 of the sense current) lowered the gate margin at slow and 0.1 mA from 48.6 to 31.4 degrees, although it adds only 0.2 uA to the 2 uA tail there (stability at the five CI corners, schematic). The sense current's change reaches the tail and the fold sources as a common-mode signal, and with the large capacitance now on SRC2 the two sides of the mirror no longer cancel it above a few MHz. XMTA stays at 10 um.
+
+Planted fault for the split compensation
+----------------------------------------
+
+The planted compensation fault first returned the 3.5 pF capacitor to SRC1, the mirror side, which reverses the sign of its current at GATE. At 9 of the 30 runs of the full run the loop gain then rose through 1 with a phase of -137 degrees, which the stability measurement refuses (it is no margin), and signoff counted the row as not measured instead of failed, so the faults check failed. The fault now puts the capacitor's other plate on VIN instead of VOUT, which leaves only the Miller part to split the poles: the margin falls to 32.9 degrees at tt and 0.1 mA, with every run measured (stability at the five CI corners, schematic). Moving all of the compensation onto GATE as one 6 pF Miller capacitor, another slip that was tried, passes every stability row (57.3 degrees at least), so it was not used.

@@ -207,10 +207,10 @@ class Group:
 class Column:
     """Groups stacked from the top down in one cell. Metal3 trunks on the right join each net's tracks."""
 
-    def __init__(self, name, groups, ports, capacitor=None):
+    def __init__(self, name, groups, ports, capacitors=()):
         import gdstk
         self.cell = gdstk.Cell(name)
-        self.groups, self.ports, self.capacitor = groups, ports, capacitor
+        self.groups, self.ports, self.capacitors = groups, ports, list(capacitors)
         self.channels = []     # [net, y, [x ...]]
         self.joins = []        # (net, x, y) points on Metal2 that a trunk must reach
         self.extra = {}        # net: [(x, y)] points on Metal3 that a trunk must reach
@@ -287,8 +287,9 @@ class Column:
                 ring(cell, "ptap", x0, bottom, x1, top)
                 self.joins.append((group.guard, x1 - 0.2, top - 0.2))
             outer = max(outer, x1)
-        if self.capacitor:
-            plates = self.place_capacitor(left)
+        # a wider gap between two capacitors, so that their Metal5 bottom plates stay apart
+        plates = [self.place_capacitor(left, capacitor, 1.0 if index == 0 else 3.0)
+                  for index, capacitor in enumerate(self.capacitors)]
         nets = {}
         for net, y, xs in self.channels:
             nets.setdefault(net, []).append(y)
@@ -297,7 +298,7 @@ class Column:
         for net, points in self.extra.items():
             nets.setdefault(net, []).extend(y for _, y in points)
         trunked = [net for net in nets if len(nets[net]) > 1 or net in self.ports]
-        start = max(outer + 1.0, plates[0] + 2.0) if self.capacitor else outer + 1.0
+        start = max([outer + 1.0] + [right + 2.0 for right, *_ in plates])
         self.trunk_x = {net: start + TRACK * index for index, net in enumerate(trunked)}
         for net, y, xs in self.channels:
             ends = xs + ([self.trunk_x[net]] if net in self.trunk_x else [])
@@ -311,18 +312,18 @@ class Column:
         for net, x in self.trunk_x.items():
             ys = nets[net]
             box(cell, "m3", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(max(ys) + 0.15, min(ys) + 0.45))
-        if self.capacitor:
-            self.wire_capacitor(*plates)
+        for capacitor, placed in zip(self.capacitors, plates):
+            self.wire_capacitor(capacitor, *placed)
         for net in self.ports:
             x = self.trunk_x[net]
             ys = nets[net]
             label(cell, net, x, max(ys))
 
-    def place_capacitor(self, left):
-        """MIM units side by side under the rows, their Metal5 plates merged into one bottom plate."""
+    def place_capacitor(self, left, capacitor, gap):
+        """MIM units side by side under what is placed, their Metal5 plates merged into one bottom plate."""
         import gdstk
-        top_net, bottom_net, units = self.capacitor
-        x, y_top = left + 0.6, self.bottom - 1.0
+        top_net, bottom_net, units = capacitor
+        x, y_top = left + 0.6, self.bottom - gap
         placed = []
         for width, length in units:
             unit = pcell("cmim", w=width, l=length)
@@ -339,9 +340,9 @@ class Column:
         self.bottom = min(p[1] for p in placed) - 0.6
         return x1, y_plate, y_strip
 
-    def wire_capacitor(self, right, y_plate, y_strip):
+    def wire_capacitor(self, capacitor, right, y_plate, y_strip):
         """Top plate out on TopMetal1 to a TopVia1, bottom plate out on Metal5, both down to their trunks."""
-        top_net, bottom_net, _ = self.capacitor
+        top_net, bottom_net, _ = capacitor
         cell, x_top, x_bottom = self.cell, self.trunk_x[top_net], self.trunk_x[bottom_net]
         box(cell, "tm1", right - 2.0, y_plate - 1.0, x_top + 1.0, y_plate + 1.0)
         square(cell, "topvia1", x_top, y_plate, 0.42)
@@ -475,7 +476,7 @@ def well_bias():
     ]
     # 12 pF in two units, because one MIM may not exceed 5625 um2
     column = Column("budrail_well_bias", groups, ["VIN", "VSS", "IBIAS", "WELL"],
-                    capacitor=("WELL", "VIN", [("45u", "90u"), ("45u", "90u")]))
+                    capacitors=[("WELL", "VIN", [("45u", "90u"), ("45u", "90u")])])
     column.draw()
     column.finish()
     return column
@@ -507,9 +508,10 @@ def error_amp():
     # bias master, fold sources and cascodes in the VIN well
     groups = [
         Group("ntap", "VIN", [
-            Row([pmos("XMPB", "IBIAS", "IBIAS", "VIN", "16u", "2u", 2)] + [fold(key) for key in "XABBABAX"]
+            Row([pmos("XMPB", "IBIAS", "IBIAS", "VIN", "16u", "2u", 2)] + [fold(key) for key in "XABBAABBAX"]
                 + [pmos("XMPN", "NBIAS", "IBIAS", "VIN", "16u", "2u", 2)]),
-            Row([adaptive(key) for key in "XABBAABBAABBAX"]),
+            Row([adaptive(key) for key in "XABBAABABBAX"]),
+            Bar(),
             Row([pmos("XMC1", "MIRROR", "PCAS", "FOLD1", "20u", "0.5u", 2),
                  pmos("XMC2", "GATE", "PCAS", "FOLD2", "20u", "0.5u", 2),
                  pmos("XMPS", "PSENSE", "PSENSE", "VIN", "8u", "1u"), pmos("XMPC", "PCAS", "PCAS", "VIN", "2u", "4u"),
@@ -519,18 +521,19 @@ def error_amp():
         Group("ptap", "VSS", [
             Row([pair(key) for key in "XABBAABBAX"]),
             Bar(),
-            Row([cascode(key) for key in "XABBABAX"]),
+            Row([cascode(key) for key in "X" + "ABBA" * 6 + "X"]),
             Bar(),
             Row([mirror(key) for key in "XABBAX"]),
             Bar(),
-            Row([nmos("XMNS", "SENSE", "SENSE", "VSS", "32u", "1u", 8), nmos("XMTA", "TAIL", "SENSE", "VSS", "14u", "1u"),
+            Row([nmos("XMNS", "SENSE", "SENSE", "VSS", "32u", "1u", 8), nmos("XMTA", "TAIL", "SENSE", "VSS", "10u", "1u"),
                  nmos("XMSF", "PSENSE", "SENSE", "VSS", "3u", "1u"), nmos("XMNB", "NBIAS", "NBIAS", "VSS", "2u", "2u"),
                  nmos("XMT", "TAIL", "NBIAS", "VSS", "2u", "2u"), nmos("XMPCA", "PCAS", "SENSE", "VSS", "1u", "1u"),
-                 nmos("XMNPC", "PCAS", "NBIAS", "VSS", "1u", "2u"), nmos("XMNC", "NCAS", "NCAS", "VSS", "0.5u", "8u")]),
+                 nmos("XMNPC", "PCAS", "NBIAS", "VSS", "1u", "2u"), nmos("XMNC", "NCAS", "NCAS", "VSS", "0.85u", "8u")]),
         ]),
     ]
     column = Column("budrail_error_amp", groups, ["VIN", "VSS", "VREF", "FB", "GATE", "COMP", "SENSE", "IBIAS"],
-                    capacitor=("COMP", "GATE", [("60.5u", "60.5u")]))
+                    capacitors=[("SRC2", "COMP", [("48.3u", "48.3u")]), ("GATE", "COMP", [("40.8u", "40.8u")]),
+                                ("SRC2", "VIN", [("44.7u", "44.7u")])])
     column.draw()
     column.finish()
     return column

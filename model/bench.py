@@ -25,6 +25,9 @@ RECORD_GRID = {"points": 20, "fstart": 1, "fstop": 100e6}
 ITERATIONS = 10
 # the amplifier's poles are fitted below this frequency (Hz)
 FIT_STOP = 100e6
+# Above the loop the rejection rests on how closely GATE follows VIN, a small difference of the
+# capacitances at GATE, which rise by a few percent over the band, so they are read where the rejection is judged.
+GATE_FREQUENCY = 1e6
 PLACEHOLDER = re.compile(r"\{(\w+)\}")
 
 
@@ -214,30 +217,79 @@ def fit_noise(freq, density):
     return float(np.sqrt(floor)), float(corner)
 
 
+def fit_pole(freq, response):
+    """One real pole (rad/s) of a response normalised to 1 at DC, by least squares on the complex values."""
+    s = 2j * np.pi * freq
+
+    def residual(logs):
+        error = response - 1 / (1 + s / np.exp(logs[0]))
+        return np.concatenate([error.real, error.imag])
+
+    fit = optimize.least_squares(residual, np.log([2 * np.pi * 1e7]))
+    if not fit.success:
+        raise BenchError(f"pole fit failed: {fit.message}")
+    return float(np.exp(fit.x[0]))
+
+
+def linear_fit(columns, target):
+    """Real coefficients of complex columns that best add up to target, each frequency weighted alike."""
+    weight = 1 / np.abs(target)
+    matrix = np.vstack([np.column_stack([column.real * weight for column in columns]),
+                        np.column_stack([column.imag * weight for column in columns])])
+    coefficients, *_ = np.linalg.lstsq(matrix, np.concatenate([target.real * weight, target.imag * weight]),
+                                       rcond=None)
+    return [float(value) for value in coefficients]
+
+
+def cascode(freq, gate_comp, gate_vin, comp_gate, comp_vin, g_supply):
+    """Miller capacitor, the two capacitors into SRC2 and that node, from the held-port currents.
+
+    Into GATE per VOUT: s Cm + s Ci / (1 + s / p); per VIN: g + s Cs + s Cff / (1 + s / p);
+    into VOUT per VIN, through Ci from SRC2: s Ci s Cff / (Cnode (s + p)); p = gcascode / Cnode.
+    """
+    s = 2j * np.pi * freq
+    c_miller = -capacitance(freq, comp_gate, GATE_FREQUENCY)
+    c_indirect = -capacitance(freq, gate_comp, GATE_FREQUENCY) - c_miller
+    if not c_indirect > 0:
+        raise BenchError(f"error_amp: no capacitance from COMP into the cascode ({c_indirect:.3g} F)")
+    band = freq <= FIT_STOP
+    pole = fit_pole(freq[band], (-gate_comp[band] - s[band] * c_miller) / (s[band] * c_indirect))
+    shape = 1 / (1 + s / pole)
+    c_supply, c_feedforward = linear_fit([s[band], s[band] * shape[band]], -gate_vin[band] - g_supply)
+    through = s * c_indirect * s * c_feedforward / (s + pole)
+    (inverse_node,) = linear_fit([through[band]], -comp_vin[band])
+    if not inverse_node > 0:
+        raise BenchError("error_amp: the cascode node's capacitance is not positive")
+    return {"c_miller": c_miller, "c_indirect": c_indirect, "c_feedforward": c_feedforward,
+            "g_cascode": pole / inverse_node, "c_cascode": 1 / inverse_node, "c_supply": c_supply}
+
+
 def error_amp(sim, op, ref, vout):
     values = dict(gate=op["gate"], vout=vout, vref=VREF, iea=ref["iea"], sense=op["sense_current"])
     sim.run("error_amp", gate_inductance=1e-12, **values)
     freq, gate_fb = driven(sim, "amp_from_fb.txt", "vgate")
     _, fb_fb = driven(sim, "amp_from_fb.txt", "vfb")
     _, gate_gate = driven(sim, "amp_from_gate.txt", "vgate")
+    _, comp_gate = driven(sim, "amp_from_gate.txt", "vcomp")
     _, gate_comp = driven(sim, "amp_from_comp.txt", "vgate")
     _, gate_vin = driven(sim, "amp_from_vin.txt", "vgate")
+    _, comp_vin = driven(sim, "amp_from_vin.txt", "vcomp")
     gm = -float(np.real(gate_fb[0]))
     if not gm > 0:
         raise BenchError(f"error_amp: FB to GATE transconductance {gm:.3g} S is not positive")
     band = freq <= FIT_STOP
     pole1, pole2 = fit_poles(freq[band], gate_fb[band] / gate_fb[0])
-    c_miller = -capacitance(freq, gate_comp)
+    g_supply = -float(np.real(gate_vin[0]))
+    compensation = cascode(freq, gate_comp, gate_vin, comp_gate, comp_vin, g_supply)
     short_current = sim.value("amp_op.txt", "gate_a")
     sim.run("error_amp_noise", gate_inductance=1e6, **values)
     noise_freq, noise = sim.sweep("amp_noise.txt")
     white, corner = fit_noise(noise_freq, np.abs(vector(noise, "inoise_spectrum")))
     return model.Amplifier(
         gm=gm, pole1=pole1, pole2=pole2, g_out=float(np.real(gate_gate[0])),
-        c_out=capacitance(freq, gate_gate) - c_miller, c_miller=c_miller,
-        g_supply=-float(np.real(gate_vin[0])), c_supply=-capacitance(freq, gate_vin),
+        c_out=capacitance(freq, gate_gate, GATE_FREQUENCY) - compensation["c_miller"], g_supply=g_supply,
         c_input=capacitance(freq, fb_fb), noise_white=white, flicker_corner=corner,
-        offset=-short_current / gm)
+        offset=-short_current / gm, **compensation)
 
 
 def well_bias(sim, op, ref):

@@ -14,7 +14,11 @@ class Amplifier:
     g_out: float          # output conductance at GATE (S)
     c_out: float          # output capacitance at GATE, Miller capacitor excluded (F)
     c_miller: float       # VOUT to GATE (F)
-    g_supply: float       # GATE current per volt of VIN with GATE held (S)
+    c_indirect: float     # VOUT into SRC2, the source of the output cascode (F)
+    c_feedforward: float  # VIN into SRC2 (F)
+    g_cascode: float      # conductance at SRC2, through which its current reaches GATE (S)
+    c_cascode: float      # SRC2 to ground, both capacitors into it included (F)
+    g_supply: float       # GATE current per volt of VIN with GATE held, the feed-forward excluded (S)
     c_supply: float       # and its capacitive part (F)
     c_input: float        # FB input capacitance (F)
     noise_white: float    # input-referred noise floor (V/rtHz)
@@ -101,22 +105,35 @@ def miller(regulator, s):
     return s * (regulator.amp.c_miller + regulator.array.c_gate_drain)
 
 
+def cascode_node(regulator, s):
+    amp = regulator.amp
+    return amp.g_cascode + s * amp.c_cascode
+
+
+def through_cascode(regulator, s):
+    """Current into GATE per ampere into SRC2."""
+    return regulator.amp.g_cascode / cascode_node(regulator, s)
+
+
 def gate_per_vout(regulator, s):
     """GATE moved by VOUT through the amplifier and the Miller path."""
-    return (amp_transconductance(regulator.amp, s) * divider_ratio(regulator, s) + miller(regulator, s)) \
-        / gate_admittance(regulator, s)
+    amp = regulator.amp
+    return (amp_transconductance(amp, s) * divider_ratio(regulator, s) + miller(regulator, s)
+            + s * amp.c_indirect * through_cascode(regulator, s)) / gate_admittance(regulator, s)
 
 
 def gate_per_vin(regulator, s):
-    """GATE moved by VIN with the loop open: the amplifier's supply coupling and Cgs."""
+    """GATE moved by VIN with the loop open: the amplifier's supply coupling, the feed-forward and Cgs."""
     amp, array = regulator.amp, regulator.array
-    return (amp.g_supply + s * (amp.c_supply + array.c_gate_source)) / gate_admittance(regulator, s)
+    return (amp.g_supply + s * (amp.c_supply + array.c_gate_source)
+            + s * amp.c_feedforward * through_cascode(regulator, s)) / gate_admittance(regulator, s)
 
 
 def output_admittance(regulator, s):
-    """VOUT to AC ground with the gate held."""
-    array = regulator.array
-    return regulator.divider.g_load + array.gds + s * (regulator.c_output + array.c_drain) + miller(regulator, s)
+    """VOUT to AC ground with the gate held; c_indirect reaches ground through SRC2."""
+    array, indirect = regulator.array, s * regulator.amp.c_indirect
+    return regulator.divider.g_load + array.gds + s * (regulator.c_output + array.c_drain) + miller(regulator, s) \
+        + indirect * (1 - indirect / cascode_node(regulator, s))
 
 
 def loop_gain(regulator, s):
@@ -125,12 +142,14 @@ def loop_gain(regulator, s):
 
 
 def supply_current(regulator, s):
-    """Current that VIN drives into VOUT with the loop open: gds, and what the gate and well fail to follow."""
-    array = regulator.array
+    """Current that VIN drives into VOUT with the loop open: gds, what the gate and well fail to follow,
+    and the feed-forward's share of SRC2 that c_indirect passes on to VOUT."""
+    array, amp = regulator.array, regulator.amp
     gate = gate_per_vin(regulator, s)
     well = well_tracking(regulator, s)
     return (array.gm * (1 - gate) + miller(regulator, s) * gate + array.gds
-            + (array.gmb + s * array.c_well_drain) * (1 - well))
+            + (array.gmb + s * array.c_well_drain) * (1 - well)
+            + s * amp.c_indirect * s * amp.c_feedforward / cascode_node(regulator, s))
 
 
 def supply_gain(regulator, freq):

@@ -1,4 +1,4 @@
-* Budrail pass device, sense units, minimum load and gate-to-VIN capacitor
+* Budrail pass device, sense units and minimum load
 .subckt budrail_pass_array VIN GATE VOUT WELL SENSE VSS
 
 * pass units on one n-well
@@ -26,11 +26,6 @@ XMS4 SENSE GATE VIN WELL sg13_lv_pmos w=2u l=0.13u ng=1
 XML LEAK VIN VIN WELL sg13_lv_pmos w=4u l=0.13u ng=2 m=25
 XMLD LEAK LEAK VSS VSS sg13_lv_nmos w=2u l=1u
 XMLO VOUT LEAK VSS VSS sg13_lv_nmos w=2u l=1u m=35
-
-* gate-to-VIN capacitor
-* With the Miller capacitor on GATE it moves the 1 MHz rejection by about 1 dB
-* between 0 and 10 pF, so it is kept small.
-XCGV GATE VIN cap_cmim w=36.5u l=36.5u                ; 2 pF
 
 * wire loads across the array
 XCWG GATE VIN cparasitic c=60f

@@ -228,18 +228,28 @@ def test_tian_probe_on_a_known_loop(tmp_path):
     assert measure.phase_margin(freq, gain)[0] == pytest.approx(analytic_margin(50, 100e3, 10e6)[0], abs=0.3)
 
 
-def psrr_file(path, dip_at):
-    freq = np.logspace(1, 7, 121)
+def split_columns(values):
+    """Real and imaginary columns of complex vectors, as wrdata writes them."""
+    return [part for value in values for part in (np.real(value), np.imag(value))]
+
+
+def psrr_file(path, dip_at, stop=100e6, held=True):
+    freq = np.logspace(1, np.log10(stop), int(round(20 * np.log10(stop / 10))) + 1)
     rejection = np.full(freq.shape, 45.0)
     rejection[np.argmin(np.abs(freq - dip_at))] = 15.0
     vout = 10 ** (-rejection / 20)
     ones = np.ones_like(freq)
-    zeros = np.zeros_like(freq)
-    columns = [freq, vout, zeros, ones, zeros, 0.9 * ones, zeros, 0.95 * ones, zeros]
     write(path / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)", "v(xdut.gate)",
-                              "v(xdut.gate)", "v(xdut.well)", "v(xdut.well)"], np.column_stack(columns))
+                              "v(xdut.gate)", "v(xdut.well)", "v(xdut.well)"],
+          np.column_stack([freq] + split_columns([vout, ones, 0.9 * ones, 0.95 * ones])))
     write(path / "pass_op.txt", ["index", "pass_gm", "pass_gmb", "pass_gds", "pass_vsd"],
           [[0, 0.076, 0.021, 0.0054, 0.4]])
+    if held:
+        # VIN of 2 V, so that a missing division by VIN shows
+        write(path / "held.txt", ["frequency", "v(vin)", "v(vin)", "v(xdut.gate)", "v(xdut.gate)", "v(xdut.well)",
+                                  "v(xdut.well)", "i_held", "i_held"],
+              np.column_stack([freq] + split_columns([2 * ones, 2 * (0.7 + 0.1j) * ones, 2 * 0.9 * ones,
+                                                        2 * (0.01 + 0.002j) * ones])))
 
 
 @pytest.mark.parametrize("dip_at", [100.0, 1e6])
@@ -247,6 +257,8 @@ def test_psrr_worst_is_the_smallest_in_band(tmp_path, dip_at):
     psrr_file(tmp_path, dip_at)
     figures = measure.psrr(tmp_path)
     assert figures["worst_to_1meg_db"] == pytest.approx(15.0)
+    assert figures["worst_db"] == pytest.approx(15.0)
+    assert figures["worst_hz"] == pytest.approx(dip_at, rel=0.07)
     assert figures["gate_tracking_1meg"] == pytest.approx(0.9)
     assert figures["well_tracking_1k"] == pytest.approx(0.95)
 
@@ -263,11 +275,74 @@ def test_psrr_prints_the_pass_terms_in_millisiemens(tmp_path):
         measure.psrr(tmp_path)
 
 
-def test_psrr_ignores_a_dip_above_1meg(tmp_path):
+def test_psrr_open_loop_terms_from_the_held_run(tmp_path):
+    psrr_file(tmp_path, 5e6)
+    figures = measure.psrr(tmp_path)
+    assert figures["open_gate_tracking_1meg"] == pytest.approx(abs(0.7 + 0.1j))
+    assert figures["open_well_tracking_1meg"] == pytest.approx(0.9)
+    # gm |1 - kg| with a complex kg: 76 |0.3 - 0.1j|, not 76 (1 - 0.71)
+    assert figures["gate_term_1meg_ms"] == pytest.approx(76.0 * abs(0.3 - 0.1j))
+    assert figures["well_term_1meg_ms"] == pytest.approx(2.1)
+    assert figures["supply_current_1meg_ms"] == pytest.approx(1e3 * abs(0.01 + 0.002j))
+
+
+def test_psrr_without_the_held_run_fails(tmp_path):
+    psrr_file(tmp_path, 5e6, held=False)
+    with pytest.raises(MeasureError):
+        measure.psrr(tmp_path)
+
+
+def test_psrr_sweep_must_reach_100meg(tmp_path):
+    psrr_file(tmp_path, 5e5, stop=10e6)
+    with pytest.raises(MeasureError):
+        measure.psrr(tmp_path)
+
+
+def test_psrr_dip_above_1meg_counts_only_in_the_whole_band(tmp_path):
     psrr_file(tmp_path, 5e6)
     figures = measure.psrr(tmp_path)
     assert figures["worst_to_1meg_db"] == pytest.approx(45.0)
     assert figures["psrr_1k_db"] == pytest.approx(45.0)
+    assert figures["psrr_1meg_db"] == pytest.approx(45.0)
+    assert figures["worst_db"] == pytest.approx(15.0)
+    assert figures["worst_hz"] == pytest.approx(5e6, rel=0.07)
+
+
+def line_waveform(up_bump, down_bump, shift=1e-3):
+    """VIN 1.08 to 1.32 V and back with 1 us edges; VOUT bumps by the given volts after each edge."""
+    time = np.linspace(0, 120e-6, 24001)
+    vin = np.interp(time, [0, 10e-6, 40e-6, 41e-6, 80e-6, 81e-6, 120e-6], [0, 1.08, 1.08, 1.32, 1.32, 1.08, 1.08])
+    vout = np.full(time.shape, 0.8)
+    vout[time > 41e-6] += shift
+    vout[time > 81e-6] -= shift
+    vout += up_bump * np.exp(-((time - 42e-6) / 0.5e-6) ** 2) + down_bump * np.exp(-((time - 82e-6) / 0.5e-6) ** 2)
+    return time, vout, vin
+
+
+@pytest.mark.parametrize("up_bump, down_bump", [(8e-3, -5e-3), (-3e-3, 12e-3)])
+def test_line_step_takes_each_edge_against_its_own_plateau(up_bump, down_bump):
+    rise, fall, settled = measure.line_step(*line_waveform(up_bump, down_bump))
+    # the output settles 1 mV higher on the high plateau, and each edge is taken from the plateau before it
+    assert rise == pytest.approx(max(abs(1e-3 + up_bump), 1e-3), abs=1e-5)
+    assert fall == pytest.approx(max(abs(down_bump - 1e-3), 1e-3), abs=1e-5)
+    assert settled == pytest.approx(1e-3, abs=1e-6)
+
+
+def test_line_step_without_the_step_fails():
+    time, vout, vin = line_waveform(8e-3, -5e-3)
+    with pytest.raises(MeasureError):
+        measure.line_step(time, vout, np.minimum(vin, 1.1))
+
+
+def test_line_step_bench_prints_the_larger_edge(tmp_path):
+    time, vout, vin = line_waveform(-3e-3, 12e-3)
+    write(tmp_path / "line_step.txt", ["time", "v(vout)", "v(vin)"], np.column_stack([time, vout, vin]))
+    figures = measure.line_step_bench(tmp_path)
+    assert figures["line_step_mv"] == pytest.approx(11.0, abs=0.01)
+    assert figures["line_up_mv"] == pytest.approx(2.0, abs=0.01)
+    (tmp_path / "line_step.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.line_step_bench(tmp_path)
 
 
 def test_white_noise_integral():

@@ -21,6 +21,7 @@ FAR = 1e30
 def regulator(amp_gm=1e-3, amp_go=1e-6, amp_c=5e-12, pass_gm=0.1, pass_gds=5e-3, load=1 / 80, **changes):
     """A regulator of ideal parts: one-pole amplifier, pass transconductance, ideal divider, no capacitors."""
     amp = model.Amplifier(gm=amp_gm, pole1=FAR, pole2=FAR, g_out=amp_go, c_out=amp_c, c_miller=0.0,
+                          c_indirect=0.0, c_feedforward=0.0, g_cascode=1.0, c_cascode=0.0,
                           g_supply=0.0, c_supply=0.0, c_input=0.0, noise_white=0.0, flicker_corner=0.0,
                           offset=0.0)
     array = model.PassArray(gm=pass_gm, gmb=0.02, gds=pass_gds, c_gate_source=0.0, c_gate_drain=0.0,
@@ -58,6 +59,32 @@ def test_a_well_that_lags_vin_adds_gmb():
     assert model.supply_gain(lagging, [10.0])[0] == pytest.approx((5e-3 + 0.5 * 0.02) / (5e-3 + 1 / 80))
     bypassed = regulator(amp_gm=0.0, amp_c=0.0, amp={"g_supply": 1e-6}, well={"tracking": 0.5, "c_bypass": 1e-6})
     assert abs(model.supply_gain(bypassed, [1e9])[0]) == pytest.approx(5e-3 / (5e-3 + 1 / 80), rel=1e-3)
+
+
+def test_a_feedforward_equal_to_the_miller_capacitor_lets_the_gate_follow_vin():
+    miller = {"c_miller": 2e-12, "g_out": 1e-9}
+    s = model.s_of([1e6])
+    assert abs(model.gate_per_vin(regulator(amp_gm=0.0, amp_c=0.0, amp=miller), s)[0]) < 1e-3
+    followed = regulator(amp_gm=0.0, amp_c=0.0, amp={**miller, "c_feedforward": 2e-12, "g_cascode": 1e3})
+    assert model.gate_per_vin(followed, s)[0] == pytest.approx(1.0, abs=1e-3)
+    assert abs(model.supply_current(regulator(amp_gm=0.0, amp_c=0.0, amp=miller), s)[0]) == pytest.approx(0.105, rel=1e-3)
+    assert abs(model.supply_current(followed, s)[0]) == pytest.approx(5e-3, rel=1e-2)
+
+
+def test_the_cascode_node_rolls_off_what_enters_it():
+    node = regulator(amp={"g_cascode": 1e-3, "c_cascode": 1e-11})
+    pole = 1e-3 / 1e-11
+    assert model.through_cascode(node, np.array([0.0]))[0] == pytest.approx(1.0)
+    assert model.through_cascode(node, np.array([1j * pole]))[0] == pytest.approx(1 / (1 + 1j))
+
+
+def test_the_capacitor_into_the_cascode_loads_vout():
+    s = model.s_of([1e3, 1e11])
+    bare = model.output_admittance(regulator(), s)
+    loaded = model.output_admittance(regulator(amp={"c_indirect": 3e-12, "g_cascode": 1e-3, "c_cascode": 6e-12}), s)
+    assert (loaded - bare)[0] == pytest.approx(s[0] * 3e-12, rel=1e-3)
+    # far above the node's pole the capacitor sees the node's own capacitance in series
+    assert (loaded - bare)[1] == pytest.approx(s[1] * 3e-12 * (1 - 3 / 6), rel=1e-2)
 
 
 def test_reference_source_noise_is_4ktr_through_the_loop():
@@ -107,6 +134,40 @@ def test_pole_fit_finds_two_known_poles():
     first, second = 2 * np.pi * 30e6, 2 * np.pi * 200e6
     poles = bench.fit_poles(freq, 1 / ((1 + s / first) * (1 + s / second)))
     assert poles == pytest.approx((first, second), rel=1e-3)
+
+
+def cascode_currents(freq, c_miller=2.5e-12, c_indirect=3.5e-12, c_feedforward=3e-12, g_cascode=1.2e-3,
+                     c_cascode=6.5e-12, g_supply=1e-6, c_supply=0.05e-12):
+    """Held-port currents of an amplifier with the two capacitors into its cascode node, as driven() gives them."""
+    s = 2j * np.pi * freq
+    node = g_cascode + s * c_cascode
+    gate_comp = -(s * c_miller + s * c_indirect * g_cascode / node)
+    gate_vin = -(g_supply + s * c_supply + s * c_feedforward * g_cascode / node)
+    comp_gate = -s * c_miller
+    comp_vin = -(s * c_indirect * s * c_feedforward / node)
+    return gate_comp, gate_vin, comp_gate, comp_vin
+
+
+def test_cascode_fit_recovers_known_capacitors():
+    freq = np.logspace(1, 8, 71)
+    fit = bench.cascode(freq, *cascode_currents(freq), 1e-6)
+    expected = {"c_miller": 2.5e-12, "c_indirect": 3.5e-12, "c_feedforward": 3e-12, "g_cascode": 1.2e-3,
+                "c_cascode": 6.5e-12, "c_supply": 0.05e-12}
+    for name, value in expected.items():
+        assert fit[name] == pytest.approx(value, rel=2e-2), name
+
+
+def test_cascode_fit_tells_the_two_capacitors_apart():
+    freq = np.logspace(1, 8, 71)
+    swapped = bench.cascode(freq, *cascode_currents(freq, c_indirect=3e-12, c_feedforward=3.5e-12), 1e-6)
+    assert swapped["c_indirect"] == pytest.approx(3e-12, rel=2e-2)
+    assert swapped["c_feedforward"] == pytest.approx(3.5e-12, rel=2e-2)
+
+
+def test_cascode_fit_refuses_an_amplifier_without_the_capacitor():
+    freq = np.logspace(1, 8, 71)
+    with pytest.raises(bench.BenchError):
+        bench.cascode(freq, *cascode_currents(freq, c_indirect=0.0), 1e-6)
 
 
 def test_noise_fit_finds_floor_and_corner():

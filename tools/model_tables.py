@@ -16,7 +16,9 @@ CORNERS = ("tt", "slow", "fast")
 # label, then (figure, format) for each value in the cell
 PARAMETERS = [
     ("amplifier gm (uS), p1, p2 (MHz)", [("amp_gm_us", ".0f"), ("amp_pole1_mhz", ".0f"), ("amp_pole2_mhz", ".0f")]),
-    ("go (uS), Co, Cc (pF)", [("amp_g_out_us", ".3g"), ("amp_c_out_pf", ".2f"), ("amp_c_miller_pf", ".2f")]),
+    ("go (uS), Co, Cm (pF)", [("amp_g_out_us", ".3g"), ("amp_c_out_pf", ".2f"), ("amp_c_miller_pf", ".2f")]),
+    ("Ci, Cffw (pF), gcascode (uS), Ccascode (pF)", [("amp_c_indirect_pf", ".2f"), ("amp_c_feedforward_pf", ".2f"),
+                                                      ("amp_g_cascode_us", ".0f"), ("amp_c_cascode_pf", ".2f")]),
     ("gsupply (uS), Csupply, Cin (pF)", [("amp_g_supply_us", ".3g"), ("amp_c_supply_pf", ".2f"),
                                          ("amp_c_input_pf", ".2f")]),
     ("input noise floor (nV/rtHz), flicker corner (kHz), offset (mV)",

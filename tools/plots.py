@@ -259,20 +259,25 @@ def model_records(runs, corner="tt", loads=("0.0001", "0.01")):
 
 
 def psrr_model(runs, out):
-    fig, axis = figure()
-    for (load, record), color in zip(model_records(runs).items(), ("k", "r")):
-        band = record["frequency"] >= 10
-        label = f"{1e3 * float(load):g} mA"
-        axis.semilogx(record["frequency"][band], record["transistor_psrr_db"][band], color + "-",
-                      label=f"transistors, {label}")
-        axis.semilogx(record["frequency"][band], record["model_psrr_db"][band], color + ":", linewidth=2.5,
-                      label=f"model, {label}")
-    axis.axhline(20, color="grey", linewidth=0.8)
-    axis.axvline(1e6, color="grey", linewidth=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Supply rejection at tt, transistors against the model (extracted core, make model)", fontsize=9)
-    axis.legend(fontsize=7)
+    fig, axes = plt.subplots(1, 3, figsize=(9.0, 3.4), dpi=100, sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        records = model_records(runs, corner, ("0.0001", "0.001", "0.01"))
+        for (load, record), color in zip(records.items(), ("k", "b", "r")):
+            band = record["frequency"] >= 10
+            label = f"{1e3 * float(load):g} mA"
+            axis.semilogx(record["frequency"][band], record["transistor_psrr_db"][band], color + "-",
+                          label=f"transistors, {label}")
+            axis.semilogx(record["frequency"][band], record["model_psrr_db"][band], color + ":", linewidth=2.0,
+                          label=f"model, {label}")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.axhline(0, color="grey", linewidth=0.8)
+        axis.axhline(20, color="grey", linewidth=0.8)
+        axis.axvline(1e6, color="grey", linewidth=0.8)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_title(corner, fontsize=9)
+    axes[0].set_ylabel("PSRR (dB)")
+    axes[0].legend(fontsize=6)
+    fig.suptitle("Supply rejection, transistors against the model (extracted core, make model)", fontsize=9)
     save(fig, out / "psrr_model.png")
 
 
