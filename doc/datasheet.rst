@@ -63,17 +63,22 @@ Operating conditions
      - 1.32 V
      - 85 C
      - typical
+   * - sf_cold_low_bcs
+     - sf
+     - 1.08 V
+     - -20 C
+     - bcs
 
-The first three are the specification's corners. CI also holds every row at ss_hot_low and sf_hot_high, the crossings where the rejection at 1 MHz and the output voltage have the least room. Thirteen more crossings (ss and ff with the other temperature or supply, sf and fs hot and cold, passives at their own corners) run outside CI, and doc/crossings.md has their results.
+The first three are the specification's corners. CI also holds every row at ss_hot_low and sf_hot_high, the crossings where the rejection at 1 MHz and the output voltage have the least room, and at sf_cold_low_bcs, where the light-load phase margin is least. Twelve more crossings (ss and ff with the other temperature or supply, sf and fs hot and cold, passives at their own corners) run outside CI, and doc/crossings.md has their results. The load range is 0.1 to 10 mA. Below 0.1 mA the margin with the loop cut at the gate falls: with no load it was 35.6 degrees at sf_cold_low_bcs and 38.7 degrees at tt in the design review's runs (schematic, before the gate-to-VIN capacitor was removed), and no row holds it there.
 
 How it works
 ------------
 
 The error amplifier is an NMOS-input folded cascode. It compares FB, which the rppd divider sets to 0.75 VOUT, with VREF, and its single-ended output drives the gate of the pass device. The NMOS pair suits a 0.6 V reference on a 1.08 V supply. Four sense fingers spread through the pass array copy 1/62.5 of the pass current, and the amplifier adds a share of it to its tail and to its fold sources, so it gets faster as the load grows. At 0.1 mA the tail is 2 uA. Both cascode biases follow the sense current too, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
 
-The loop is compensated by a 5.5 pF Miller capacitor from VOUT to GATE. The crossover moves from 1.2 to 1.9 MHz at 0.1 mA to about 17 MHz at 10 mA, and the phase margin stays between 49.1 and 63.4 degrees over load at the three corners (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
+The loop is compensated in two parts. A 2.5 pF Miller capacitor runs from VOUT to GATE, and 3.5 pF runs from VOUT into SRC2, the source of the amplifier's output NMOS cascode, a low-impedance node referred to VSS. Through the cascode the second part splits the poles as a Miller capacitor does, but it does not tie GATE to VOUT, so above the loop the pass device no longer acts as a conductance from VIN to VOUT. A 3 pF capacitor from VIN into SRC2 lifts GATE with VIN by what the Miller part and Cgd hold back. With VOUT held, the gate follows VIN by 0.79 at 1 MHz and 10 mA at tt (psrr bench; the model gave 0.30 for the single 5.5 pF Miller capacitor used before), and the regulator nowhere amplifies its supply from 10 Hz to 100 MHz (at least 1.5 dB at every CI corner and load). The crossover at FB moves from 1.0 to 1.5 MHz at 0.1 mA to about 13.5 MHz at 10 mA. The phase margin at FB stays between 66.5 and 81.2 degrees over load at the three corners, and with the loop cut at the gate, where every loop of the regulator is cut, between 53.5 and 61.9 degrees (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
 
-The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.69 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.14 and 0.43 uA over process and temperature (well sweep of ``make datasheet``). A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency, and a 2 pF cap_cmim from GATE to VIN does the same for VSG.
+The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.69 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.14 and 0.43 uA over process and temperature (well sweep of ``make datasheet``). A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency.
 
 The pass array also carries the regulator's minimum load. At fast and 0.1 mA the array passes 108 uA already at VSG 0.11 V, so with only the load and the divider the gate would have to sit within about 0.1 V of VIN, where the amplifier has little gain left. A replica of 25 pass units with their gates on VIN sits in the array's well, and an NMOS mirror, 35 times wider on its output side, takes a multiple of its off current out of VOUT (about 58 times at tt, because the output sits at VOUT and the diode at 0.21 V). The sink follows the array's own leakage over process, temperature and forward bias: 11 uA at tt, 26 uA at tt and 85 C, 150 uA at fast. At fast and 0.1 mA the gate then sits 0.165 V below VIN. The quiescent current that this costs is in the table below.
 
@@ -86,7 +91,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 10:34 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -99,92 +104,92 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
      - Source
    * - function_typical
      - 0.775 to 0.825 V
-     - 0.801
-     - 0.801 at tt ramp_us=10
+     - 0.8015
+     - 0.8015 at tt ramp_us=10
      - met
      - extracted core
    * - function
      - 0.775 to 0.825 V
-     - 0.801
-     - 0.805 at fast ramp_us=10
+     - 0.8015
+     - 0.8057 at fast ramp_us=10
      - met
      - extracted core
    * - bias_startup
      - 0.775 to 0.825 V
-     - 0.801
-     - 0.805 at fast ramp_us=1000
+     - 0.8015
+     - 0.8057 at fast ramp_us=1000
      - met
      - extracted core
    * - vout
      - 0.775 to 0.825 V
-     - 0.8061
-     - 0.8152 at fast sample 8
+     - 0.8068
+     - 0.817 at fast sample 18
      - met
      - extracted core
    * - load_regulation (stretch)
      - at most 5 mV
-     - 1.053
-     - 7.79 at fast
+     - 1.563
+     - 9.673 at fast
      - missed
      - extracted core
    * - psrr_1k
      - at least 40 dB
-     - 52.17
-     - 45.17 at ss_hot_low iload=0.01
+     - 50.4
+     - 43.68 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - psrr_1meg
      - at least 20 dB
-     - 24.86
-     - 21.39 at ss_hot_low iload=0.01
+     - 40.42
+     - 33.81 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - psrr_1meg_stretch (stretch)
      - at least 30 dB
-     - 24.86
-     - 21.39 at ss_hot_low iload=0.01
-     - missed
+     - 40.42
+     - 33.81 at ss_hot_low iload=0.01
+     - met
      - extracted core
    * - phase_margin
      - at least 45 deg
-     - 49.06
-     - 49.06 at tt iload=0.0001
+     - 66.5
+     - 64.89 at sf_cold_low_bcs iload=0.0001
      - met
      - extracted core
    * - undershoot
      - at most 60 mV
-     - 33.53
-     - 43.64 at ss_hot_low
+     - 23.74
+     - 30.07 at ss_hot_low
      - met
      - extracted core
    * - overshoot
      - at most 60 mV
-     - 32.78
-     - 43.77 at ss_hot_low
+     - 21.88
+     - 28.88 at ss_hot_low
      - met
      - extracted core
    * - well_current
      - at most 2 uA
-     - 0.2097
+     - 0.2104
      - 0.4289 at fast iload=0.01
      - met
      - extracted core
    * - noise
      - at most 60 uVrms
-     - 28.03
-     - 33.36 at ss_hot_low iload=0.0001
+     - 37.79
+     - 44.33 at ss_hot_low iload=0.0001
      - met
      - extracted core
    * - quiescent
      - at most 120 uA
-     - 45.74
-     - 45.74 at tt iload=0.0001
+     - 46.87
+     - 46.87 at tt iload=0.0001
      - met
      - extracted core
    * - model_noise
      - at most 20 %
-     - 0.2014
-     - 0.706 at fast iload=0.01
+     - 1.309
+     - 1.562 at fast iload=0.01
      - met
      - model against the extracted core
    * - startup_forward_bias
@@ -201,13 +206,13 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
      - extracted core
    * - well_forward_bias
      - 0.35 to 0.75 V
-     - 0.5877
+     - 0.5878
      - 0.4046 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - well_current_floor
      - at least 0.05 uA
-     - 0.2097
+     - 0.2104
      - 0.1397 at slow iload=0.01
      - met
      - extracted core
@@ -220,7 +225,7 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
    * - well_driver_headroom
      - at least 0 mV
      - 505.6
-     - 311.3 at slow iload=0.01
+     - 302.5 at sf_cold_low_bcs iload=0.01
      - met
      - extracted core
    * - well_source_headroom
@@ -231,32 +236,62 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
      - extracted core
    * - startup_peak
      - at most 60 mV
-     - 13.16
-     - 17.74 at sf_hot_high ramp_us=10
+     - 12.75
+     - 14.91 at sf_hot_high ramp_us=10
      - met
      - extracted core
    * - startup_full_load
      - 0.775 to 0.825 V
-     - 0.8008
-     - 0.8032 at fast ramp_us=10 rload=80
+     - 0.8009
+     - 0.8034 at fast ramp_us=10 rload=80
      - met
      - extracted core
    * - quiescent_temperature
      - at most 120 uA
-     - 64.96
-     - 64.96 at tt iload=0.0001 temp=85
+     - 66.2
+     - 66.2 at tt iload=0.0001 temp=85
      - met
      - extracted core
    * - quiescent_corners
      - at most 120 uA
-     - 45.74
-     - 203.7 at fast iload=0.0001
+     - 46.87
+     - 204.4 at fast iload=0.0001
      - missed
      - extracted core
    * - gate_phase_margin
      - at least 45 deg
-     - 50.36
-     - 50.36 at tt iload=0.0001
+     - 56.5
+     - 52.7 at sf_cold_low_bcs iload=0.0001
+     - met
+     - extracted core
+   * - psrr_1meg_margin
+     - at least 24 dB
+     - 40.42
+     - 33.81 at ss_hot_low iload=0.01
+     - met
+     - extracted core
+   * - psrr_no_gain
+     - at least 0 dB
+     - 1.926
+     - 1.522 at sf_cold_low_bcs iload=0.01
+     - met
+     - extracted core
+   * - psrr_no_gain_stretch (stretch)
+     - at least 6 dB
+     - 1.926
+     - 1.522 at sf_cold_low_bcs iload=0.01
+     - missed
+     - extracted core
+   * - psrr_1meg_light (stretch)
+     - at least 20 dB
+     - 12.56
+     - 10.11 at ss_hot_low iload=0.0001
+     - missed
+     - extracted core
+   * - line_step
+     - at most 10 mV
+     - 7.374
+     - 9.002 at ss_hot_low iload=0.0001
      - met
      - extracted core
    * - pass_junction_area
@@ -267,56 +302,56 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
      - extracted core
    * - model_psrr_1k
      - at most 3 dB
-     - 0.5463
-     - 1.586 at fast iload=0.01
+     - 0.5219
+     - 1.57 at fast iload=0.01
      - met
      - model against the extracted core
    * - model_psrr_1meg
      - at most 3 dB
-     - 0.03297
-     - 0.1301 at fast iload=0.01
+     - 1.15
+     - 2.032 at sf_hot_high iload=0.01
      - met
      - model against the extracted core
    * - model_vout_agreement
      - at most 3 mV
-     - 0.002197
-     - 0.0712 at fast iload=0.0001
+     - 0.003197
+     - 0.09367 at fast iload=0.0001
      - met
      - model against the extracted core
    * - model_vout
      - 0.775 to 0.825 V
-     - 0.8018
-     - 0.8111 at fast iload=0.0001
+     - 0.8025
+     - 0.8132 at fast iload=0.0001
      - met
      - model against the extracted core
    * - vout_3sigma_light
      - 0.775 to 0.825 V
-     - 0.8076
-     - 0.8168 at fast, 3sigma of 30 samples
+     - 0.8096
+     - 0.8198 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - vout_3sigma_mid
      - 0.775 to 0.825 V
-     - 0.8067
-     - 0.8107 at fast, 3sigma of 30 samples
+     - 0.8075
+     - 0.812 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - vout_3sigma_full
      - 0.775 to 0.825 V
      - 0.8063
-     - 0.8087 at fast, 3sigma of 30 samples
+     - 0.8089 at fast, 3sigma of 30 samples
      - met
      - extracted core
    * - well_current_samples
      - at most 2 uA
-     - 0.2324
-     - 0.4524 at fast iload=0.01 sample 2
+     - 0.2395
+     - 0.4611 at fast iload=0.01 sample 2
      - met
      - extracted core
    * - well_forward_bias_samples
      - 0.35 to 0.75 V
-     - 0.5909
-     - 0.6824 at slow iload=0.01 sample 2
+     - 0.5919
+     - 0.6833 at slow iload=0.01 sample 2
      - met
      - extracted core
    * - reference_current_samples
@@ -328,25 +363,37 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 06:48 UTC, with 
    * - psrr_1k_samples
      - at least 40 dB
      - 
-     - 44.31 at ss_hot_low iload=0.01 sample 21
+     - 42.66 at ss_hot_low iload=0.01 sample 8
      - met
      - extracted core
    * - psrr_1meg_samples
      - at least 20 dB
      - 
-     - 21.25 at ss_hot_low iload=0.01 sample 1
+     - 33.47 at ss_hot_low iload=0.01 sample 23
+     - met
+     - extracted core
+   * - phase_margin_samples
+     - at least 45 deg
+     - 
+     - 62.05 at sf_cold_low_bcs iload=0.0001 sample 13
+     - met
+     - extracted core
+   * - gate_phase_margin_samples
+     - at least 45 deg
+     - 
+     - 48.95 at sf_cold_low_bcs iload=0.0001 sample 9
      - met
      - extracted core
    * - undershoot_samples
      - at most 60 mV
      - 
-     - 45.38 at ss_hot_low sample 27
+     - 31.36 at ss_hot_low sample 19
      - met
      - extracted core
    * - overshoot_samples
      - at most 60 mV
      - 
-     - 45.67 at ss_hot_low sample 27
+     - 30.51 at ss_hot_low sample 19
      - met
      - extracted core
 
@@ -359,11 +406,11 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 
 .. figure:: plots/psrr_model.png
 
-   Supply rejection at tt from 10 Hz to 100 MHz at 0.1 and 10 mA, transistors against the model. The row asks for 20 dB up to 1 MHz at 10 mA. At 0.1 mA the loop crosses over near 1.2 MHz and the rejection dips to -0.5 dB near 1.6 MHz (doc/model_records.md).
+   Supply rejection from 10 Hz to 100 MHz at 0.1, 1 and 10 mA at tt, slow and fast, transistors (solid) against the model (dotted), from ``make model`` (doc/model_records.md). At 1 MHz the transistors give 11.2 to 18.0 dB at 0.1 mA, 23.9 to 25.3 dB at 1 mA and 39.4 to 40.4 dB at 10 mA. The least rejection is 1.6 to 7.8 dB, near 3 to 6 MHz at 0.1 mA and near 50 to 60 MHz at 10 mA, where the loop has run out and the 200 pF has not yet taken over. The model is within 1.2 dB at 1 MHz and 10 mA, 2 to 4.5 dB optimistic at 1 MHz at 0.1 and 1 mA, and 1.5 to 3.4 dB pessimistic about the least rejection.
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 10 mA at the three corners: 24.5 to 24.9 dB at 1 MHz, and 21.4 dB at ss_hot_low, the worst crossing.
+   Supply rejection at 10 mA at the three corners (full run): 39.4 to 40.4 dB at 1 MHz, and 33.8 dB at ss_hot_low, the worst CI corner.
 
 .. figure:: plots/noise_model.png
 
@@ -392,7 +439,7 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 Quiescent current
 -----------------
 
-The specification limits the quiescent current at tt, 1.2 V and 0.1 mA, where it is 45.7 uA (full run, extracted core). Project rows hold it from -20 to 85 C at tt (35.2 to 65.0 uA) and at every CI corner. It grows with the pass leakage when hot, because the minimum load follows that leakage: 204 uA at fast, which misses the every-corner row and stands in signoff/pending. The current at each of the 18 corners of design/crossings.toml is in the quiescent table of doc/crossings.md, written by ``make crossings``.
+The specification limits the quiescent current at tt, 1.2 V and 0.1 mA, where it is 46.9 uA (full run, extracted core). Project rows hold it from -20 to 85 C at tt (36.2 to 66.2 uA) and at every CI corner. It grows with the pass leakage when hot, because the minimum load follows that leakage: 204 uA at fast, which misses the every-corner row and stands in signoff/pending. The current at each of the 18 corners of design/crossings.toml is in the quiescent table of doc/crossings.md, written by ``make crossings``.
 
 The model
 ---------
@@ -403,26 +450,26 @@ model/budrail_model.py writes the regulator's small-signal and DC behaviour in n
 
    kw(s) = (gw kw0 / (1 + s/ww) + gj + s (Cbypass + Cws)) / (gw / (1 + s/ww) + gj + s (Cbypass + Cwell))
 
-The gate node has Yg(s) = go + s (Co + Cc + Cgs + Cgd), and with Cm = Cc + Cgd
+Part of the compensation enters SRC2, the source of the output cascode, whose conductance gc and capacitance Cc (both capacitors into it included) pass a current on to GATE by H(s) = gc / (gc + s Cc). The gate node has Yg(s) = go + s (Co + Cm + Cgs + Cgd), and with Cx = Cm + Cgd
 
 .. code-block:: text
 
-   A(s)    = (Gm(s) beta(s) + s Cm) / Yg(s)            gate per volt of VOUT
-   B(s)    = (gsupply + s (Csupply + Cgs)) / Yg(s)     gate per volt of VIN, loop open
-   Yo(s)   = Gload + gds + s (Cout + Cdrain + Cm)      VOUT with the gate held
-   T(s)    = (gm - s Cm) A(s) / Yo(s)                  loop gain
-   I(s)    = gm (1 - B) + s Cm B + gds + (gmb + s Cwd)(1 - kw)
-   VOUT/VIN = I(s) / (Yo(s) (1 + T(s)))                 Zout = 1 / (Yo(s) (1 + T(s)))
+   A(s)    = (Gm(s) beta(s) + s Cx + s Ci H(s)) / Yg(s)               gate per volt of VOUT
+   B(s)    = (gsupply + s (Csupply + Cgs) + s Cffw H(s)) / Yg(s)     gate per volt of VIN, loop open
+   Yo(s)   = Gload + gds + s (Cout + Cdrain + Cx) + s Ci (1 - s Ci / (gc + s Cc))
+   T(s)    = (gm - s Cx) A(s) / Yo(s)                                loop gain
+   I(s)    = gm (1 - B) + s Cx B + gds + (gmb + s Cwd)(1 - kw) + s Ci s Cffw / (gc + s Cc)
+   VOUT/VIN = I(s) / (Yo(s) (1 + T(s)))                               Zout = 1 / (Yo(s) (1 + T(s)))
 
-so the supply reaches VOUT through gds and through whatever share of the ripple the gate and the well fail to follow, divided by the loop. The output noise is the noise at FB (the amplifier's input noise en^2 = ew^2 (1 + fc/f), 4kTR of the 10 kOhm VREF source behind the input capacitance, 4kTR of the divider's Thevenin resistance) times (gm - s Cm) Gm(s) / (Yg Yo (1 + T)), plus the well-bias generator's open-circuit noise times gmb / (Yo (1 + T)). The DC output is VOUT = (VREF + Vos) / beta, where Vos is the offset at which the amplifier holds the pass gate that the load needs: its systematic offset and its finite gain against that gate voltage together.
+so the supply reaches VOUT through gds and through whatever share of the ripple the gate and the well fail to follow, divided by the loop. The output noise is the noise at FB (the amplifier's input noise en^2 = ew^2 (1 + fc/f), 4kTR of the 10 kOhm VREF source behind the input capacitance, 4kTR of the divider's Thevenin resistance) times (gm - s Cx) Gm(s) / (Yg Yo (1 + T)), plus the well-bias generator's open-circuit noise times gmb / (Yo (1 + T)). The DC output is VOUT = (VREF + Vos) / beta, where Vos is the offset at which the amplifier holds the pass gate that the load needs: its systematic offset and its finite gain against that gate voltage together.
 
-Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
+Ci is the capacitor from VOUT into SRC2 and Cffw the one from VIN into it. The bench takes Cm from the COMP current with GATE driven, Ci, Cffw, gc and Cc from the GATE and COMP currents with COMP and VIN driven (one pole fitted, then two linear fits), and the amplifier's capacitances at GATE at 1 MHz, because above the loop the rejection rests on how closely GATE follows VIN and those capacitances rise by a few percent over the band. Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
 
 The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
 
 .. model tables: written by tools/model_tables.py, do not edit by hand
 
-The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.toml`` on 2026-12-25 06:44 UTC (control core extracted):
+The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.toml`` on 2026-12-25 10:24 UTC (control core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -432,29 +479,33 @@ The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.t
      - slow
      - fast
    * - amplifier gm (uS), p1, p2 (MHz)
-     - 947, 158, 1120
-     - 1074, 162, 1064
-     - 831, 135, 2966
-   * - go (uS), Co, Cc (pF)
-     - 2.9, 0.15, 5.51
-     - 2.06, 0.16, 6.05
-     - 17.4, 0.21, 4.96
+     - 724, 61, none
+     - 820, 60, none
+     - 641, 71, none
+   * - go (uS), Co, Cm (pF)
+     - 2.55, 0.41, 2.70
+     - 2.12, 0.45, 2.98
+     - 14.1, 0.44, 2.43
+   * - Ci, Cffw (pF), gcascode (uS), Ccascode (pF)
+     - 3.27, 2.87, 1170, 6.34
+     - 3.58, 3.16, 1202, 7.20
+     - 2.95, 2.54, 1134, 5.59
    * - gsupply (uS), Csupply, Cin (pF)
-     - 1.26, 0.03, 0.11
-     - 0.166, 0.03, 0.11
-     - 15.5, 0.04, 0.11
+     - 1, 0.06, 0.10
+     - 0.125, 0.05, 0.10
+     - 12.5, 0.12, 0.09
    * - input noise floor (nV/rtHz), flicker corner (kHz), offset (mV)
-     - 8.9, 484, 0.58
-     - 7.3, 546, 0.02
-     - 11.0, 430, 2.39
+     - 14.7, 219, 0.70
+     - 12.4, 226, 0.00
+     - 17.1, 225, 2.54
    * - pass gm, gmb, gds (mS)
      - 76.1, 21.1, 5.36
      - 76.2, 20.2, 8.79
      - 75.1, 19.6, 4.38
    * - Cgs, Cgd, Cdrain, Cwd (pF)
-     - 2.49, 0.22, 2.31, 7.1
-     - 2.69, 0.23, 2.56, 6.99
-     - 2.28, 0.22, 1.74, 11.8
+     - 0.48, 0.22, 2.31, 7.1
+     - 0.49, 0.23, 2.56, 6.99
+     - 0.48, 0.22, 1.74, 11.8
    * - gj (uS), Cws, Cwell (pF)
      - 6.6, 0.48, 0.79
      - 6.22, 0.51, 0.84
@@ -483,84 +534,99 @@ The agreement at every load and corner of the same run:
      - Noise 10 kHz (nV/rtHz)
      - VOUT (V)
    * - tt, 0.1 mA
-     - 55.4 / 56.2
-     - 2.06 / 2.02
-     - 102.6 / 100.2
-     - 0.8018 / 0.8018
+     - 52.9 / 53.8
+     - 15.00 / 12.56
+     - 148.9 / 136.1
+     - 0.8025 / 0.8025
    * - tt, 1 mA
-     - 56.7 / 57.8
-     - 13.83 / 13.72
-     - 87.5 / 87.6
-     - 0.8010 / 0.8010
+     - 54.0 / 54.8
+     - 28.68 / 24.25
+     - 113.7 / 111.7
+     - 0.8015 / 0.8015
    * - tt, 10 mA
-     - 51.6 / 52.2
-     - 24.82 / 24.86
-     - 88.3 / 88.5
-     - 0.8008 / 0.8008
+     - 49.9 / 50.4
+     - 41.57 / 40.42
+     - 98.2 / 99.5
+     - 0.8009 / 0.8009
    * - fast, 0.1 mA
-     - 51.0 / 65.9
-     - 6.75 / 6.89
-     - 112.5 / 110.8
-     - 0.8111 / 0.8110
+     - 46.3 / 58.6
+     - 20.71 / 18.03
+     - 148.9 / 142.4
+     - 0.8132 / 0.8131
    * - fast, 1 mA
-     - 50.4 / 52.9
-     - 14.20 / 14.06
-     - 102.9 / 103.0
-     - 0.8050 / 0.8050
+     - 48.6 / 50.4
+     - 29.23 / 25.26
+     - 129.5 / 128.2
+     - 0.8057 / 0.8057
    * - fast, 10 mA
-     - 46.5 / 48.1
-     - 24.60 / 24.47
-     - 102.2 / 102.9
-     - 0.8032 / 0.8032
-   * - sf_hot_high, 0.1 mA
-     - 51.5 / 57.8
-     - 3.04 / 3.14
-     - 118.0 / 115.2
-     - 0.8066 / 0.8066
-   * - sf_hot_high, 1 mA
-     - 53.3 / 54.7
-     - 12.63 / 12.53
-     - 103.9 / 103.8
-     - 0.8024 / 0.8023
-   * - sf_hot_high, 10 mA
-     - 49.6 / 50.6
-     - 23.42 / 23.42
-     - 104.0 / 104.2
-     - 0.8016 / 0.8016
-   * - slow, 0.1 mA
-     - 58.1 / 58.3
-     - 1.71 / 1.67
-     - 87.1 / 84.9
+     - 45.6 / 47.2
+     - 40.39 / 39.38
+     - 114.5 / 116.3
+     - 0.8034 / 0.8034
+   * - sf_cold_low_bcs, 0.1 mA
+     - 54.6 / 55.1
+     - 17.49 / 14.73
+     - 127.8 / 118.2
+     - 0.8015 / 0.8015
+   * - sf_cold_low_bcs, 1 mA
+     - 54.7 / 55.4
+     - 30.83 / 26.49
+     - 94.9 / 93.6
+     - 0.8009 / 0.8009
+   * - sf_cold_low_bcs, 10 mA
+     - 49.4 / 49.7
+     - 41.73 / 41.86
+     - 84.2 / 85.4
      - 0.8005 / 0.8005
+   * - sf_hot_high, 0.1 mA
+     - 47.6 / 52.0
+     - 16.40 / 13.81
+     - 163.9 / 151.3
+     - 0.8075 / 0.8075
+   * - sf_hot_high, 1 mA
+     - 51.1 / 52.1
+     - 27.48 / 23.06
+     - 133.8 / 131.3
+     - 0.8029 / 0.8029
+   * - sf_hot_high, 10 mA
+     - 48.3 / 49.3
+     - 40.27 / 38.24
+     - 115.9 / 117.5
+     - 0.8019 / 0.8019
+   * - slow, 0.1 mA
+     - 54.7 / 55.0
+     - 13.11 / 11.16
+     - 134.3 / 121.4
+     - 0.8010 / 0.8010
    * - slow, 1 mA
-     - 58.3 / 59.1
-     - 14.04 / 13.95
-     - 73.1 / 73.3
-     - 0.8004 / 0.8004
+     - 54.6 / 55.0
+     - 27.88 / 23.87
+     - 95.3 / 93.7
+     - 0.8006 / 0.8006
    * - slow, 10 mA
-     - 51.5 / 51.2
-     - 24.66 / 24.75
-     - 77.4 / 77.6
+     - 48.7 / 48.4
+     - 39.97 / 40.17
+     - 84.8 / 86.0
      - 0.8000 / 0.8000
    * - ss_hot_low, 0.1 mA
-     - 53.8 / 54.5
-     - -0.23 / -0.05
-     - 123.1 / 119.1
-     - 0.8026 / 0.8026
+     - 50.8 / 51.5
+     - 11.35 / 10.11
+     - 176.8 / 159.1
+     - 0.8031 / 0.8031
    * - ss_hot_low, 1 mA
-     - 54.5 / 55.2
-     - 11.12 / 11.04
-     - 103.0 / 103.0
-     - 0.8010 / 0.8010
+     - 51.1 / 51.6
+     - 23.86 / 20.42
+     - 132.3 / 129.1
+     - 0.8013 / 0.8013
    * - ss_hot_low, 10 mA
-     - 45.8 / 45.2
-     - 21.39 / 21.39
-     - 105.4 / 105.7
-     - 0.8000 / 0.8000
+     - 44.3 / 43.7
+     - 34.19 / 33.81
+     - 116.6 / 118.2
+     - 0.7999 / 0.7999
 
 .. end of model tables
 
-At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 15 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
+At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 12.4 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. Above the loop the model follows the transistors at 1 MHz and 10 mA to within 1.2 dB at the three corners and 2.3 dB at every crossing (make crossings), while the feed-forward cancels most of the gate's shortfall, and it is optimistic by 2 to 4.5 dB at 1 MHz at 0.1 and 1 mA, where the residual of that cancellation is larger. With a deeper cancellation (a 3.5 pF feed-forward, tried and taken back) it was optimistic by up to 6.5 dB at 10 mA as well (design notes). The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
 
 A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise while the model, built from the blocks, does not, so the model_noise row catches it. A planted slip inside the divider (FB taken one segment too high, 7/8 of VOUT) reaches the model through the divider's block run, and the model's own VOUT (row model_vout) leaves 0.8 V +-25 mV at every corner.
 
@@ -571,7 +637,7 @@ layout/core.py draws the three cells of the control core with the kit's PCells, 
 
 .. figure:: plots/core_error_amp.png
 
-   Error amplifier, 74.7 um by 196.0 um, with the 5.5 pF Miller capacitor at the bottom.
+   Error amplifier, 62.0 um by 275.3 um, with the compensation capacitors stacked at the bottom: 3.5 pF from VOUT into SRC2, the 2.5 pF Miller capacitor and the 3 pF feed-forward from VIN into SRC2.
 
 .. figure:: plots/core_well_bias.png
 
@@ -597,12 +663,12 @@ The starting point is the bulk-modulated LDO of 'High PSRR LDO Regulator by Vary
      - the front end's rail and load
    * - 200 pF of on-chip cap_cmim on VOUT instead of 100 fF
      - the front end's rail needs charge for its own load steps, and no pin is free for an external capacitor
-   * - Miller capacitor from VOUT to GATE, adaptive bias from a sense copy, and a divider capacitor
+   * - compensation split between a Miller capacitor and the output cascode's source, adaptive bias from a sense copy, and a divider capacitor
      - stability from 0.1 to 10 mA with 200 pF on the output, where the 90-nm design needs none with 100 fF
-   * - gate-to-VIN and WELL-to-VIN capacitors
+   * - supply feed-forward into the output cascode's source, and a WELL-to-VIN capacitor
      - the gate and the well follow supply ripple at high frequency
 
-The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V). Budrail has 200 pF, which puts its loop crossover near 17 MHz at 10 mA, and it reaches 24.6 to 24.9 dB at 1 MHz at the three corners and at least 21.46 dB at every crossing (21.32 dB over 30 mismatch samples at ss_hot_low).
+The 90-nm design reports 43.6 dB of rejection at 1 MHz with 100 fF on the output (section V). Budrail has 200 pF, which puts its loop crossover near 13.5 MHz at 10 mA, and it reaches 39.4 to 40.4 dB at 1 MHz at the three corners and at least 33.81 dB at every crossing (33.47 dB over 30 mismatch samples at ss_hot_low, make crossings and full run).
 
 Estimates and limits of the models
 ----------------------------------

@@ -244,6 +244,10 @@ With the whole 5.5 pF Miller capacitor from VOUT to GATE, the gate followed VIN 
 6. Fold sources 4 uA, 2.5 pF Miller, 3.5 pF into SRC2 and 3 pF from VIN into SRC2, XMN5/XMN6 192 um, tail 10 um, adaptive fold sources 40 um, XMNC 0.85 um: 49.1 degrees at the gate at 0.1 mA (sf, -20 C, 1.08 V, passives bcs) and at least 52 degrees elsewhere, psrr_1meg at least 31.9 dB at 10 mA at the CI corners, no supply gain at any load (at least 2.4 dB at 10 mA), line step at most 8.6 mV at 0.1 mA (design/crossings.toml, six corners). This was reviewed (doc/design_review.rst, cases 51 to 61).
 7. The 2 pF gate-to-VIN capacitor of the pass array removed. With the feed-forward it only slowed the local loop: 53.3 instead of 49.0 degrees at the gate at 0.1 mA (sf, -20 C, 1.08 V, passives bcs), 35.8 instead of 31.9 dB at 1 MHz at ss, 85 C, 1.08 V, and a line step of 7.9 instead of 8.6 mV there (schematic). The least rejection up to 100 MHz at 10 mA fell from 2.7 to 2.1 dB.
 
+8. On the extracted core the gate followed VIN by only 0.79 at 1 MHz and 10 mA with the loop open, against 0.92 on the schematic (not separated further; the drawn amplifier adds wiring capacitance at GATE and SRC2). A 3.5 pF feed-forward instead of 3 pF gave a line step of 7.9 instead of 9.0 mV at ss_hot_low and 7.9 instead of 8.3 mV at slow (0.1 mA), 36.7 instead of 33.8 dB at 1 MHz at ss_hot_low, and margins within 0.5 degrees; 4 pF overshot (9.7 and 10.0 mV). With 3.5 pF, though, the model's rejection at 1 MHz and 10 mA missed the transistors' by 4.96 dB at tt and 6.51 dB at sf_hot_high (model_psrr_1meg, 3 dB, full run). The deeper the cancellation, the more the residual rests on terms that the model does not carry. Holding VOUT and cutting the sense fingers' AC path in the transistor circuit moved the open-loop gate tracking at 1 MHz from 0.912 to 1.008 but the closed-loop rejection only from 44.72 to 44.80 dB (3.5 pF, tt, 10 mA, psrr deck run by hand), so the sense path is not the missing term. A sense path added to the model (its GATE current per ampere of sense current from a block run) moved the model's figure the wrong way and was taken out. The feed-forward stays at 3 pF, where every row holds, the line step with 1 mV to spare at ss_hot_low.
+
+With attempt 7 and the 3 pF feed-forward, on the extracted core at the 18 corners of ``make crossings``: psrr_1meg at least 33.81 dB at 10 mA (ss_hot_low), the least rejection from 10 Hz to 100 MHz at least 1.52 dB at 0.1, 1 and 10 mA (sf_cold_low_bcs, 10 mA), the line step at most 9.00 mV (ss_hot_low, 0.1 mA), psrr_1k at least 42.2 dB (ff_hot_low), and the margin at the gate at least 52.7 degrees at 0.1 mA, 48.95 degrees over 30 samples at sf_cold_low_bcs. The stretch rows on the least rejection (6 dB) and on the rejection at 1 MHz at 0.1 and 1 mA (20 dB, 10.11 dB at ss_hot_low and 0.1 mA) are missed.
+
 The psrr bench now runs to 100 MHz and repeats the sweep with VOUT held by 1 F, which opens the loop at the operating point. It prints the gate and well tracking of VIN with the loop open at 1 MHz and the terms gds, gm |1 - kg| and gmb |1 - kw| that VIN drives into the held VOUT.
 
 Headroom of the output cascode at full load

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 to 34). A review of the drawn core and the model gave cases 35 to 42 (its cases 13 and 16 to 21 and a note on the fold sources), and the leakage-following minimum load that replaced the bleeder was reviewed on its own (43 to 47). The model's findings of the same review (its cases 14, 15 and 15a) are cases 48 to 50. The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand calculation and reported faults with their failing cases. A second reading of the plan added two cases (11 and 12), and the departures of the first cut from the plan were reviewed in the same way (13 to 22). A review of the first cut as built, with mismatch runs at slow and at ss, 85 C, 1.08 V, and the work on the corners that followed it gave cases 23 to 29, and the divider capacitor added then was reviewed on its own (30 to 34). A review of the drawn core and the model gave cases 35 to 42 (its cases 13 and 16 to 21 and a note on the fold sources), and the leakage-following minimum load that replaced the bleeder was reviewed on its own (43 to 47). The model's findings of the same review (its cases 14, 15 and 15a) are cases 48 to 50. The split compensation with its supply feed-forward was reviewed before it was built into the drawn core, by a reviewer given the specification and the changed schematic, with simulations at the 18 corners of design/crossings.toml (51 to 61). The table keeps each finding, its severity, the fix in the build (or the reason there is none yet), and the run or test that covers it. Runs are rows of ``signoff run signoff/budrail.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 1
      - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
      - blocking
-     - The sense current feeds the tail and both fold sources, and PCAS follows it. The loop is compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole is in the loop. At 10 mA each cascode carries 31 uA (slow) to 40 uA (tt) against 42 uA in each input device, below the 1.5 times half the tail that the fix asks for.
+     - The sense current feeds the tail and both fold sources, and PCAS follows it. The loop was then compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole was in the loop. Part of the compensation now goes into the source of the output NMOS cascode, whose current is raised for it (case 51). At 10 mA each cascode carries 31 uA (slow) to 40 uA (tt) against 42 uA in each input device, below the 1.5 times half the tail that the fix asks for.
      - stability at 0.01 at every corner (67 to 68 degrees), with inner_pm_deg and gate_pm_deg
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The adaptive bias makes the return ratio at FB negative at low frequency at some loads (a right-half-plane pole of the loop opened at FB), and a Bode margin taken from the lowest-frequency phase printed 320 degrees for an unstable circuit (capacitor to FOLD1).
      - serious (the check could pass an unstable loop)
      - The bench also breaks the loop at GATE, where no loop is left closed. An unstable loop there makes pm_deg negative. The margin at GATE has its own project row.
-     - stability; planted fault tests/faults/compensation_to_fold1.patch (caught at every corner and load); tests/test_measure.py
+     - stability; planted fault tests/faults/compensation_to_vin.patch; tests/test_measure.py
    * - 16
      - Well-bias generator with a PMOS level diode and a PMOS driver at equal density instead of the follower pair. Checked: replica-sink headroom 28.6 mV at slow, about 10 mV less with rppd at bcs, WELL settled within about 10 us of the ramp at slow, well current 0.24 to 0.61 uA.
      - none found
@@ -261,3 +261,58 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The model gives VOUT = (VREF + Vos) / beta at every load, Vos being the offset at which the amplifier holds the pass gate that the load needs. It agrees with the transistors' operating point within 0.08 mV at 0.1, 1 and 10 mA at five corners, and ``make model`` records it against load and temperature. The load regulation of the datasheet is the transistors' (regulation bench).
      - model_vout_agreement at 0.1, 1 and 10 mA and five corners; doc/model_records.md
+   * - 51
+     - Split compensation, rejection at 1 kHz. With the wider PCAS pull-down (XMPCA 1.5 um) PCAS falls to 0.14 V at ff_hot_low and 10 mA, XMC2 has 0.129 V against 0.248 V of VDsat, and psrr_1k is 32.9 dB at ff_hot_low and 37.9 dB at sf_hot_low against 40 dB (43.6 and 46.4 dB before the change). Load regulation there 10.5 mV.
+     - blocking
+     - XMPCA is back at 1 um, which gave 42.4 and 44.6 dB in the reviewer's runs. The amplifier's own gain row found the same loss at fast and 10 mA (35 dB against 40 dB). ff_hot_low and sf_hot_low are not added to CI; every row runs there in ``make crossings`` (doc/crossings.md).
+     - psrr_1k and amplifier_gain at the CI corners; make crossings
+   * - 52
+     - Split compensation, light-load margin at the gate. Worst nominal 49.1 degrees (sf_cold_low_bcs, 0.1 mA), lowest of 30 samples 46.4 degrees, mean less three sigma about 44.8 degrees. The loop cut at FB keeps at least 58.5 degrees.
+     - serious
+     - The 2 pF gate-to-VIN capacitor is removed, because with the feed-forward it only slowed the local loop (design notes). sf_cold_low_bcs is now a CI corner, and two project rows hold both margins at 0.1 mA over 30 samples at slow and sf_cold_low_bcs. Figures in the datasheet (full run).
+     - gate_phase_margin_samples and phase_margin_samples; stability at six corners
+   * - 53
+     - Loads below 0.1 mA. With no load the gate margin is 35.6 degrees at sf_cold_low_bcs and 38.7 degrees at tt, and 41.1 and 44.6 degrees at 30 uA (33.0 and 35.2 degrees before the change). The built-in minimum load is only 0.17 uA at slow, so an idle front end sits there.
+     - serious
+     - None yet. The specification's range starts at 0.1 mA and no row holds less; the datasheet gives 0.1 mA as the least load for the stated margin.
+     - none yet
+   * - 54
+     - VOUT at fast and 0.1 mA. 0.8145 V nominal (0.8117 V before), mean plus three sigma 0.8221 V over 30 samples against 0.825 V, 0.8217 V at ff_hot_low. XMC2 runs 159 mV short of saturation and the input pair unbalanced; the 4 uA fold sources add to it.
+     - minor
+     - None. The row is met (full run). Fold sources of 12 uA had put VOUT at 0.825 V nominal, and with 3 uA the light-load line step reached 10.0 mV at ss_hot_low on the schematic (design notes).
+     - vout_3sigma_light at the three locked corners
+   * - 55
+     - Supply gain and the feed-forward across process, with MIM capacitors 10% off against MOS capacitance at ff and ss. The least rejection from 10 Hz to 100 MHz is at least 2.3 dB at every crossing and mixed corner (-1.5 dB before the change). At 1 MHz and 10 mA at least 32.9 dB; at 0.1 mA 10.2 to 19.6 dB (0.3 to 6.6 dB before). Lowest psrr_1k of 30 samples at ss_hot_low 42.0 dB.
+     - none
+     - The change stands. Rows hold the rejection up to 100 MHz at 0.1, 1 and 10 mA (at least 0 dB, 6 dB as stretch) and at 1 MHz at 0.1 and 1 mA (20 dB, stretch).
+     - psrr_no_gain, psrr_no_gain_stretch, psrr_1meg_light, psrr_1meg_margin at six corners; make crossings
+   * - 56
+     - Line step. With 1 us edges at most 8.62 mV over the crossings and 9.09 mV over 30 samples at ss_hot_low (44.2 mV before). With 100 ns edges 65 mV at 0.1 mA and 12.4 mV at 10 mA (142 mV before), because the feed-forward pushes about 7 uA into a cascode that carries about 3 uA, and SRC2 swings from 0.16 to 0.32 V.
+     - minor
+     - The specification's edges are 1 us, and the row holds 10 mV at 0.1 and 10 mA. Faster edges are not held.
+     - line_step at six corners
+   * - 57
+     - Load step from 0.1 instead of 0.5 mA to 10 mA (outside the specification's step): 104 mV undershoot and 81 mV overshoot at ss_hot_low, against 116 mV before the change.
+     - minor
+     - None. The specification's step is held (undershoot and overshoot rows).
+     - load_step; undershoot_samples and overshoot_samples
+   * - 58
+     - Start-up at 18 corners, 10 us and 1 ms ramps, 800 and 80 ohm: VOUT 0.800 to 0.807 V, peak at most 19 mV.
+     - none
+     - The change stands.
+     - startup rows at six corners; make crossings
+   * - 59
+     - Noise. At most 45.0 uVrms (ss_hot_high, 0.1 mA) against 33.8 uVrms before the change, 37.9 against 28.1 uVrms at tt. The fold sources and the mirror carry more current against the same input pair.
+     - minor
+     - None; the row is met with less room (datasheet). Fold sources of 12 uA had given 59.6 uVrms at tt (design notes).
+     - noise at six corners; model_noise
+   * - 60
+     - Headroom at 10 mA. XMPCA out of saturation at slow and ss_hot_low, XMN3 and XMN4 7 mV above VDsat at slow, XMN5 and XMN6 27 to 31 mV at ss_hot_low.
+     - serious
+     - None beyond XMPCA at 1 um. The margins come from the gate voltage that the pass device needs at ss, 85 C, 1.08 V (0.425 V) and are held by the rows that lose them first: psrr_1k over 30 samples at slow and ss_hot_low, and the amplifier's gain at fast.
+     - psrr_1k_samples; amplifier_gain
+   * - 61
+     - The configuration that the reviewer was given simulated the amplifier from its schematic, because its layout entry had been left out of that copy, and the drawn amplifier there was the old one.
+     - none in the build
+     - The drawn amplifier (layout/core.py) carries the three capacitors stacked under the rows, each to its own trunks, and signoff/budrail.toml simulates it from its extraction. DRC, LVS and the own rule script are clean.
+     - signoff/budrail_error_amp.toml; make rules; every row of the full run

@@ -37,6 +37,11 @@ def test_known_runs_fill_both_tables(tmp_path):
     assert "     - 0.8111 / 0.8110" in agreement
 
 
+def test_a_pole_beyond_the_fit_reads_none():
+    assert model_tables.cell({"amp_pole2_mhz": 1.3e19}, "amp_pole2_mhz", "pole") == "none"
+    assert model_tables.cell({"amp_pole2_mhz": 1120.4}, "amp_pole2_mhz", "pole") == "1120"
+
+
 def test_a_missing_corner_or_figure_fails(tmp_path):
     write_run(tmp_path, "tt_iload_0.01", figures())
     with pytest.raises(TableError):

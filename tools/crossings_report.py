@@ -19,7 +19,7 @@ QUIESCENT_ROW = "quiescent_corners"
 INTRODUCTION = """\
 # Corner crossings
 
-The locked corners hold process, supply and temperature together (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), and signoff/budrail.toml adds two crossings that CI holds as well (ss_hot_low and sf_hot_high). The crossings below pair the ranges in the other ways that the specification allows, so a block that only stops working there is seen before the corners are closed. Every bench and every row of signoff/budrail.toml runs at each corner of the table, through `{configuration}`, which only adds `[[corner]]` entries. Mismatch rows run at the corners that they name.
+The locked corners hold process, supply and temperature together (tt; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), and signoff/budrail.toml adds three crossings that CI holds as well (ss_hot_low, sf_hot_high and sf_cold_low_bcs). The crossings below pair the ranges in the other ways that the specification allows, so a block that only stops working there is seen before the corners are closed. Every bench and every row of signoff/budrail.toml runs at each corner of the table, through `{configuration}`, which only adds `[[corner]]` entries. Mismatch rows run at the corners that they name.
 
 The control core (reference, error amplifier, well-bias generator) is simulated from its extracted layout, and the pass array, the divider and the output capacitor from their schematics, so every transistor figure below is from the extracted core. Stretch rows are printed and gate nothing.
 """

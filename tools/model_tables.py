@@ -15,7 +15,7 @@ CORNERS = ("tt", "slow", "fast")
 
 # label, then (figure, format) for each value in the cell
 PARAMETERS = [
-    ("amplifier gm (uS), p1, p2 (MHz)", [("amp_gm_us", ".0f"), ("amp_pole1_mhz", ".0f"), ("amp_pole2_mhz", ".0f")]),
+    ("amplifier gm (uS), p1, p2 (MHz)", [("amp_gm_us", ".0f"), ("amp_pole1_mhz", ".0f"), ("amp_pole2_mhz", "pole")]),
     ("go (uS), Co, Cm (pF)", [("amp_g_out_us", ".3g"), ("amp_c_out_pf", ".2f"), ("amp_c_miller_pf", ".2f")]),
     ("Ci, Cffw (pF), gcascode (uS), Ccascode (pF)", [("amp_c_indirect_pf", ".2f"), ("amp_c_feedforward_pf", ".2f"),
                                                       ("amp_g_cascode_us", ".0f"), ("amp_c_cascode_pf", ".2f")]),
@@ -74,11 +74,19 @@ def read_runs(folder):
     return runs
 
 
+# a fitted pole this far above the fit's 100 MHz band leaves the response as it is
+FAR_POLE_MHZ = 1e5
+
+
 def cell(figures, name, form):
     if name not in figures:
         raise TableError(f"no figure {name}")
     value = figures[name]
-    return f"{value / 1e3:.3g}" if form == "kilo" else f"{value:{form}}"
+    if form == "kilo":
+        return f"{value / 1e3:.3g}"
+    if form == "pole":
+        return "none" if value > FAR_POLE_MHZ else f"{value:.0f}"
+    return f"{value:{form}}"
 
 
 def parameter_table(runs):
