@@ -116,7 +116,7 @@ def through_cascode(regulator, s):
 
 
 def gate_per_vout(regulator, s):
-    """GATE moved by VOUT through the amplifier and the Miller path."""
+    """GATE moved by VOUT through the amplifier, the Miller path and the capacitor into the cascode."""
     amp = regulator.amp
     return (amp_transconductance(amp, s) * divider_ratio(regulator, s) + miller(regulator, s)
             + s * amp.c_indirect * through_cascode(regulator, s)) / gate_admittance(regulator, s)

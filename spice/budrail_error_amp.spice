@@ -30,14 +30,14 @@ XM2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=4
 * fold sources, 4 uA each at light load
 * They stay just above the tail current, so a saturated amplifier sinks little from GATE
 * and the gate can rise close to VIN when the pass device leaks (fast corner, 0.1 mA).
-* They run in weak inversion and stay saturated with FOLD2 0.17 V below VIN there.
+* They run in weak inversion. There FOLD2 sits 0.14 V below VIN, 7 mV short of saturation.
 * The 3 uA above the input device is the cascode current that SRC2 is fed from at light
 * load (see the compensation below): 4 uA rather than 3 for the light-load line step,
 * not more, because the fold and mirror noise and the offset at fast grow with it.
 XMF1 FOLD1 IBIAS VIN VIN sg13_lv_pmos w=32u l=2u ng=4
 XMF2 FOLD2 IBIAS VIN VIN sg13_lv_pmos w=32u l=2u ng=4
 
-* PMOS cascodes, 2 uA at light load to 37 to 53 uA at 10 mA
+* PMOS cascodes, 3 uA at light load to 48 to 56 uA at 10 mA
 XMC1 MIRROR PCAS FOLD1 VIN sg13_lv_pmos w=20u l=0.5u ng=2
 XMC2 GATE PCAS FOLD2 VIN sg13_lv_pmos w=20u l=0.5u ng=2
 

@@ -25,7 +25,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 | budrail | spice/budrail.spice | top level: the five blocks and 200 pF of cap_cmim on VOUT |
 | budrail_reference | spice/budrail_reference.spice | beta-multiplier current reference on rppd with start-up, sinks 2 uA (IEA) and 1 uA (IWELL) |
 | budrail_error_amp | spice/budrail_error_amp.spice | NMOS-input folded cascode, tail, fold sources and both cascode biases adapted from SENSE; 2.5 pF Miller capacitor from VOUT to GATE, 3.5 pF from VOUT into the output cascode's source and 3 pF of supply feed-forward into that node |
-| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5), a gate-to-VIN capacitor, and the minimum load: a leakage replica of 25 units whose off current a 1:35 NMOS mirror takes out of VOUT |
+| budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5) and the minimum load: a leakage replica of 25 units whose off current a 1:35 NMOS mirror takes out of VOUT |
 | budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 25 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
 | budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, and a 0.75 pF capacitor across the top segments |
 
