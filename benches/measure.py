@@ -93,6 +93,19 @@ def plateaus(time, signal, minimum=5e-6, tolerance=1e-3):
     return found
 
 
+def around_steps(time, vout, up, down, settle=2e-6, half_edge=0.6e-6):
+    """VOUT before each of two edges, averaged over settle seconds, and the spans that each edge moves.
+
+    Returns the level before the rising edge and before the falling one, a mask from the rising edge
+    up to the falling one, and a mask from the falling edge to the end.
+    """
+    before_up = window_mean(time, vout, up - half_edge - settle, up - half_edge)
+    before_down = window_mean(time, vout, down - half_edge - settle, down - half_edge)
+    during_high = (time >= up - half_edge) & (time < down - half_edge)
+    after_down = time >= down - half_edge
+    return before_up, before_down, during_high, after_down
+
+
 def load_step(time, vout, iload, settle=2e-6):
     """Undershoot after the rising load edge and overshoot after the falling one, in volts.
 
@@ -101,12 +114,7 @@ def load_step(time, vout, iload, settle=2e-6):
     rising, falling = edges(time, iload)
     if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
         raise MeasureError("load step needs one rising edge followed by one falling edge")
-    up, down = rising[0], falling[0]
-    half_edge = 0.6e-6
-    before_up = window_mean(time, vout, up - half_edge - settle, up - half_edge)
-    before_down = window_mean(time, vout, down - half_edge - settle, down - half_edge)
-    during_high = (time >= up - half_edge) & (time < down - half_edge)
-    after_down = time >= down - half_edge
+    before_up, before_down, during_high, after_down = around_steps(time, vout, rising[0], falling[0], settle)
     undershoot = before_up - float(np.min(vout[during_high]))
     overshoot = float(np.max(vout[after_down])) - before_down
     return undershoot, overshoot
@@ -115,7 +123,7 @@ def load_step(time, vout, iload, settle=2e-6):
 LINE_LEVEL = 1.2  # V, between the line step's 1.08 and 1.32 V
 
 
-def line_step(time, vout, vin, settle=2e-6, half_edge=0.6e-6):
+def line_step(time, vout, vin, settle=2e-6):
     """Largest VOUT excursion after the rising and after the falling VIN edge, in volts.
 
     Each is taken against VOUT just before its edge, averaged over settle seconds,
@@ -124,11 +132,7 @@ def line_step(time, vout, vin, settle=2e-6, half_edge=0.6e-6):
     rising, falling = crossings(time, vin, LINE_LEVEL)
     if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
         raise MeasureError(f"line step needs VIN to cross {LINE_LEVEL:g} V once up and then once down")
-    up, down = rising[0], falling[0]
-    before_up = window_mean(time, vout, up - half_edge - settle, up - half_edge)
-    before_down = window_mean(time, vout, down - half_edge - settle, down - half_edge)
-    during_high = (time >= up - half_edge) & (time < down - half_edge)
-    after_down = time >= down - half_edge
+    before_up, before_down, during_high, after_down = around_steps(time, vout, rising[0], falling[0], settle)
     rise = float(np.max(np.abs(vout[during_high] - before_up)))
     fall = float(np.max(np.abs(vout[after_down] - before_down)))
     return rise, fall, before_down - before_up

@@ -406,7 +406,7 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 
 .. figure:: plots/psrr_model.png
 
-   Supply rejection from 10 Hz to 100 MHz at 0.1, 1 and 10 mA at tt, slow and fast, transistors (solid) against the model (dotted), from ``make model`` (doc/model_records.md). At 1 MHz the transistors give 11.2 to 18.0 dB at 0.1 mA, 23.9 to 25.3 dB at 1 mA and 39.4 to 40.4 dB at 10 mA. The least rejection is 1.6 to 7.8 dB, near 3 to 6 MHz at 0.1 mA and near 50 to 60 MHz at 10 mA, where the loop has run out and the 200 pF has not yet taken over. The model is within 1.2 dB at 1 MHz and 10 mA, 2 to 4.5 dB optimistic at 1 MHz at 0.1 and 1 mA, and 1.5 to 3.4 dB pessimistic about the least rejection.
+   Supply rejection from 10 Hz to 100 MHz at 0.1, 1 and 10 mA at tt, slow and fast, transistors (solid) against the model (dotted), from ``make model`` (doc/model_records.md). At 1 MHz the transistors give 11.2 to 18.0 dB at 0.1 mA, 23.9 to 25.3 dB at 1 mA and 39.4 to 40.4 dB at 10 mA. The least rejection is 1.6 to 7.8 dB, near 3 to 6 MHz at 0.1 mA and near 50 to 60 MHz at 10 mA, where the loop has run out and the 200 pF has not yet taken over. The model is within 1.2 dB at 1 MHz and 10 mA, 2 to 4.5 dB optimistic at 1 MHz at 0.1 and 1 mA, 1.5 to 3.4 dB pessimistic about the least rejection, and up to 6.8 dB optimistic near 3 MHz at 10 mA, where its constant capacitances at GATE no longer hold.
 
 .. figure:: plots/psrr.png
 

@@ -187,16 +187,16 @@ def pass_array(sim, op, vout):
         c_well=capacitance(freq, well_well))
 
 
-def fit_poles(freq, response):
-    """Two real poles (rad/s) of a response normalised to 1 at DC, by least squares on the complex values."""
+def fit_poles(freq, response, start_hz=(1e7, 1e8)):
+    """Real poles (rad/s, one per starting guess) of a response normalised to 1 at DC, by least squares
+    on the complex values."""
     s = 2j * np.pi * freq
 
     def residual(logs):
-        first, second = np.exp(logs)
-        error = response - 1 / ((1 + s / first) * (1 + s / second))
+        error = response - 1 / np.prod([1 + s / pole for pole in np.exp(logs)], axis=0)
         return np.concatenate([error.real, error.imag])
 
-    fit = optimize.least_squares(residual, np.log([2 * np.pi * 1e7, 2 * np.pi * 1e8]))
+    fit = optimize.least_squares(residual, np.log(2 * np.pi * np.asarray(start_hz, float)))
     if not fit.success:
         raise BenchError(f"pole fit failed: {fit.message}")
     return tuple(sorted(float(pole) for pole in np.exp(fit.x)))
@@ -215,20 +215,6 @@ def fit_noise(freq, density):
         raise BenchError(f"noise fit failed: {fit.message}")
     floor, corner = np.exp(fit.x)
     return float(np.sqrt(floor)), float(corner)
-
-
-def fit_pole(freq, response):
-    """One real pole (rad/s) of a response normalised to 1 at DC, by least squares on the complex values."""
-    s = 2j * np.pi * freq
-
-    def residual(logs):
-        error = response - 1 / (1 + s / np.exp(logs[0]))
-        return np.concatenate([error.real, error.imag])
-
-    fit = optimize.least_squares(residual, np.log([2 * np.pi * 1e7]))
-    if not fit.success:
-        raise BenchError(f"pole fit failed: {fit.message}")
-    return float(np.exp(fit.x[0]))
 
 
 def linear_fit(columns, target):
@@ -253,7 +239,7 @@ def cascode(freq, gate_comp, gate_vin, comp_gate, comp_vin, g_supply):
     if not c_indirect > 0:
         raise BenchError(f"error_amp: no capacitance from COMP into the cascode ({c_indirect:.3g} F)")
     band = freq <= FIT_STOP
-    pole = fit_pole(freq[band], (-gate_comp[band] - s[band] * c_miller) / (s[band] * c_indirect))
+    (pole,) = fit_poles(freq[band], (-gate_comp[band] - s[band] * c_miller) / (s[band] * c_indirect), (1e7,))
     shape = 1 / (1 + s / pole)
     c_supply, c_feedforward = linear_fit([s[band], s[band] * shape[band]], -gate_vin[band] - g_supply)
     through = s * c_indirect * s * c_feedforward / (s + pole)

@@ -39,8 +39,8 @@ def save(fig, path):
     print(f"plots: wrote {path}")
 
 
-def panels():
-    fig, axes = plt.subplots(1, 2, figsize=(6.0, 3.4), dpi=100)
+def panels(count=2, width=6.0, **options):
+    fig, axes = plt.subplots(1, count, figsize=(width, 3.4), dpi=100, **options)
     for axis in axes:
         axis.grid(True, which="both", alpha=0.3)
     return fig, axes
@@ -259,7 +259,7 @@ def model_records(runs, corner="tt", loads=("0.0001", "0.01")):
 
 
 def psrr_model(runs, out):
-    fig, axes = plt.subplots(1, 3, figsize=(9.0, 3.4), dpi=100, sharey=True)
+    fig, axes = panels(3, 9.0, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         records = model_records(runs, corner, ("0.0001", "0.001", "0.01"))
         for (load, record), color in zip(records.items(), ("k", "b", "r")):
@@ -269,7 +269,6 @@ def psrr_model(runs, out):
                           label=f"transistors, {label}")
             axis.semilogx(record["frequency"][band], record["model_psrr_db"][band], color + ":", linewidth=2.0,
                           label=f"model, {label}")
-        axis.grid(True, which="both", alpha=0.3)
         axis.axhline(0, color="grey", linewidth=0.8)
         axis.axhline(20, color="grey", linewidth=0.8)
         axis.axvline(1e6, color="grey", linewidth=0.8)
