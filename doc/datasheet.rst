@@ -76,7 +76,7 @@ How it works
 
 The error amplifier is an NMOS-input folded cascode. It compares FB, which the rppd divider sets to 0.75 VOUT, with VREF, and its single-ended output drives the gate of the pass device. The NMOS pair suits a 0.6 V reference on a 1.08 V supply. Four sense fingers spread through the pass array copy 1/62.5 of the pass current, and the amplifier adds a share of it to its tail and to its fold sources, so it gets faster as the load grows. At 0.1 mA the tail is 2 uA. Both cascode biases follow the sense current too, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
 
-The loop is compensated in two parts. A 2.5 pF Miller capacitor runs from VOUT to GATE, and 3.5 pF runs from VOUT into SRC2, the source of the amplifier's output NMOS cascode, a low-impedance node referred to VSS. Through the cascode the second part splits the poles as a Miller capacitor does, but it does not tie GATE to VOUT, so above the loop the pass device no longer acts as a conductance from VIN to VOUT. A 3 pF capacitor from VIN into SRC2 lifts GATE with VIN by what the Miller part and Cgd hold back. With VOUT held, the gate follows VIN by 0.79 at 1 MHz and 10 mA at tt (psrr bench; the model gave 0.30 for the single 5.5 pF Miller capacitor used before), and the regulator nowhere amplifies its supply from 10 Hz to 100 MHz (at least 1.5 dB at every CI corner and load). The crossover at FB moves from 1.0 to 1.5 MHz at 0.1 mA to about 13.5 MHz at 10 mA. The phase margin at FB stays between 66.5 and 81.2 degrees over load at the three corners, and with the loop cut at the gate, where every loop of the regulator is cut, between 53.5 and 61.9 degrees (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
+The loop is compensated in two parts. A 2.5 pF Miller capacitor runs from VOUT to GATE, and 3.5 pF runs from VOUT into SRC2, the source of the amplifier's output NMOS cascode, a low-impedance node referred to VSS. Through the cascode the second part splits the poles as a Miller capacitor does, but it does not tie GATE to VOUT, so above the loop the pass device no longer acts as a conductance from VIN to VOUT. A 3 pF capacitor from VIN into SRC2 lifts GATE with VIN by what the Miller part and Cgd hold back. With VOUT held, the gate follows VIN by 0.79 at 1 MHz and 10 mA at tt (extracted core, ``signoff sim signoff/budrail.toml psrr --corner tt --at iload=0.01``; the model bench at tt gave 0.30 for the single 5.5 pF Miller capacitor used before), and the regulator nowhere amplifies its supply from 10 Hz to 100 MHz (at least 1.5 dB at every CI corner and load). The crossover at FB moves from 1.0 to 1.5 MHz at 0.1 mA to about 13.5 MHz at 10 mA. The phase margin at FB stays between 66.5 and 81.2 degrees over load at the three corners, and with the loop cut at the gate, where every loop of the regulator is cut, between 53.5 and 61.9 degrees (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
 
 The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.69 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.14 and 0.43 uA over process and temperature (well sweep of ``make datasheet``). A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency.
 
@@ -91,7 +91,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 10:34 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -302,14 +302,14 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 10:34 UTC, with 
      - extracted core
    * - model_psrr_1k
      - at most 3 dB
-     - 0.5219
+     - 0.5218
      - 1.57 at fast iload=0.01
      - met
      - model against the extracted core
    * - model_psrr_1meg
      - at most 3 dB
-     - 1.15
-     - 2.032 at sf_hot_high iload=0.01
+     - 1.198
+     - 2.095 at sf_hot_high iload=0.01
      - met
      - model against the extracted core
    * - model_vout_agreement
@@ -406,7 +406,7 @@ The curves are drawn by ``make datasheet`` (tools/plots.py). The transistor curv
 
 .. figure:: plots/psrr_model.png
 
-   Supply rejection from 10 Hz to 100 MHz at 0.1, 1 and 10 mA at tt, slow and fast, transistors (solid) against the model (dotted), from ``make model`` (doc/model_records.md). At 1 MHz the transistors give 11.2 to 18.0 dB at 0.1 mA, 23.9 to 25.3 dB at 1 mA and 39.4 to 40.4 dB at 10 mA. The least rejection is 1.6 to 7.8 dB, near 3 to 6 MHz at 0.1 mA and near 50 to 60 MHz at 10 mA, where the loop has run out and the 200 pF has not yet taken over. The model is within 1.2 dB at 1 MHz and 10 mA, 2 to 4.5 dB optimistic at 1 MHz at 0.1 and 1 mA, 1.5 to 3.4 dB pessimistic about the least rejection, and up to 6.8 dB optimistic near 3 MHz at 10 mA, where its constant capacitances at GATE no longer hold.
+   Supply rejection from 10 Hz to 100 MHz at 0.1, 1 and 10 mA at tt, slow and fast, transistors (solid) against the model (dotted), from ``make model`` (doc/model_records.md). At 1 MHz the transistors give 11.2 to 18.0 dB at 0.1 mA, 23.9 to 25.3 dB at 1 mA and 39.4 to 40.4 dB at 10 mA. The least rejection is 1.6 to 7.8 dB, near 3 to 6 MHz at 0.1 mA and near 50 to 60 MHz at 10 mA, where the loop has run out and the 200 pF has not yet taken over. The model is within 1.2 dB at 1 MHz and 10 mA, 1.8 to 4.4 dB optimistic at 1 MHz at 0.1 and 1 mA, 1.5 to 4.0 dB pessimistic about the least rejection, and up to 6.8 dB optimistic near 3 MHz at 10 mA, where its constant capacitances at GATE no longer hold.
 
 .. figure:: plots/psrr.png
 
@@ -463,13 +463,13 @@ Part of the compensation enters SRC2, the source of the output cascode, whose co
 
 so the supply reaches VOUT through gds and through whatever share of the ripple the gate and the well fail to follow, divided by the loop. The output noise is the noise at FB (the amplifier's input noise en^2 = ew^2 (1 + fc/f), 4kTR of the 10 kOhm VREF source behind the input capacitance, 4kTR of the divider's Thevenin resistance) times (gm - s Cx) Gm(s) / (Yg Yo (1 + T)), plus the well-bias generator's open-circuit noise times gmb / (Yo (1 + T)). The DC output is VOUT = (VREF + Vos) / beta, where Vos is the offset at which the amplifier holds the pass gate that the load needs: its systematic offset and its finite gain against that gate voltage together.
 
-Ci is the capacitor from VOUT into SRC2 and Cffw the one from VIN into it. The bench takes Cm from the COMP current with GATE driven, Ci, Cffw, gc and Cc from the GATE and COMP currents with COMP and VIN driven (one pole fitted, then two linear fits), and the amplifier's capacitances at GATE at 1 MHz, because above the loop the rejection rests on how closely GATE follows VIN and those capacitances rise by a few percent over the band. Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
+Ci is the capacitor from VOUT into SRC2 and Cffw the one from VIN into it. The bench takes Cm from the COMP current with GATE driven, Ci at 10 kHz, below the node's pole, and Cffw, gc and Cc from the GATE and COMP currents with COMP and VIN driven (one pole fitted, then two linear fits), and the amplifier's capacitances at GATE at 1 MHz, because above the loop the rejection rests on how closely GATE follows VIN and those capacitances rise by a few percent over the band. Cws is the well's capacitance to VIN within the array and Cwell its capacitance to every node there. Gload is the divider's current per volt of VOUT, the minimum-load sink is in gds, and Cff is the divider's effective feed-forward capacitance, lowered by the rppd body's own capacitance to the substrate. Cwd is a transcapacitance of the PSP model from the well to the drain current.
 
 The bench prints the model's figures beside the transistors' at every load, and project rows hold the rejection within 3 dB at 10 mA and the DC output within 3 mV at 0.1, 1 and 10 mA. ``make model`` records the rejection from 10 Hz to 100 MHz, the noise spectrum and VOUT at 0.1, 1 and 10 mA at the three corners, and VOUT at -20 and 85 C at tt, in doc/model_records.md.
 
 .. model tables: written by tools/model_tables.py, do not edit by hand
 
-The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.toml`` on 2026-12-25 10:24 UTC (control core extracted):
+The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.toml`` on 2026-12-25 12:38 UTC (control core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -487,13 +487,13 @@ The parameters at 10 mA, from the model bench of ``signoff run signoff/budrail.t
      - 2.12, 0.45, 2.98
      - 14.1, 0.44, 2.43
    * - Ci, Cffw (pF), gcascode (uS), Ccascode (pF)
-     - 3.27, 2.87, 1170, 6.34
-     - 3.58, 3.16, 1202, 7.20
-     - 2.95, 2.54, 1134, 5.59
+     - 3.34, 2.86, 1184, 6.53
+     - 3.65, 3.15, 1216, 7.40
+     - 3.02, 2.53, 1148, 5.79
    * - gsupply (uS), Csupply, Cin (pF)
-     - 1, 0.06, 0.10
-     - 0.125, 0.05, 0.10
-     - 12.5, 0.12, 0.09
+     - 1, 0.07, 0.10
+     - 0.125, 0.06, 0.10
+     - 12.5, 0.13, 0.09
    * - input noise floor (nV/rtHz), flicker corner (kHz), offset (mV)
      - 14.7, 219, 0.70
      - 12.4, 226, 0.00
@@ -535,82 +535,82 @@ The agreement at every load and corner of the same run:
      - VOUT (V)
    * - tt, 0.1 mA
      - 52.9 / 53.8
-     - 15.00 / 12.56
+     - 14.89 / 12.56
      - 148.9 / 136.1
      - 0.8025 / 0.8025
    * - tt, 1 mA
      - 54.0 / 54.8
-     - 28.68 / 24.25
+     - 28.73 / 24.25
      - 113.7 / 111.7
      - 0.8015 / 0.8015
    * - tt, 10 mA
      - 49.9 / 50.4
-     - 41.57 / 40.42
+     - 41.62 / 40.42
      - 98.2 / 99.5
      - 0.8009 / 0.8009
    * - fast, 0.1 mA
      - 46.3 / 58.6
-     - 20.71 / 18.03
+     - 20.70 / 18.03
      - 148.9 / 142.4
      - 0.8132 / 0.8131
    * - fast, 1 mA
      - 48.6 / 50.4
-     - 29.23 / 25.26
+     - 29.34 / 25.26
      - 129.5 / 128.2
      - 0.8057 / 0.8057
    * - fast, 10 mA
      - 45.6 / 47.2
-     - 40.39 / 39.38
+     - 40.44 / 39.38
      - 114.5 / 116.3
      - 0.8034 / 0.8034
    * - sf_cold_low_bcs, 0.1 mA
      - 54.6 / 55.1
-     - 17.49 / 14.73
+     - 17.43 / 14.73
      - 127.8 / 118.2
      - 0.8015 / 0.8015
    * - sf_cold_low_bcs, 1 mA
      - 54.7 / 55.4
-     - 30.83 / 26.49
+     - 30.91 / 26.49
      - 94.9 / 93.6
      - 0.8009 / 0.8009
    * - sf_cold_low_bcs, 10 mA
      - 49.4 / 49.7
-     - 41.73 / 41.86
+     - 41.75 / 41.86
      - 84.2 / 85.4
      - 0.8005 / 0.8005
    * - sf_hot_high, 0.1 mA
      - 47.6 / 52.0
-     - 16.40 / 13.81
+     - 16.28 / 13.81
      - 163.9 / 151.3
      - 0.8075 / 0.8075
    * - sf_hot_high, 1 mA
      - 51.1 / 52.1
-     - 27.48 / 23.06
+     - 27.55 / 23.06
      - 133.8 / 131.3
      - 0.8029 / 0.8029
    * - sf_hot_high, 10 mA
      - 48.3 / 49.3
-     - 40.27 / 38.24
+     - 40.33 / 38.24
      - 115.9 / 117.5
      - 0.8019 / 0.8019
    * - slow, 0.1 mA
      - 54.7 / 55.0
-     - 13.11 / 11.16
+     - 12.95 / 11.16
      - 134.3 / 121.4
      - 0.8010 / 0.8010
    * - slow, 1 mA
      - 54.6 / 55.0
-     - 27.88 / 23.87
+     - 27.85 / 23.87
      - 95.3 / 93.7
      - 0.8006 / 0.8006
    * - slow, 10 mA
      - 48.7 / 48.4
-     - 39.97 / 40.17
+     - 40.01 / 40.17
      - 84.8 / 86.0
      - 0.8000 / 0.8000
    * - ss_hot_low, 0.1 mA
      - 50.8 / 51.5
-     - 11.35 / 10.11
+     - 11.29 / 10.11
      - 176.8 / 159.1
      - 0.8031 / 0.8031
    * - ss_hot_low, 1 mA
@@ -620,13 +620,13 @@ The agreement at every load and corner of the same run:
      - 0.8013 / 0.8013
    * - ss_hot_low, 10 mA
      - 44.3 / 43.7
-     - 34.19 / 33.81
+     - 34.23 / 33.81
      - 116.6 / 118.2
      - 0.7999 / 0.7999
 
 .. end of model tables
 
-At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 12.4 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. Above the loop the model follows the transistors at 1 MHz and 10 mA to within 1.2 dB at the three corners and 2.3 dB at every crossing (make crossings), while the feed-forward cancels most of the gate's shortfall, and it is optimistic by 2 to 4.5 dB at 1 MHz at 0.1 and 1 mA, where the residual of that cancellation is larger. With a deeper cancellation (a 3.5 pF feed-forward, tried and taken back) it was optimistic by up to 6.5 dB at 10 mA as well (design notes). The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
+At 0.1 mA and the hot fast corners the model misses the rejection at 1 kHz by up to 12.4 dB (fast). It leaves out the ripple path through the sense fingers, which feed the supply into the amplifier's adaptive bias, and at light load with the gate near VIN that path sets the low-frequency rejection. Above the loop the model follows the transistors at 1 MHz and 10 mA to within 1.2 dB at the three corners and 2.4 dB at every crossing (make crossings), while the feed-forward cancels most of the gate's shortfall, and it is optimistic by 1.8 to 4.4 dB at 1 MHz at 0.1 and 1 mA, where the residual of that cancellation is larger. With a deeper cancellation (a 3.5 pF feed-forward, tried and taken back) it was optimistic by up to 6.5 dB at 10 mA as well (design notes). The reference's output-current noise and the pass array's own noise are left out too. Both are small at 10 kHz, where the loop gain is large.
 
 A planted wiring fault (FB of the amplifier on VOUT at the top level) moves the transistors' noise while the model, built from the blocks, does not, so the model_noise row catches it. A planted slip inside the divider (FB taken one segment too high, 7/8 of VOUT) reaches the model through the divider's block run, and the model's own VOUT (row model_vout) leaves 0.8 V +-25 mV at every corner.
 

@@ -280,3 +280,8 @@ Line step at the corners' own supply
 
 The line-step deck steps VIN from 1.08 to 1.32 V at every corner and does not use ``{vdd}``. signoff refused to run it at the crossings until the row gave its reason (``reason`` of the line_step row), which is the form the tool asks for where a deck has no such supply.
 
+
+Capacitor into the cascode read above the node's pole
+-----------------------------------------------------
+
+The model bench read the capacitor from VOUT into SRC2 at 1 MHz, like the capacitances at GATE, and then fitted the node's pole to the GATE current divided by that value, a fit that takes the response to be 1 at DC. At 10 mA the node's pole (gc over Cc) lies near 29 MHz and the read was close. At 0.1 mA the cascode carries a few uA and the pole falls near 2.5 MHz, so at 1 MHz the node had already rolled the current off: the bench gave 2.84 pF, 96 uS and 5.24 pF for Ci, gc and Cc at tt (model bench, ``signoff sim signoff/budrail.toml model --corner tt --at iload=0.0001``, extracted core), and the same fit on currents computed for a node of 80 uS and 6.5 pF returned 2.78 instead of 3.5 pF. Ci is now read at 10 kHz, below the pole, which gives 3.37 pF, 111 uS and 7.02 pF there; the model's rejection at 1 MHz and 0.1 mA moved from 2.44 to 2.32 dB above the transistors, and at 10 mA its error at 1 MHz from 1.15 to 1.20 dB (same bench at 10 mA), and at most 2.38 instead of 2.31 dB at the 18 corners of ``make crossings`` (ss_hot_high). The bench test of a node with its pole below 1 MHz stays in tests/test_model.py.

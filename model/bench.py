@@ -235,7 +235,8 @@ def cascode(freq, gate_comp, gate_vin, comp_gate, comp_vin, g_supply):
     """
     s = 2j * np.pi * freq
     c_miller = -capacitance(freq, comp_gate, GATE_FREQUENCY)
-    c_indirect = -capacitance(freq, gate_comp, GATE_FREQUENCY) - c_miller
+    # read well below the node's pole, which falls to about 2.5 MHz at light load, so that the pole fit starts from 1
+    c_indirect = capacitance(freq, comp_gate) - capacitance(freq, gate_comp)
     if not c_indirect > 0:
         raise BenchError(f"error_amp: no capacitance from COMP into the cascode ({c_indirect:.3g} F)")
     band = freq <= FIT_STOP

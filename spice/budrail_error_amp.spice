@@ -73,5 +73,5 @@ XMF2A FOLD2 PSENSE VIN VIN sg13_lv_pmos w=40u l=1u ng=5
 * the top plates, so the bottom plates' substrate capacitance lands on VOUT and VIN.
 XCC SRC2 COMP cap_cmim w=48.3u l=48.3u                ; 3.5 pF into the cascode source
 XCM GATE COMP cap_cmim w=40.8u l=40.8u                ; 2.5 pF Miller
-XCFV SRC2 VIN cap_cmim w=44.7u l=44.7u                ; 3 pF supply feed-forward, the Miller part and Cgd
+XCFV SRC2 VIN cap_cmim w=44.7u l=44.7u                ; 3 pF supply feed-forward, for what the Miller part and Cgd hold back
 .ends budrail_error_amp

@@ -402,10 +402,6 @@ def test_outer_margin_refuses_positive_feedback_at_gate():
         measure.outer_margin(freq, two_pole(freq), -two_pole(freq))
 
 
-def complex_columns(name, values):
-    return [name, name], [values.real, values.imag]
-
-
 def write_loop(path, probe, freq, gain):
     # an ideal driver at x and an open input at y: the voltage run gives v_x = T / (1 + T)
     # and no probe current, the injected current all goes into the driver
@@ -415,8 +411,7 @@ def write_loop(path, probe, freq, gain):
     i_b = np.zeros_like(gain)
     for run, (v_x, i_x) in (("voltage", (v_a, i_a)), ("current", (v_b, i_b))):
         names = ["frequency", "v_x", "v_x", "i_x", "i_x"]
-        columns = [freq, v_x.real, v_x.imag, i_x.real, i_x.imag]
-        write(path / f"{probe}_{run}.txt", names, np.column_stack(columns))
+        write(path / f"{probe}_{run}.txt", names, np.column_stack([freq] + split_columns([v_x, i_x])))
 
 
 def test_tian_formula_inverts_the_synthetic_runs():

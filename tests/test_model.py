@@ -157,6 +157,15 @@ def test_cascode_fit_recovers_known_capacitors():
         assert fit[name] == pytest.approx(value, rel=2e-2), name
 
 
+def test_cascode_fit_holds_a_node_pole_near_1meg():
+    # light load: 80 uS against 6.5 pF puts the node's pole near 2 MHz, close enough to 1 MHz to roll its current off there
+    freq = np.logspace(1, 8, 71)
+    fit = bench.cascode(freq, *cascode_currents(freq, g_cascode=80e-6), 1e-6)
+    assert fit["c_indirect"] == pytest.approx(3.5e-12, rel=2e-2)
+    assert fit["g_cascode"] == pytest.approx(80e-6, rel=2e-2)
+    assert fit["c_cascode"] == pytest.approx(6.5e-12, rel=2e-2)
+
+
 def test_cascode_fit_tells_the_two_capacitors_apart():
     freq = np.logspace(1, 8, 71)
     swapped = bench.cascode(freq, *cascode_currents(freq, c_indirect=3e-12, c_feedforward=3.5e-12), 1e-6)

@@ -37,7 +37,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 10:34 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 12:45 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -74,8 +74,8 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 10:34 UTC, with bu
 | psrr_1meg_light (stretch) | at least 20 dB | 12.56 | 10.11 at ss_hot_low iload=0.0001 | missed | extracted core |
 | line_step | at most 10 mV | 7.374 | 9.002 at ss_hot_low iload=0.0001 | met | extracted core |
 | pass_junction_area | at least 100 um2 | 170 | 170 at tt iload=0.01 | met | extracted core |
-| model_psrr_1k | at most 3 dB | 0.5219 | 1.57 at fast iload=0.01 | met | model against the extracted core |
-| model_psrr_1meg | at most 3 dB | 1.15 | 2.032 at sf_hot_high iload=0.01 | met | model against the extracted core |
+| model_psrr_1k | at most 3 dB | 0.5218 | 1.57 at fast iload=0.01 | met | model against the extracted core |
+| model_psrr_1meg | at most 3 dB | 1.198 | 2.095 at sf_hot_high iload=0.01 | met | model against the extracted core |
 | model_vout_agreement | at most 3 mV | 0.003197 | 0.09367 at fast iload=0.0001 | met | model against the extracted core |
 | model_vout | 0.775 to 0.825 V | 0.8025 | 0.8132 at fast iload=0.0001 | met | model against the extracted core |
 | vout_3sigma_light | 0.775 to 0.825 V | 0.8096 | 0.8198 at fast, 3sigma of 30 samples | met | extracted core |
