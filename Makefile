@@ -8,7 +8,7 @@ BENCHES := startup regulation psrr stability load_step line_step well_current no
 GDS := $(foreach cell,reference well_bias error_amp,build/gds/budrail_$(cell).gds)
 PACKAGES := numpy scipy pytest gdstk klayout matplotlib
 
-.PHONY: packages sim signoff check test rules datasheet model
+.PHONY: packages sim mismatch signoff check test rules datasheet model
 
 include design/Makefile.inc
 include layout/Makefile.inc
@@ -19,9 +19,12 @@ packages:
 
 layout: packages
 
-# regulator benches at the typical corner, on the drawn core
+# regulator benches at the typical corner, on the drawn core, without and with the mismatch samples
 sim: packages declared
-	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+
+mismatch: packages declared
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 30
 
 signoff: declared
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -1,16 +1,19 @@
 Budrail load step, 0.5 to 10 mA and back with 1 us edges
 .include spice/budrail.spice
 
-vsupply vin 0 pwl(0 0 10u {vdd})
+vsupply vin 0 {vdd}
 vreference reference_source 0 0.6
 rreference reference_source vref 10k
 xdut vin vout vref 0 budrail
 
+* starts from the operating point at 0.5 mA
 vload vout load 0
-iload load 0 pwl(0 0 12u 0 13u 0.5m 40u 0.5m 41u 10m 70u 10m 71u 0.5m)
+iload load 0 pwl(0 0.5m 5u 0.5m 6u 10m 20u 10m 21u 0.5m)
+
+.nodeset v(vout)=0.8 v(xdut.fb)=0.6
 
 .options method=gear reltol=1e-4
-.tran 5n 100u 0 20n
+.tran 5n 35u 0 20n
 .save v(vout) i(vload)
 
 .control

@@ -80,19 +80,6 @@ def crossings(time, signal, level):
     return rising, falling
 
 
-def plateaus(time, signal, minimum=5e-6, tolerance=1e-3):
-    """(start, stop, level) of each stretch at least minimum seconds long where the signal holds still."""
-    found = []
-    start = 0
-    for index in range(1, len(signal) + 1):
-        if index < len(signal) and abs(signal[index] - signal[start]) <= tolerance * abs(signal[start]) + 1e-12:
-            continue
-        if time[index - 1] - time[start] >= minimum:
-            found.append((time[start], time[index - 1], float(signal[start])))
-        start = index
-    return found
-
-
 def around_steps(time, vout, up, down, settle=2e-6, half_edge=0.6e-6):
     """VOUT before each of two edges, averaged over settle seconds, and the spans that each edge moves.
 
@@ -232,28 +219,18 @@ def startup(folder):
     }
 
 
-def settled_levels(time, vout, iload, settle=5e-6):
-    """(load, VOUT) over the last settle seconds of each plateau of a load that is on."""
-    levels = []
-    for start, stop, level in plateaus(time, iload):
-        if level <= 0:
-            continue
-        if stop - start < settle:
-            raise MeasureError(f"load plateau at {level:g} A is shorter than {settle:g} s")
-        levels.append((level, window_mean(time, vout, stop - settle, stop)))
-    return levels
-
-
 def regulation(folder):
-    time, vectors = read_wrdata(folder / "regulation.txt")
-    levels = settled_levels(time, vector(vectors, "v(vout)"), vector(vectors, "i(vload)"))
-    if len(levels) != 3:
-        raise MeasureError(f"regulation needs three load levels, found {len(levels)}")
-    outputs = [value for _, value in levels]
-    figures = [("vout_v", value) for value in outputs]
-    for name, (_, value) in zip(("light", "mid", "full"), sorted(levels)):
-        figures.append((f"vout_{name}_v", value))
-    figures.append(("load_reg_mv", 1e3 * (max(outputs) - min(outputs))))
+    """VOUT at each of three loads, one operating point a row."""
+    path = folder / "regulation.txt"
+    _, vectors = read_wrdata(path)
+    outputs = vector(vectors, "v(vout)", path)
+    loads = vector(vectors, "i(vload)", path)
+    if len(loads) != 3 or len(np.unique(loads)) != 3 or np.min(loads) <= 0:
+        raise MeasureError(f"{path}: regulation needs three different loads, found {list(loads)}")
+    figures = [("vout_v", float(value)) for value in outputs]
+    for name, index in zip(("light", "mid", "full"), np.argsort(loads)):
+        figures.append((f"vout_{name}_v", float(outputs[index])))
+    figures.append(("load_reg_mv", 1e3 * float(np.max(outputs) - np.min(outputs))))
     return figures
 
 
@@ -267,11 +244,6 @@ def ratio_at(freq, numerator, denominator, target):
 
 
 def psrr(folder):
-    """Closed-loop rejection, and what VIN drives into VOUT when VOUT is held (the loop open).
-
-    With VOUT held the gate follows VIN by kg and the well by kw, so the pass array
-    drives gds + gm (1 - kg) + gmb (1 - kw) per volt of VIN into VOUT.
-    """
     freq, vectors = read_wrdata(folder / "psrr.txt")
     if freq[0] > PSRR_BAND[0] * (1 + 1e-9) or freq[-1] < PSRR_BAND[1] * (1 - 1e-9):
         raise MeasureError(f"the sweep must span {PSRR_BAND[0]:g} to {PSRR_BAND[1]:g} Hz")
@@ -282,7 +254,7 @@ def psrr(folder):
     worst = np.flatnonzero(whole)[np.argmin(rejection[whole])]
     gate = np.abs(vector(vectors, "v(xdut.gate)") / vin)
     well = np.abs(vector(vectors, "v(xdut.well)") / vin)
-    figures = {
+    return {
         "psrr_1k_db": at_frequency(freq, rejection, 1e3),
         "psrr_1meg_db": at_frequency(freq, rejection, 1e6),
         "worst_to_1meg_db": float(np.min(rejection[to_1meg])),
@@ -293,13 +265,20 @@ def psrr(folder):
         "well_tracking_1k": at_frequency(freq, well, 1e3),
         "well_tracking_1meg": at_frequency(freq, well, 1e6),
     }
+
+
+def psrr_open(folder):
+    """What VIN drives into VOUT when VOUT is held, so the loop is open.
+
+    With VOUT held the gate follows VIN by kg and the well by kw, so the pass array
+    drives gds + gm (1 - kg) + gmb (1 - kw) per volt of VIN into VOUT.
+    """
+    freq, held = read_wrdata(folder / "held.txt")
+    if not freq[0] <= 1e6 <= freq[-1]:
+        raise MeasureError("the held run must span 1 MHz")
     _, operating = read_wrdata(folder / "pass_op.txt")
-    for name in ("gm", "gmb", "gds"):
-        figures[f"pass_{name}_ms"] = 1e3 * float(vector(operating, f"pass_{name}")[-1])
+    figures = {f"pass_{name}_ms": 1e3 * float(vector(operating, f"pass_{name}")[-1]) for name in ("gm", "gmb", "gds")}
     figures["pass_vsd_v"] = float(vector(operating, "pass_vsd")[-1])
-    held_freq, held = read_wrdata(folder / "held.txt")
-    if len(held_freq) != len(freq) or not np.allclose(held_freq, freq):
-        raise MeasureError("the held run has other frequencies than the closed loop")
     held_vin = vector(held, "v(vin)")
     gate_open = ratio_at(freq, vector(held, "v(xdut.gate)"), held_vin, 1e6)
     well_open = ratio_at(freq, vector(held, "v(xdut.well)"), held_vin, 1e6)
@@ -356,10 +335,8 @@ def stability(folder):
     if len(freq) != len(freq_gate) or not np.allclose(freq, freq_gate):
         raise MeasureError("outer and gate runs have different frequencies")
     margin, ugb = outer_margin(freq, outer, gate)
-    inner_margin, inner_ugb = phase_margin(*loop(folder, "inner"))
     gate_margin, gate_ugb = phase_margin(freq, gate)
-    return {"pm_deg": margin, "ugb_hz": ugb, "inner_pm_deg": inner_margin,
-            "inner_ugb_hz": inner_ugb, "gate_pm_deg": gate_margin, "gate_ugb_hz": gate_ugb}
+    return {"pm_deg": margin, "ugb_hz": ugb, "gate_pm_deg": gate_margin, "gate_ugb_hz": gate_ugb}
 
 
 def load_step_bench(folder):
@@ -376,14 +353,15 @@ def line_step_bench(folder):
 
 
 def well_current(folder):
-    time, vectors = read_wrdata(folder / "well_current.txt")
-    stop = time[-1]
-    start = stop - 5e-6
+    _, vectors = read_wrdata(folder / "well_current.txt")
+
+    def value(name):
+        return float(vector(vectors, name, "well_current.txt")[-1])
+
     figures = {
-        "well_ua": 1e6 * window_mean(time, vector(vectors, "i(vwell)"), start, stop),
-        "forward_v": window_mean(time, vector(vectors, "v(vin)") - vector(vectors, "v(well)"),
-                                 start, stop),
-        "replica_na": 1e9 * window_mean(time, vector(vectors, "irep"), start, stop),
+        "well_ua": 1e6 * value("i(vwell)"),
+        "forward_v": value("v(vin)") - value("v(well)"),
+        "replica_na": 1e9 * value("irep"),
     }
     _, headroom = read_wrdata(folder / "well_headroom.txt")
     for name, values in headroom.items():
@@ -416,6 +394,7 @@ BENCHES = {
     "startup": startup,
     "regulation": regulation,
     "psrr": psrr,
+    "psrr_open": psrr_open,
     "stability": stability,
     "load_step": load_step_bench,
     "line_step": line_step_bench,

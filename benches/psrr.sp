@@ -8,11 +8,6 @@ xdut vin vout vref 0 budrail
 * load sink, fading out below 0.1 V so the operating point cannot park VOUT below ground
 bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 
-* holds VOUT for AC in the second run only, so the loop is open there and the
-* operating point is the regulator's own; 1 F puts the corner below 1 mHz
-vhold vout hold dc 0 ac 0
-chold hold 0 1e-18
-
 * steers the operating point away from the unpowered state
 .nodeset v(vout)=0.8 v(xdut.fb)=0.6
 
@@ -21,23 +16,7 @@ chold hold 0 1e-18
 .control
 set wr_vecnames
 set wr_singlescale
-* pass array at the operating point, totals over its units
-op
-let pass_gm = @n.xdut.xpass.xmp.nsg13_lv_pmos[gm]
-let pass_gmb = @n.xdut.xpass.xmp.nsg13_lv_pmos[gmb]
-let pass_gds = @n.xdut.xpass.xmp.nsg13_lv_pmos[gds]
-let pass_vsd = v(vin) - v(vout)
-wrdata pass_op.txt pass_gm pass_gmb pass_gds pass_vsd
-
-* closed loop
 run
 wrdata psrr.txt v(vout) v(vin) v(xdut.gate) v(xdut.well)
-
-* loop open: VOUT held, so GATE and WELL follow VIN through the blocks alone and
-* the held current is what VIN drives into VOUT (gds and what the gate and well miss)
-alter chold = 1
-run
-let i_held = i(vhold)
-wrdata held.txt v(vin) v(xdut.gate) v(xdut.well) i_held
 .endc
 .end

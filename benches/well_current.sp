@@ -30,16 +30,12 @@ xshadow_replica shadow_level shadow_nbias 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xshadow_drive 0 shadow_level shadow_well shadow_well sg13_lv_pmos w=1250u l=0.35u ng=125
 xshadow_source shadow_well shadow_ibias vin vin sg13_lv_pmos w=1u l=4u ng=1
 
-.options method=gear reltol=1e-4
-.tran 10n 20u 0 50n
-.save v(vin) v(well) i(vwell) @n.xshadow_replica.nsg13_lv_nmos[ids]
-
 .control
 set wr_vecnames
 set wr_singlescale
-
-* follower and current-source headroom from the operating point
 op
+
+* follower and current-source headroom
 let headroom_replica_sink = abs(@n.xshadow_replica.nsg13_lv_nmos[vds]) - abs(@n.xshadow_replica.nsg13_lv_nmos[vdss])
 let headroom_drive = abs(@n.xshadow_drive.nsg13_lv_pmos[vds]) - abs(@n.xshadow_drive.nsg13_lv_pmos[vdss])
 let headroom_drive_source = abs(@n.xshadow_source.nsg13_lv_pmos[vds]) - abs(@n.xshadow_source.nsg13_lv_pmos[vdss])
@@ -49,7 +45,6 @@ wrdata well_headroom.txt headroom_replica_sink headroom_drive headroom_drive_sou
 let pass_source_area = @n.xpass.xmp.nsg13_lv_pmos[as] * @n.xpass.xmp.nsg13_lv_pmos[mult]
 wrdata well_area.txt pass_source_area
 
-run
 let irep = @n.xshadow_replica.nsg13_lv_nmos[ids]
 wrdata well_current.txt v(vin) v(well) i(vwell) irep
 .endc

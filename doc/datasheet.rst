@@ -76,7 +76,7 @@ How it works
 
 The error amplifier is an NMOS-input folded cascode. It compares FB, which the rppd divider sets to 0.75 VOUT, with VREF, and its single-ended output drives the gate of the pass device. The NMOS pair suits a 0.6 V reference on a 1.08 V supply. Four sense fingers spread through the pass array copy 1/62.5 of the pass current, and the amplifier adds a share of it to its tail and to its fold sources, so it gets faster as the load grows. At 0.1 mA the tail is 2 uA. Both cascode biases follow the sense current too, PCAS so that the added fold sources keep their headroom and NCAS so that the NMOS mirror stays saturated at full load.
 
-The loop is compensated in two parts. A 2.5 pF Miller capacitor runs from VOUT to GATE, and 3.5 pF runs from VOUT into SRC2, the source of the amplifier's output NMOS cascode, a low-impedance node referred to VSS. Through the cascode the second part splits the poles as a Miller capacitor does, but it does not tie GATE to VOUT, so above the loop the pass device no longer acts as a conductance from VIN to VOUT. A 3 pF capacitor from VIN into SRC2 lifts GATE with VIN by what the Miller part and Cgd hold back. With VOUT held, the gate follows VIN by 0.79 at 1 MHz and 10 mA at tt (extracted core, ``signoff sim signoff/budrail.toml psrr --corner tt --at iload=0.01``; the model bench at tt gave 0.30 for the single 5.5 pF Miller capacitor used before), and the regulator nowhere amplifies its supply from 10 Hz to 100 MHz (at least 1.5 dB at every CI corner and load). The crossover at FB moves from 1.0 to 1.5 MHz at 0.1 mA to about 13.5 MHz at 10 mA. The phase margin at FB stays between 66.5 and 81.2 degrees over load at the three corners, and with the loop cut at the gate, where every loop of the regulator is cut, between 53.5 and 61.9 degrees (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
+The loop is compensated in two parts. A 2.5 pF Miller capacitor runs from VOUT to GATE, and 3.5 pF runs from VOUT into SRC2, the source of the amplifier's output NMOS cascode, a low-impedance node referred to VSS. Through the cascode the second part splits the poles as a Miller capacitor does, but it does not tie GATE to VOUT, so above the loop the pass device no longer acts as a conductance from VIN to VOUT. A 3 pF capacitor from VIN into SRC2 lifts GATE with VIN by what the Miller part and Cgd hold back. With VOUT held, the gate follows VIN by 0.79 at 1 MHz and 10 mA at tt (extracted core, ``signoff sim design/datasheet.toml psrr_open --corner tt --at iload=0.01``; the model bench at tt gave 0.30 for the single 5.5 pF Miller capacitor used before), and the regulator nowhere amplifies its supply from 10 Hz to 100 MHz (at least 1.5 dB at every CI corner and load). The crossover at FB moves from 1.0 to 1.5 MHz at 0.1 mA to about 13.5 MHz at 10 mA. The phase margin at FB stays between 66.5 and 81.2 degrees over load at the three corners, and with the loop cut at the gate, where every loop of the regulator is cut, between 53.5 and 61.9 degrees (curve below, full run). A 0.75 pF capacitor across the top of the divider keeps FB at 0.75 VOUT through the 10 mA crossover, which would otherwise lose about 15 degrees to the pole of the divider and the input pair.
 
 The pass device is 125 units of the kit's sg13_lv_pmos (w=4u, l=0.13u, ng=2) on one n-well. Eleven more units, with their gates on VIN and source and drain joined as the anode, form the replica junction in their own well (REP), and about 25 nA is drawn out of it. A PMOS level shift at the same current density as a 1250 um driver copies REP onto WELL, and the driver takes the junction current that the pass sources inject. The forward bias is 0.69 V at -20 C and 0.42 V at 85 C at tt, so the pass-well current stays between 0.14 and 0.43 uA over process and temperature (well sweep of ``make datasheet``). A 12 pF cap_cmim from WELL to VIN keeps VSB steady at high frequency.
 
@@ -91,7 +91,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 17:12 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
    * - load_regulation (stretch)
      - at most 5 mV
      - 1.563
-     - 9.673 at fast
+     - 9.672 at fast
      - missed
      - extracted core
    * - psrr_1k
@@ -152,7 +152,7 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - extracted core
    * - phase_margin
      - at least 45 deg
-     - 66.5
+     - 66.49
      - 64.89 at sf_cold_low_bcs iload=0.0001
      - met
      - extracted core
@@ -170,7 +170,7 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - extracted core
    * - well_current
      - at most 2 uA
-     - 0.2104
+     - 0.2097
      - 0.4289 at fast iload=0.01
      - met
      - extracted core
@@ -192,6 +192,48 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - 1.562 at fast iload=0.01
      - met
      - model against the extracted core
+   * - logic_bench
+     - at most 0 count
+     - 
+     - 
+     - not measured
+     - 
+   * - logic_reset
+     - at most 0 count
+     - 
+     - 
+     - not measured
+     - 
+   * - flow_setup_slow
+     - at least 0 ns
+     - 
+     - 
+     - not measured
+     - 
+   * - flow_setup_fast
+     - at least 0 ns
+     - 
+     - 
+     - not measured
+     - 
+   * - flow_hold_slow
+     - at least 0 ns
+     - 
+     - 
+     - not measured
+     - 
+   * - flow_hold_fast
+     - at least 0 ns
+     - 
+     - 
+     - not measured
+     - 
+   * - flow_violations
+     - at most 0 count
+     - 
+     - 
+     - not measured
+     - 
    * - startup_forward_bias
      - 0.35 to 0.75 V
      - 0.5877
@@ -206,13 +248,13 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - extracted core
    * - well_forward_bias
      - 0.35 to 0.75 V
-     - 0.5878
+     - 0.5877
      - 0.4046 at ss_hot_low iload=0.01
      - met
      - extracted core
    * - well_current_floor
      - at least 0.05 uA
-     - 0.2104
+     - 0.2097
      - 0.1397 at slow iload=0.01
      - met
      - extracted core
@@ -260,8 +302,8 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - extracted core
    * - gate_phase_margin
      - at least 45 deg
-     - 56.5
-     - 52.7 at sf_cold_low_bcs iload=0.0001
+     - 56.53
+     - 52.64 at sf_cold_low_bcs iload=0.0001
      - met
      - extracted core
    * - psrr_1meg_margin
@@ -302,8 +344,8 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - extracted core
    * - model_psrr_1k
      - at most 3 dB
-     - 0.5218
-     - 1.57 at fast iload=0.01
+     - 0.5222
+     - 1.569 at fast iload=0.01
      - met
      - model against the extracted core
    * - model_psrr_1meg
@@ -314,8 +356,8 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
      - model against the extracted core
    * - model_vout_agreement
      - at most 3 mV
-     - 0.003197
-     - 0.09367 at fast iload=0.0001
+     - 0.00323
+     - 0.09279 at fast iload=0.0001
      - met
      - model against the extracted core
    * - model_vout
@@ -351,7 +393,7 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
    * - well_forward_bias_samples
      - 0.35 to 0.75 V
      - 0.5919
-     - 0.6833 at slow iload=0.01 sample 2
+     - 0.6832 at slow iload=0.01 sample 2
      - met
      - extracted core
    * - reference_current_samples
@@ -375,13 +417,13 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 12:45 UTC, with 
    * - phase_margin_samples
      - at least 45 deg
      - 
-     - 62.05 at sf_cold_low_bcs iload=0.0001 sample 13
+     - 62.04 at sf_cold_low_bcs iload=0.0001 sample 13
      - met
      - extracted core
    * - gate_phase_margin_samples
      - at least 45 deg
      - 
-     - 48.95 at sf_cold_low_bcs iload=0.0001 sample 9
+     - 48.9 at sf_cold_low_bcs iload=0.0001 sample 9
      - met
      - extracted core
    * - undershoot_samples

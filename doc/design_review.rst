@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A sense current that feeds only the tail starves the fold cascodes at 10 mA (4 to 6.5 uA each). With cascode compensation the current-buffer pole then falls below a 10 MHz crossover and the margin drops to 25 to 35 degrees.
      - blocking
      - The sense current feeds the tail and both fold sources, and PCAS follows it. The loop was then compensated by a Miller capacitor on GATE instead of the fold node (design notes), so no current-buffer pole was in the loop. Part of the compensation now goes into the source of the output NMOS cascode, whose current is raised for it (case 51). At 10 mA each cascode carries 31 uA (slow) to 40 uA (tt) against 42 uA in each input device, below the 1.5 times half the tail that the fix asks for.
-     - stability at 0.01 at every corner (67 to 68 degrees), with inner_pm_deg and gate_pm_deg
+     - stability at 0.01 at every corner (67 to 68 degrees), with gate_pm_deg (the stability bench printed inner_pm_deg as well until the CI-time work, design notes "CI time")
    * - 2
      - The load step starts at 0.5 mA, where the crossover is 2 to 4 MHz. The estimate 3S/(wu^2 C) gives 0.28 to 0.63 V of undershoot, and a faster loop at 0.5 mA breaks the margin at 0.1 and 0.3 mA.
      - blocking
@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 9
      - A 1 ms ramp with a step sized for 10 us and 500 separate PSP units takes 25 to 50 minutes a corner.
      - serious
-     - The time step follows the ramp, the run ends 50 us after it, and the pass array is the kit's device with m. The whole sign-off run takes under a minute.
-     - tests/test_benches.py reads the start-up time step; .ci/run prints its wall time
+     - The time step follows the ramp, the run ends 50 us after it, and the pass array is the kit's device with m. The whole sign-off run took under a minute then. It grew with the corners, the mismatch rows and the extracted core, and the benches were later made cheaper (design notes "CI time").
+     - tests/test_benches.py reads the start-up time step; .ci/run prints its wall time and its CPU time
    * - 10
      - The quiescent table summed to 60 uA, not 65 uA, and gave the sense unit 2 uA where 1/500 of 0.1 mA is 0.2 uA.
      - minor

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # probe elements of the two benches that wire the blocks themselves: each joins two nets
 PROBES = {
-    "stability.sp": {"vouter", "rhold", "vinner", "vgate"},
+    "stability.sp": {"vouter", "vgate"},
     "well_current.sp": {"vwell"},
     "startup.sp": {"viea"},
 }

@@ -101,12 +101,13 @@ def test_load_step_refuses_a_falling_edge_first():
         measure.load_step(time, vout, 11e-3 - load)
 
 
+def regulation_file(path, loads, outputs):
+    rows = [[1.2, vout, load] for load, vout in zip(loads, outputs)]
+    return write(path / "regulation.txt", ["vin", "v(vout)", "i(vload)"], rows)
+
+
 def test_regulation_levels_in_order(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
-                     [0, 0, 1e-4, 1e-4, 1e-3, 1e-3, 1e-2, 1e-2])
-    vout = np.select([time < 41e-6, time < 71e-6], [0.8030, 0.8012], 0.7990)
-    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+    regulation_file(tmp_path, [1e-4, 1e-3, 1e-2], [0.8030, 0.8012, 0.7990])
     figures = measure.regulation(tmp_path)
     assert [value for name, value in figures if name == "vout_v"] == pytest.approx([0.8030, 0.8012, 0.7990])
     assert dict(figures)["load_reg_mv"] == pytest.approx(4.0)
@@ -114,12 +115,8 @@ def test_regulation_levels_in_order(tmp_path):
     assert dict(figures)["vout_full_v"] == pytest.approx(0.7990)
 
 
-def test_regulation_names_each_load_when_the_steps_fall(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
-                     [0, 0, 1e-2, 1e-2, 1e-3, 1e-3, 1e-4, 1e-4])
-    vout = np.select([time < 41e-6, time < 71e-6], [0.7990, 0.8012], 0.8030)
-    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+def test_regulation_names_each_load_when_the_loads_fall(tmp_path):
+    regulation_file(tmp_path, [1e-2, 1e-3, 1e-4], [0.7990, 0.8012, 0.8030])
     figures = dict(measure.regulation(tmp_path))
     assert figures["vout_light_v"] == pytest.approx(0.8030)
     assert figures["vout_mid_v"] == pytest.approx(0.8012)
@@ -127,19 +124,18 @@ def test_regulation_names_each_load_when_the_steps_fall(tmp_path):
 
 
 def test_regulation_spread_does_not_depend_on_order(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    load = np.interp(time, [0, 12e-6, 13e-6, 40e-6, 41e-6, 70e-6, 71e-6, 100e-6],
-                     [0, 0, 1e-4, 1e-4, 1e-3, 1e-3, 1e-2, 1e-2])
-    vout = np.select([time < 41e-6, time < 71e-6], [0.7990, 0.8030], 0.8012)
-    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"], np.column_stack([time, vout, load]))
+    regulation_file(tmp_path, [1e-4, 1e-3, 1e-2], [0.7990, 0.8030, 0.8012])
     assert dict(measure.regulation(tmp_path))["load_reg_mv"] == pytest.approx(4.0)
 
 
-def test_regulation_needs_three_levels(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    load = np.where(time > 50e-6, 1e-3, 1e-4)
-    write(tmp_path / "regulation.txt", ["time", "v(vout)", "i(vload)"],
-          np.column_stack([time, np.full_like(time, 0.8), load]))
+@pytest.mark.parametrize("loads", [[1e-4, 1e-3], [1e-4, 1e-3, 1e-3], [0.0, 1e-3, 1e-2]])
+def test_regulation_needs_three_loads(tmp_path, loads):
+    regulation_file(tmp_path, loads, [0.8] * len(loads))
+    with pytest.raises(MeasureError):
+        measure.regulation(tmp_path)
+
+
+def test_regulation_without_its_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.regulation(tmp_path)
 
@@ -233,7 +229,7 @@ def split_columns(values):
     return [part for value in values for part in (np.real(value), np.imag(value))]
 
 
-def psrr_file(path, dip_at, stop=100e6, held=True):
+def psrr_file(path, dip_at, stop=100e6):
     freq = np.logspace(1, np.log10(stop), int(round(20 * np.log10(stop / 10))) + 1)
     rejection = np.full(freq.shape, 45.0)
     rejection[np.argmin(np.abs(freq - dip_at))] = 15.0
@@ -242,14 +238,18 @@ def psrr_file(path, dip_at, stop=100e6, held=True):
     write(path / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)", "v(xdut.gate)",
                               "v(xdut.gate)", "v(xdut.well)", "v(xdut.well)"],
           np.column_stack([freq] + split_columns([vout, ones, 0.9 * ones, 0.95 * ones])))
+
+
+def psrr_open_file(path, stop=100e6):
+    freq = np.logspace(1, np.log10(stop), int(round(20 * np.log10(stop / 10))) + 1)
+    ones = np.ones_like(freq)
     write(path / "pass_op.txt", ["index", "pass_gm", "pass_gmb", "pass_gds", "pass_vsd"],
           [[0, 0.076, 0.021, 0.0054, 0.4]])
-    if held:
-        # VIN of 2 V, so that a missing division by VIN shows
-        write(path / "held.txt", ["frequency", "v(vin)", "v(vin)", "v(xdut.gate)", "v(xdut.gate)", "v(xdut.well)",
-                                  "v(xdut.well)", "i_held", "i_held"],
-              np.column_stack([freq] + split_columns([2 * ones, 2 * (0.7 + 0.1j) * ones, 2 * 0.9 * ones,
-                                                        2 * (0.01 + 0.002j) * ones])))
+    # VIN of 2 V, so that a missing division by VIN shows
+    write(path / "held.txt", ["frequency", "v(vin)", "v(vin)", "v(xdut.gate)", "v(xdut.gate)", "v(xdut.well)",
+                              "v(xdut.well)", "i_held", "i_held"],
+          np.column_stack([freq] + split_columns([2 * ones, 2 * (0.7 + 0.1j) * ones, 2 * 0.9 * ones,
+                                                    2 * (0.01 + 0.002j) * ones])))
 
 
 @pytest.mark.parametrize("dip_at", [100.0, 1e6])
@@ -263,21 +263,21 @@ def test_psrr_worst_is_the_smallest_in_band(tmp_path, dip_at):
     assert figures["well_tracking_1k"] == pytest.approx(0.95)
 
 
-def test_psrr_prints_the_pass_terms_in_millisiemens(tmp_path):
-    psrr_file(tmp_path, 5e6)
-    figures = measure.psrr(tmp_path)
+def test_psrr_open_prints_the_pass_terms_in_millisiemens(tmp_path):
+    psrr_open_file(tmp_path)
+    figures = measure.psrr_open(tmp_path)
     assert figures["pass_gm_ms"] == pytest.approx(76.0)
     assert figures["pass_gmb_ms"] == pytest.approx(21.0)
     assert figures["pass_gds_ms"] == pytest.approx(5.4)
     assert figures["pass_vsd_v"] == pytest.approx(0.4)
     (tmp_path / "pass_op.txt").unlink()
     with pytest.raises(MeasureError):
-        measure.psrr(tmp_path)
+        measure.psrr_open(tmp_path)
 
 
 def test_psrr_open_loop_terms_from_the_held_run(tmp_path):
-    psrr_file(tmp_path, 5e6)
-    figures = measure.psrr(tmp_path)
+    psrr_open_file(tmp_path)
+    figures = measure.psrr_open(tmp_path)
     assert figures["open_gate_tracking_1meg"] == pytest.approx(abs(0.7 + 0.1j))
     assert figures["open_well_tracking_1meg"] == pytest.approx(0.9)
     # gm |1 - kg| with a complex kg: 76 |0.3 - 0.1j|, not 76 (1 - 0.71)
@@ -286,10 +286,17 @@ def test_psrr_open_loop_terms_from_the_held_run(tmp_path):
     assert figures["supply_current_1meg_ms"] == pytest.approx(1e3 * abs(0.01 + 0.002j))
 
 
-def test_psrr_without_the_held_run_fails(tmp_path):
-    psrr_file(tmp_path, 5e6, held=False)
+def test_psrr_open_without_the_held_run_fails(tmp_path):
+    psrr_open_file(tmp_path)
+    (tmp_path / "held.txt").unlink()
     with pytest.raises(MeasureError):
-        measure.psrr(tmp_path)
+        measure.psrr_open(tmp_path)
+
+
+def test_psrr_open_held_run_must_reach_1meg(tmp_path):
+    psrr_open_file(tmp_path, stop=100e3)
+    with pytest.raises(MeasureError):
+        measure.psrr_open(tmp_path)
 
 
 def test_psrr_sweep_must_reach_100meg(tmp_path):
@@ -424,17 +431,16 @@ def test_tian_formula_inverts_the_synthetic_runs():
 
 
 def test_stability_bench_figures(tmp_path):
-    freq = np.logspace(2, 9, 1401)
+    # the bench's own grid, 20 points a decade
+    freq = np.logspace(2, 9, 141)
     outer = two_pole(freq, 50, 100e3, 10e6)
     gate = two_pole(freq, 400, 50e3, 20e6)
-    s = 2j * np.pi * freq
-    inner = 20 * (s / (2 * np.pi * 1e4)) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
-    for probe, gain in (("outer", outer), ("gate", gate), ("inner", inner)):
+    for probe, gain in (("outer", outer), ("gate", gate)):
         write_loop(tmp_path, probe, freq, gain)
     figures = measure.stability(tmp_path)
-    assert figures["pm_deg"] == pytest.approx(analytic_margin(50, 100e3, 10e6)[0], abs=0.5)
-    assert figures["gate_pm_deg"] == pytest.approx(analytic_margin(400, 50e3, 20e6)[0], abs=0.5)
-    assert figures["inner_pm_deg"] == pytest.approx(measure.phase_margin(freq, inner)[0], abs=1e-6)
+    assert figures["pm_deg"] == pytest.approx(analytic_margin(50, 100e3, 10e6)[0], abs=0.1)
+    assert figures["gate_pm_deg"] == pytest.approx(analytic_margin(400, 50e3, 20e6)[0], abs=0.1)
+    assert figures["ugb_hz"] == pytest.approx(analytic_margin(50, 100e3, 10e6)[1], rel=1e-3)
     (tmp_path / "gate_current.txt").unlink()
     with pytest.raises(MeasureError):
         measure.stability(tmp_path)
@@ -466,10 +472,8 @@ def test_startup_peak_is_over_the_final_value(tmp_path):
 
 
 def test_well_current_figures(tmp_path):
-    time = np.linspace(0, 20e-6, 2001)
-    write(tmp_path / "well_current.txt", ["time", "v(vin)", "v(well)", "i(vwell)", "irep"],
-          np.column_stack([time, np.full_like(time, 1.2), np.full_like(time, 0.6),
-                           np.full_like(time, 0.4e-6), np.full_like(time, 50e-9)]))
+    write(tmp_path / "well_current.txt", ["vin", "v(vin)", "v(well)", "i(vwell)", "irep"],
+          [[1.2, 1.2, 0.6, 0.4e-6, 50e-9]])
     write(tmp_path / "well_headroom.txt", ["vin", "headroom_drive"], [[1.2, 0.3]])
     write(tmp_path / "well_area.txt", ["vin", "pass_source_area"], [[1.2, 170e-12]])
     figures = measure.well_current(tmp_path)

@@ -165,8 +165,7 @@ def load_step(runs, out):
     fig, axis = figure()
     for corner in CORNERS:
         time, vectors = measure.read_wrdata(runs / "load_step" / corner / "load_step.txt")
-        keep = time > 30e-6
-        axis.plot(1e6 * time[keep], vectors["v(vout)"][keep], STYLE[corner], label=corner)
+        axis.plot(1e6 * time, vectors["v(vout)"], STYLE[corner], label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
     axis.set_title(f"Load step 0.5 to 10 mA and back, 1 us edges ({NOTE})", fontsize=9)
