@@ -285,3 +285,354 @@ Capacitor into the cascode read above the node's pole
 -----------------------------------------------------
 
 The model bench read the capacitor from VOUT into SRC2 at 1 MHz, like the capacitances at GATE, and then fitted the node's pole to the GATE current divided by that value, a fit that takes the response to be 1 at DC. At 10 mA the node's pole (gc over Cc) lies near 29 MHz and the read was close. At 0.1 mA the cascode carries a few uA and the pole falls near 2.5 MHz, so at 1 MHz the node had already rolled the current off: the bench gave 2.84 pF, 96 uS and 5.24 pF for Ci, gc and Cc at tt (model bench, ``signoff sim signoff/budrail.toml model --corner tt --at iload=0.0001``, extracted core), and the same fit on currents computed for a node of 80 uS and 6.5 pF returned 2.78 instead of 3.5 pF. Ci is now read at 10 kHz, below the pole, which gives 3.37 pF, 111 uS and 7.02 pF there; the model's rejection at 1 MHz and 0.1 mA moved from 2.44 to 2.32 dB above the transistors, and at 10 mA its error at 1 MHz from 1.15 to 1.20 dB (same bench at 10 mA), and at most 2.38 instead of 2.31 dB at the 18 corners of ``make crossings`` (ss_hot_high). The bench test of a node with its pole below 1 MHz stays in tests/test_model.py.
+
+CI time
+-------
+
+A clean clone of a7bbad4 took 1056 s of wall time and 6957 CPU-seconds (user plus system) in ``.ci/run`` on this project's 8-core machine, so two cores would have needed about an hour, before the controller, the modes and more drawn blocks add their own runs. Summed over the run folders of the regulator's sign-off (the span of each folder's files, eight runs at a time, so close to CPU time), the stability bench took 1740 s, the rejection 856 s, the well current 782 s, regulation 736 s, the load step 591 s, start-up 591 s, the model 310 s and the line step 259 s. Most of that was spent on operating points and on transients that ran longer than their figures need. Every change below was checked against the figures that it feeds, and the table at the end of this note gives each row's worst figure before and after.
+
+Operating points. On the whole regulator ngspice's direct Newton iteration fails at most corners and samples, dynamic gmin stepping then fails after some seconds, true gmin stepping often fails too, and source stepping finds the point. An operating point cost 1.3 s at tt and up to 8 s in the slow samples (op-only decks cut from the 90 stability runs of the a7bbad4 sign-off, one ngspice process each), and the stability bench solved it six times, once for each AC sweep. ``gminsteps=0`` in the ``[spice]`` options of signoff/budrail.toml sends a failed direct iteration straight to source stepping. The 90 op-only decks then took 136 s instead of 349 s, with every node voltage within 31 uV of the old solution. Two other cures failed first. Nodesets on the two fold nodes at VIN - 0.17 V made the direct iteration converge at tt, ss_hot_low and sf_hot_high, but 73 of the 90 decks still stepped (the fold nodes lie 0.13 to 0.29 V below VIN over the corners and samples). Raising itl1 to 300 or 1000 left 62 and 53 of them stepping, and the longer failed iterations cost more than they saved (410 s at 1000). The model's regulator deck gains the same, 11.8 s to 2.4 s of its 19.5 s at tt and 10 mA.
+
+DC figures from operating points. The regulation bench ramped VIN and took VOUT at 0.1, 1 and 10 mA from the last 5 us of 30 us plateaus of a 100 us transient. It now solves three operating points, which agree with the transient within 9 uV in every sample. The well-current bench ran 20 us of transient from its operating point and averaged the last 5 us. It now reads the operating point, within 0.35% (0.0007 uA) of the transient.
+
+Load and line steps. Both ramped VIN from 0 V and waited about 30 us before the first edge. They now start from the operating point at the first level, with the edges at 5 and 20 us, and they end 14 to 19 us after the second edge (load step 35 us instead of 100 us, line step 45 us instead of 120 us). The 20 ns maximum step stays: at 50 ns the undershoot at tt moved by 0.13 mV and the overshoot by 0.37 mV.
+
+Loop-gain sweeps. The stability bench swept 100 Hz to 1 GHz at 200 points a decade. Decimating the 90 sweeps of the a7bbad4 sign-off moves the margin at FB by at most 0.024 degree and at GATE by 0.072 degree at 20 points a decade, and by 0.092 and 0.30 degree at 10 points, so the bench now sweeps 20 points a decade over the same range. The inner probe (the Miller loop, printed as inner_pm_deg) fed no row and no curve and was dropped, with the 1 ohm and 1 F that opened the outer loop for it.
+
+Explanatory runs. The rejection bench repeated its sweep with VOUT held by 1 F, and solved an extra operating point, for the open-loop gate and well tracking and the pass terms that no row judges. That run is now benches/psrr_open.sp in design/datasheet.toml. It still gives 0.787 for the gate tracking at 1 MHz, tt and 10 mA (``signoff sim design/datasheet.toml psrr_open --corner tt --at iload=0.01``, extracted core).
+
+Start-up. A maximum step of ramp/100 instead of ramp/200 moved the start-up peak by 0.27 mV at sf_hot_high (14.91 to 14.64 mV) and by 0.24 mV at tt, so the start-up bench is unchanged. It is now the largest cost (541 s summed), because 90 of its 114 runs are the reference-current samples.
+
+``make crossings`` was not rerun for this change. design/crossings.toml includes signoff/budrail.toml, so its next run takes the new benches, and doc/crossings.md still gives the figures of the old ones.
+
+The faults stay on their rows. The compensation fault reruns phase_margin, whose stability runs now cost about a sixth of what they did, and the two model faults rerun the model bench, the only bench that they move as intended.
+
+Side by side on this machine, one after the other with nothing else running, each on a clean clone with an empty HOME and timed by ``/usr/bin/time``. The a7bbad4 clone was given the locked limits of its own time, because the locked file has since gained the controller's rows, which a7bbad4 does not list as pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time (user and system)
+     - Regulator rows (wall)
+     - Planted faults (wall)
+   * - a7bbad4, ``.ci/run``
+     - 1056 s
+     - 6957 s
+     - 760 s
+     - 243 s
+   * - 66b7e54, ``.ci/run``
+     - 421 s
+     - 2429 s
+     - 251 s
+     - 118 s
+
+The new CPU time is 35% of the old. The bench run times summed as above are now 274 s for stability, 150 s for the well current, 237 s for regulation, 122 s for the rejection, 235 s for the load step, 541 s for start-up, 210 s for the model and 103 s for the line step. ``make sim`` now runs the nine benches at tt without mismatch samples (42 s of wall time and 122 CPU-seconds on a clean clone with an empty HOME, the core drawn and extracted first), and ``make mismatch`` runs them at tt with the samples.
+
+Worst figure of every row with a figure, before (a7bbad4) and after (66b7e54), both from the ``.ci/run`` of the table above, extracted core. The largest change is over every run of the row, matched by corner, load and sample. No row moved by more than 0.1 mV, 0.1 dB, 0.2 degree or 0.5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 12 12 10 24
+
+   * - Row
+     - Limit
+     - Before
+     - After
+     - Largest change
+     - Where (after)
+   * - function_typical
+     - 0.775 to 0.825 V
+     - 0.80146
+     - 0.80146
+     - 0
+     - tt ramp_us=10
+   * - function
+     - 0.775 to 0.825 V
+     - 0.80569
+     - 0.80569
+     - 0
+     - fast ramp_us=10
+   * - bias_startup
+     - 0.775 to 0.825 V
+     - 0.80569
+     - 0.80569
+     - 0
+     - fast ramp_us=1000
+   * - vout
+     - 0.775 to 0.825 V
+     - 0.81699
+     - 0.81699
+     - 9e-06
+     - fast sample 18
+   * - load_regulation
+     - at most 5 mV
+     - 9.6731
+     - 9.6715
+     - 0.003
+     - fast
+   * - psrr_1k
+     - at least 40 dB
+     - 43.676
+     - 43.676
+     - 0.0004
+     - ss_hot_low iload=0.01
+   * - psrr_1meg
+     - at least 20 dB
+     - 33.81
+     - 33.81
+     - 0.0001
+     - ss_hot_low iload=0.01
+   * - psrr_1meg_stretch
+     - at least 30 dB
+     - 33.81
+     - 33.81
+     - 0.0001
+     - ss_hot_low iload=0.01
+   * - phase_margin
+     - at least 45 deg
+     - 64.893
+     - 64.886
+     - 0.016
+     - sf_cold_low_bcs iload=0.0001
+   * - undershoot
+     - at most 60 mV
+     - 30.066
+     - 30.066
+     - 0.0019
+     - ss_hot_low
+   * - overshoot
+     - at most 60 mV
+     - 28.881
+     - 28.881
+     - 0.0017
+     - ss_hot_low
+   * - well_current
+     - at most 2 uA
+     - 0.42886
+     - 0.42888
+     - 0.00065
+     - fast iload=0.01
+   * - noise
+     - at most 60 uVrms
+     - 44.328
+     - 44.328
+     - 0.0001
+     - ss_hot_low iload=0.0001
+   * - quiescent
+     - at most 120 uA
+     - 46.874
+     - 46.874
+     - 0
+     - tt iload=0.0001
+   * - model_noise
+     - at most 20 %
+     - 1.5619
+     - 1.5623
+     - 0.0025
+     - fast iload=0.01
+   * - startup_forward_bias
+     - 0.35 to 0.75 V
+     - 0.40459
+     - 0.40459
+     - 0
+     - ss_hot_low ramp_us=10
+   * - startup_reference_current
+     - 1.2 to 3.0 uA
+     - 1.6158
+     - 1.6158
+     - 0
+     - slow ramp_us=10
+   * - well_forward_bias
+     - 0.35 to 0.75 V
+     - 0.40459
+     - 0.40459
+     - 9.9e-05
+     - ss_hot_low iload=0.01
+   * - well_current_floor
+     - at least 0.05 uA
+     - 0.13974
+     - 0.13974
+     - 0.00065
+     - slow iload=0.01
+   * - well_replica_headroom
+     - at least 50 mV
+     - 62.963
+     - 62.963
+     - 0.002
+     - slow iload=0.01
+   * - well_driver_headroom
+     - at least 0 mV
+     - 302.54
+     - 302.54
+     - 0.001
+     - sf_cold_low_bcs iload=0.01
+   * - well_source_headroom
+     - at least 0 mV
+     - 242.7
+     - 242.7
+     - 0.001
+     - ss_hot_low iload=0.01
+   * - startup_peak
+     - at most 60 mV
+     - 14.914
+     - 14.914
+     - 0
+     - sf_hot_high ramp_us=10
+   * - startup_full_load
+     - 0.775 to 0.825 V
+     - 0.80339
+     - 0.80339
+     - 0
+     - fast ramp_us=10 rload=80
+   * - quiescent_temperature
+     - at most 120 uA
+     - 66.197
+     - 66.197
+     - 0
+     - tt iload=0.0001 temp=85
+   * - quiescent_corners
+     - at most 120 uA
+     - 204.39
+     - 204.39
+     - 0
+     - fast iload=0.0001
+   * - gate_phase_margin
+     - at least 45 deg
+     - 52.695
+     - 52.637
+     - 0.067
+     - sf_cold_low_bcs iload=0.0001
+   * - psrr_1meg_margin
+     - at least 24 dB
+     - 33.81
+     - 33.81
+     - 0.0001
+     - ss_hot_low iload=0.01
+   * - psrr_no_gain
+     - at least 0 dB
+     - 1.5216
+     - 1.5216
+     - 0.00069
+     - sf_cold_low_bcs iload=0.01
+   * - psrr_no_gain_stretch
+     - at least 6 dB
+     - 1.5216
+     - 1.5216
+     - 0.00069
+     - sf_cold_low_bcs iload=0.01
+   * - psrr_1meg_light
+     - at least 20 dB
+     - 10.111
+     - 10.111
+     - 0.0005
+     - ss_hot_low iload=0.0001
+   * - line_step
+     - at most 10 mV
+     - 9.0016
+     - 9.0016
+     - 0.0044
+     - ss_hot_low iload=0.0001
+   * - pass_junction_area
+     - at least 100 um2
+     - 170
+     - 170
+     - 0
+     - tt iload=0.01
+   * - model_psrr_1k
+     - at most 3 dB
+     - 1.5697
+     - 1.5688
+     - 0.00087
+     - fast iload=0.01
+   * - model_psrr_1meg
+     - at most 3 dB
+     - 2.0952
+     - 2.0949
+     - 0.0004
+     - sf_hot_high iload=0.01
+   * - model_vout_agreement
+     - at most 3 mV
+     - 0.093669
+     - 0.09279
+     - 0.00088
+     - fast iload=0.0001
+   * - model_vout
+     - 0.775 to 0.825 V
+     - 0.81315
+     - 0.81315
+     - 1e-06
+     - fast iload=0.0001
+   * - vout_3sigma_light
+     - 0.775 to 0.825 V
+     - 0.81978
+     - 0.81978
+     - 4.3e-06
+     - fast, 3sigma of 30 samples
+   * - vout_3sigma_mid
+     - 0.775 to 0.825 V
+     - 0.81199
+     - 0.81199
+     - 1.5e-06
+     - fast, 3sigma of 30 samples
+   * - vout_3sigma_full
+     - 0.775 to 0.825 V
+     - 0.80888
+     - 0.80888
+     - 2.8e-06
+     - fast, 3sigma of 30 samples
+   * - well_current_samples
+     - at most 2 uA
+     - 0.46107
+     - 0.46106
+     - 0.00066
+     - fast iload=0.01 sample 2
+   * - well_forward_bias_samples
+     - 0.35 to 0.75 V
+     - 0.68325
+     - 0.68322
+     - 0.00011
+     - slow iload=0.01 sample 2
+   * - reference_current_samples
+     - 1.2 to 3.0 uA
+     - 2.7219
+     - 2.7219
+     - 0
+     - fast ramp_us=10 sample 17
+   * - psrr_1k_samples
+     - at least 40 dB
+     - 42.663
+     - 42.663
+     - 0.0005
+     - ss_hot_low iload=0.01 sample 8
+   * - psrr_1meg_samples
+     - at least 20 dB
+     - 33.468
+     - 33.468
+     - 0.0003
+     - ss_hot_low iload=0.01 sample 23
+   * - phase_margin_samples
+     - at least 45 deg
+     - 62.046
+     - 62.041
+     - 0.023
+     - sf_cold_low_bcs iload=0.0001 sample 13
+   * - gate_phase_margin_samples
+     - at least 45 deg
+     - 48.95
+     - 48.898
+     - 0.071
+     - sf_cold_low_bcs iload=0.0001 sample 9
+   * - undershoot_samples
+     - at most 60 mV
+     - 31.362
+     - 31.361
+     - 0.0027
+     - ss_hot_low sample 19
+   * - overshoot_samples
+     - at most 60 mV
+     - 30.508
+     - 30.508
+     - 0.0007
+     - ss_hot_low sample 19

@@ -116,6 +116,8 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with bu
 | `make model` | records the model and the transistors from 1 Hz to 100 MHz and their DC VOUT at 0.1, 1 and 10 mA at the three corners, and at -20 and 85 C at tt (`signoff sim design/datasheet.toml model_records`), in doc/model_records.md |
 | `make datasheet` | rewrites the results tables here and in doc/datasheet.rst, and the model's parameter and agreement tables in the datasheet, from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
 
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints its wall time and its CPU time. On this project's 8-core machine a clean clone of 66b7e54 with an empty HOME took 421 s of wall time and 2429 CPU-seconds (user plus system), so two cores need at least 20 minutes. The run and the one before it (6957 CPU-seconds) are compared in doc/design_notes.rst, "CI time". `make sim` took 42 s on the same machine.
+
 ## Verification
 
 signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at six corners: the three locked ones and three crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C; sf_cold_low_bcs: sf, 1.08 V, -20 C with the passives at their low corner, where the light-load margin is least). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), hold the rejection at 1 MHz and 10 mA to 24 dB, the least rejection from 10 Hz to 100 MHz to 0 dB at 0.1, 1 and 10 mA, and a VIN step from 1.08 to 1.32 V and back with 1 us edges to 10 mV at 0.1 and 10 mA, and its mismatch rows run 30 fixed-seed samples where matching sets the figure, the phase margin at 0.1 mA included. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, takes the model's parameters from them and prints each by name, runs the regulator's own .noise, .ac and operating point, and prints the model's error in output noise at 10 kHz (row model_noise), in rejection at 1 kHz and 1 MHz at 10 mA (rows model_psrr_1k and model_psrr_1meg, within 3 dB) and in DC VOUT at 0.1, 1 and 10 mA (row model_vout_agreement, within 3 mV). The row model_vout holds the model's own VOUT to 0.8 V +-25 mV. Planted faults are the compensation capacitor into the output cascode's source returned to VIN instead of VOUT in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), the divider's FB tap taken one segment too high, which the divider's block run carries into the model (caught by model_vout), and the input pair's drains exchanged in the layout (caught by LVS). The controller of power-down, wake-up and trim is not built yet, so its logic bench, reset test and flow rows, which the locked limits now hold, and its logic fault stand in signoff/pending.
