@@ -23,8 +23,12 @@ layout: packages
 sim: packages declared
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
+# each bench at the load or ramp of its mismatch rows, which a sampled run must be given
 mismatch: packages declared
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 30
+	signoff sim $(CONFIG) regulation load_step --corner tt --samples 30
+	signoff sim $(CONFIG) startup --corner tt --samples 30 --at ramp_us=10
+	signoff sim $(CONFIG) psrr well_current --corner tt --samples 30 --at iload=0.01
+	signoff sim $(CONFIG) stability --corner tt --samples 30 --at iload=0.0001
 
 signoff: declared
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -328,7 +328,7 @@ Side by side on this machine, one after the other with nothing else running, eac
      - 251 s
      - 118 s
 
-The new CPU time is 35% of the old. The bench run times summed as above are now 274 s for stability, 150 s for the well current, 237 s for regulation, 122 s for the rejection, 235 s for the load step, 541 s for start-up, 210 s for the model and 103 s for the line step. ``make sim`` now runs the nine benches at tt without mismatch samples (42 s of wall time and 122 CPU-seconds on a clean clone with an empty HOME, the core drawn and extracted first), and ``make mismatch`` runs them at tt with the samples.
+The new CPU time is 35% of the old. The bench run times summed as above are now 274 s for stability, 150 s for the well current, 237 s for regulation, 122 s for the rejection, 235 s for the load step, 541 s for start-up, 210 s for the model and 103 s for the line step. ``make sim`` now runs the nine benches at tt without mismatch samples (42 s of wall time and 122 CPU-seconds on a clean clone with an empty HOME, the core drawn and extracted first), and ``make mismatch`` runs the six benches with mismatch rows at tt with their samples (98 s of wall time there). Its first form passed ``--samples 30`` to all nine benches in one call, and every sampled run of the line step, the noise and the quiescent current stopped on an undefined load, because a sampled run takes its parameters only from ``--at``. It now calls each bench at the load or ramp of its mismatch rows.
 
 Worst figure of every row with a figure, before (a7bbad4) and after (66b7e54), both from the ``.ci/run`` of the table above, extracted core. The largest change is over every run of the row, matched by corner, load and sample. No row moved by more than 0.1 mV, 0.1 dB, 0.2 degree or 0.5%.
 

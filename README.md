@@ -107,7 +107,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with bu
 | Command | What it does |
 |---|---|
 | `make sim` | draws the core, then runs the nine regulator benches at the typical corner without mismatch samples and prints their figures |
-| `make mismatch` | the same benches at the typical corner with the 30 fixed-seed mismatch samples of every row that has them |
+| `make mismatch` | the six benches that have mismatch rows, at the typical corner with their 30 fixed-seed samples, each at the load or ramp of its rows |
 | `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), writes the declared well-bias netlist, runs `signoff run` on every configuration in signoff/, holds the replica junction that ngspice simulates within 5% of the drawn one (layout/replica_area.py), and prints signoff/pending; CI calls this through .ci/run |
 | `make declared` | extracts the well-bias generator with Magic (`signoff extract`) and writes build/pex/budrail_well_bias.spice with the replica's source and drain areas taken from the GDS |
 | `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
