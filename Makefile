@@ -13,6 +13,7 @@ PACKAGES := numpy scipy pytest gdstk klayout matplotlib
 include design/Makefile.inc
 include layout/Makefile.inc
 include tools/Makefile.inc
+include flow/Makefile.inc
 
 packages:
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input --root-user-action=ignore $(PACKAGES)
@@ -40,13 +41,22 @@ test: packages
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
 
-# tests, the drawn core and its own rule check, then every sign-off configuration, the replica
-# areas as simulated against the drawn ones, then the open items
-check: test rules declared
+# tests, the drawn core and its own rule check, the routed controller and its SPICE netlist, then every sign-off
+# configuration, the replica areas as simulated against the drawn ones, then the open items
+check: test rules declared ctrl-netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) layout/replica_area.py check build/gds/budrail_well_bias.gds \
 		build/signoff/budrail_well_bias/spec/well_bias/tt/cells.spice || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the routed controller as a SPICE subcircuit on the kit's cells, and its deck at the three corners
+CTRL_SPICE := build/ctrl/budrail_ctrl.spice
+.PHONY: ctrl-netlist ctrl
+ctrl-netlist: flow
+	$(PYTHON) tools/ctrl_netlist.py $(CTRL_NETLIST) --out $(CTRL_SPICE)
+
+ctrl: ctrl-netlist
+	signoff sim design/ctrl.toml ctrl --corner tt,slow,fast -j $(JOBS)
 
 # results table of the README, the model's tables and the datasheet curves, from the last sign-off run,
 # the well sweep over temperature and the model records (make model, run first)

@@ -390,6 +390,116 @@ def quiescent(folder):
     return {"iq_ua": 1e6 * (supply - load), "minimum_load_ua": 1e6 * sink, "gate_headroom_v": headroom}
 
 
+# controller
+
+def logic_edges(time, signal, vin):
+    """Rising and falling crossings of a logic signal through VIN/2."""
+    above = signal > 0.5 * vin
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        low, high = signal[index] - 0.5 * vin[index], signal[index + 1] - 0.5 * vin[index + 1]
+        fraction = low / (low - high)
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        (rising if above[index + 1] else falling).append(crossing)
+    return rising, falling
+
+
+def first_after(times, start, what):
+    later = [value for value in times if value > start]
+    if not later:
+        raise MeasureError(f"{what} after {start * 1e6:.3f} us never comes")
+    return later[0]
+
+
+def charge_mean(time, values, start, stop):
+    """Mean of values between start and stop, trapezoidal on the simulator's own points, so that no
+    clock-edge spike is missed between grid points."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def clock_window(clock, start, stop, multiple=4):
+    """Clock rising edges bounding the most whole periods between start and stop, in multiples of
+    `multiple` periods, so that a counter's pattern is averaged whole."""
+    inside = [edge for edge in clock if start <= edge <= stop]
+    periods = (len(inside) - 1) // multiple * multiple
+    if periods < multiple:
+        raise MeasureError(f"fewer than {multiple} clock periods between {start * 1e6:.3f} "
+                           f"and {stop * 1e6:.3f} us")
+    return inside[0], inside[periods]
+
+
+def cycles_between(clock, start, stop):
+    """Clock rising edges after start up to stop."""
+    return sum(1 for edge in clock if start < edge <= stop)
+
+
+def code_at(time, bits, vin, when):
+    """CODE as a signed four-bit integer at one time, each bit read against VIN/2."""
+    word = 0
+    for bit in bits:
+        level = np.interp(when, time, bit) > 0.5 * np.interp(when, time, vin)
+        word = 2 * word + int(level)
+    return word - 16 if word >= 8 else word
+
+
+def ctrl(folder):
+    path = folder / "ctrl.txt"
+    time, vectors = read_wrdata(path)
+    vin = vector(vectors, "v(vin)", path)
+    supply = vector(vectors, "isupply", path)
+
+    def edges_of(name):
+        return logic_edges(time, vector(vectors, f"v({name})", path), vin)
+
+    clock, _ = edges_of("clk")
+    por_up, _ = edges_of("por_n")
+    enable_up, enable_down = edges_of("en")
+    ok_up, _ = edges_of("vout_ok")
+    trim_up, trim_down = edges_of("trim0")
+    bias_up, bias_down = edges_of("bias_en")
+    amp_up, _ = edges_of("amp_en")
+    ready_up, ready_down = edges_of("ready")
+    bits = [vector(vectors, f"v(code{index})", path) for index in (3, 2, 1, 0)]
+    if not por_up or not enable_up:
+        raise MeasureError(f"{path}: POR_N and EN must each rise once")
+
+    released = por_up[0]
+    enabled = first_after(enable_up, released, "EN rising")
+    disabled = first_after(enable_down, enabled, "EN falling")
+    bias = first_after(bias_up, enabled, "BIAS_EN rising")
+    amplifier = first_after(amp_up, bias, "AMP_EN rising")
+    ok = first_after(ok_up, amplifier, "VOUT_OK rising in settle")
+    ready = first_after(ready_up, ok, "READY rising")
+    step = first_after(trim_up + trim_down, ready, "the TRIM step in run")
+    if step >= disabled:
+        raise MeasureError("the TRIM step must come before EN falls")
+    shutdown = first_after(bias_down, disabled, "BIAS_EN falling")
+    ready_fall = first_after(ready_down, disabled, "READY falling")
+
+    # two cycles of margin after each event, for the synchronisers
+    period = float(np.median(np.diff(clock)))
+    off_window = clock_window(clock, released + 2 * period, enabled)
+    run_window = clock_window(clock, ready + 2 * period, step)
+    before_step = max(edge for edge in clock if edge < step)
+    before_off = max(edge for edge in clock if edge < disabled)
+    return {
+        "off_current_ua": 1e6 * charge_mean(time, supply, *off_window),
+        "run_current_ua": 1e6 * charge_mean(time, supply, *run_window),
+        "bias_cycles": cycles_between(clock, enabled, amplifier),
+        "bias_state_cycles": cycles_between(clock, bias, amplifier),
+        "ready_delay_cycles": cycles_between(clock, ok, ready),
+        "code_before_step": code_at(time, bits, vin, 0.5 * (before_step + step)),
+        "code_after_step": code_at(time, bits, vin, 0.5 * (before_off + disabled)),
+        "off_delay_ns": 1e9 * (shutdown - disabled),
+        "ready_fall_ns": 1e9 * (ready_fall - disabled),
+    }
+
+
 BENCHES = {
     "startup": startup,
     "regulation": regulation,
@@ -401,6 +511,7 @@ BENCHES = {
     "well_current": well_current,
     "noise": noise,
     "quiescent": quiescent,
+    "ctrl": ctrl,
 }
 
 

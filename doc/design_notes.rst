@@ -636,3 +636,26 @@ Worst figure of every row with a figure, before (a7bbad4) and after (66b7e54), b
      - 30.508
      - 0.0007
      - ss_hot_low sample 19
+
+Controller testbench under Icarus
+---------------------------------
+
+Icarus 13.0 rejects the ``ifnone`` paths in the specify blocks of the kit's verilog/sg13g2_stdcell.v with a "sorry" line for each, and still prints 68 of them with ``-gno-specify``, although it compiles the clock gate's model and exits 0. benches/logic.py therefore judges a compile by its exit code and leaves those lines out of its messages, and it fails on any other line of a bench's output that it does not expect. Piping iverilog into ``head`` while trying this ended the compiler before it wrote its output, so vvp then found no file. The bench writes its logs to files instead.
+
+Two stimulus slips were found by tracing the reference model's state against the RTL's. A "two-cycle" drop of VOUT_OK was sampled by only one clock edge, so it tested nothing, and it now holds for two edges. Waiting for run could return before the two synchroniser stages had passed the drop on, so the bench now waits four cycles first. Sixteen other one-line slips of the RTL, run on copies of the tree (for example BIAS_CYCLES of 19, an unsigned trim compare, the falling filter removed, the gate on the first EN stage, CODE or READY without reset, a reset on EN alone), were each caught by the bench or the reset test, with 160 to 16873 failing checks or unknown output bits. These runs were made once while writing the bench and are not part of CI.
+
+Controller through the stock flow
+---------------------------------
+
+The flow's Makefile defines DESIGN_DIR only after it has read the design's config.mk, so the first flow/config.mk found no RTL (``No rule to make target '//rtl/budrail_ctrl.sv'``). The configuration now takes its own folder from ``$(lastword $(MAKEFILE_LIST))``. The stock flow writes only the worst slack over both corners (6_finish.rpt and 6_report.json) and stops on unrouted nets without counting them, and this OpenROAD calls corners scenes (``report_worst_slack -corner`` is unknown, STA-0562). A hook after the final report (flow/final_checks.tcl, POST_FINAL_REPORT_TCL) therefore writes ``report_checks -scenes`` for each corner, setup and hold, and the count of nets with two or more pins and no wire, into 6_final_checks.rpt, which flow/report.py reads with the last detailed-routing and antenna counts of 5_2_route.log.
+
+The platform lists sg13g2_lgcp_1 among its cells not to use. That list keeps synthesis, the resizer and the clock-tree builder from choosing the cell, and the instance that the RTL places passes through as written, so the list is left alone and ``make flow`` checks that the final netlist still holds the clock gate.
+
+Controller at transistor level
+------------------------------
+
+``make ctrl-netlist``, which CI runs, writes the flow's netlist (build/flow/results/ihp-sg13g2/budrail_ctrl/base/6_final.v) as the subcircuit budrail_ctrl on the kit's sg13g2_stdcell.spice, 153 instances with 25 flip-flops and 13 clock-tree buffers, by tools/ctrl_netlist.py. signoff first refused design/ctrl.toml at more than one corner (``budrail_ctrl has no schematic``), so its cell names the netlist as its schematic as well.
+
+The deck benches/ctrl.sp (``make ctrl``) does not finish. ngspice stops with "timestep too small" (a step of 6.25e-21 s) during a clock or input edge, somewhere between 13 and 53 us of the 92 us run, at tt, slow and fast (``signoff sim design/ctrl.toml ctrl --corner tt,slow,fast``, 8 min 55 s on 2 cores). The node that it names is a series node inside sg13g2_dfrbpq_1, a gated clock net, CLK or a TRIM input. None of these let the run through: Gear and trapezoidal integration, maximum steps of 20, 5 and 2 ns, itl4=100, trtol=40, reltol from 1e-4 to 5e-3, abstol=1e-13, vntol=1e-7, rshunt=1e12, cshunt from 1e-17 to 1e-15 F (1 fF on every node took the trapezoidal run from 30.5 to 35 us and no further), KLU, 20 fF on every input, no source resistance on CLK, and 1 or 3 ns edges. Two sg13g2_buf_4 driven the same way run cleanly. The cause is not found, so the item stands in signoff/pending.
+
+Before it stopped, the run at tt gave the controller's current from VIN in off, with CLK running and every flip-flop in reset, as 0.47 uA over four clock periods (hand run of the same deck, trapezoidal and Gear within 2%), against the plan's 0.1 uA for the clock in off. A netlist from yosys alone, without the flow's clock tree, gave 0.19 uA. The difference is the clock tree that the flow builds on the free-running CLK ahead of the clock gate (sg13g2_buf_4 cells that toggle in off), which the power-down work must keep off that branch. The same yosys netlist raised BIAS_EN one cycle earlier than the kit's Verilog model of the gate does with 10 ns CLK edges, which looks like a hold race between the synchronised EN and the gate's latch when the gate sees the unbuffered CLK. The routed netlist has the clock tree in that path (0.069 ns of hold slack at fast on enable_sync), but no transistor-level run has yet confirmed it.

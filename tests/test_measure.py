@@ -494,3 +494,130 @@ def test_noise_figures(tmp_path):
     figures = measure.noise(tmp_path)
     assert figures["noise_uvrms"] == pytest.approx(100e-3 * np.sqrt(100e3 - 100), rel=1e-6)
     assert figures["noise_10k_nv"] == pytest.approx(100.0)
+
+
+# controller
+
+PERIOD = 1e-6
+
+
+EVENTS = (12.25e-6, 14.25e-6, 78.25e-6, 82.003e-6, 88.25e-6, 88.26e-6, 88.27e-6)
+
+
+def controller_grid(events=(), stop=92e-6):
+    """50 ns steps, with 0.5 ns steps around every clock rising edge and every event."""
+    coarse = np.arange(0, stop, 50e-9)
+    marks = [*np.arange(12e-6, stop - 1e-6, PERIOD), *EVENTS, *events]
+    fine = [mark + np.arange(-5e-9, 10e-9, 0.5e-9) for mark in marks]
+    return np.unique(np.concatenate([coarse, *fine, [stop]]))
+
+
+def logic(time, changes, vin=1.2, start=0.0, high=1.0):
+    """A logic waveform from (time, level) changes with 2 ns edges, high at `high` times VIN."""
+    points, levels = [0.0], [start]
+    for when, level in changes:
+        points += [when, when + 2e-9]
+        levels += [levels[-1], level]
+    return vin * high * np.interp(time, points, levels)
+
+
+def controller_run(path, vin=1.2, off_ua=0.05, off_charge=20e-15, run_ua=0.3, run_charge=0.5e-12,
+                   enable=30.25e-6, bias=32.003e-6, amplifier=52.003e-6, ok=58.25e-6, ready=62.003e-6,
+                   before=-1, after=3, skip=(), extra=None):
+    time = controller_grid((enable, bias, bias + 1e-6, amplifier, ok, ready))
+    clock_edges = np.arange(12e-6, 92e-6, PERIOD)
+    clock = np.zeros_like(time)
+    for edge in clock_edges:
+        clock = np.maximum(clock, np.interp(time, [edge, edge + 2e-9, edge + 0.5e-6, edge + 0.5e-6 + 2e-9],
+                                            [0, 1, 1, 0], left=0, right=0))
+    clock *= vin
+
+    # DC current plus a triangle of known charge 1 to 3 ns after every clock rising edge
+    running = (time > bias) & (time < 88.25e-6)
+    supply = np.where(running, run_ua, off_ua) * 1e-6
+    for edge in clock_edges:
+        charge = run_charge if bias < edge < 88.25e-6 else off_charge
+        supply = supply + np.interp(time, [edge + 1e-9, edge + 2e-9, edge + 3e-9], [0, charge / 1e-9, 0],
+                                    left=0, right=0)
+
+    def word_bits(code):
+        return [(code >> index) & 1 for index in (3, 2, 1, 0)]
+
+    code_start, code_end = word_bits(before), word_bits(after)
+    columns = {
+        "isupply": supply,
+        "v(vin)": np.interp(time, [0, 10e-6], [0, vin]),
+        "v(clk)": clock,
+        "v(en)": logic(time, [(enable, 1), (88.25e-6, 0)], vin),
+        "v(por_n)": logic(time, [(14.25e-6, 1)], vin),
+        "v(vout_ok)": logic(time, [(ok, 1)], vin),
+        "v(trim0)": logic(time, [(12.25e-6, 1), (78.25e-6, 0)], vin),
+        "v(bias_en)": logic(time, [(bias, 1), (88.26e-6, 0)], vin),
+        "v(amp_en)": logic(time, [(amplifier, 1), (88.26e-6, 0)], vin),
+        "v(ready)": logic(time, [(ready, 1), (88.27e-6, 0)], vin),
+    }
+    for position, index in enumerate((3, 2, 1, 0)):
+        columns[f"v(code{index})"] = logic(time, [(bias + 1e-6, code_start[position]),
+                                                  (82.003e-6, code_end[position]), (88.27e-6, 0)], vin)
+    columns.update({name: shape(time) for name, shape in (extra or {}).items()})
+    names = [name for name in columns if name not in skip]
+    return write(path / "ctrl.txt", ["time", *names], np.column_stack([time, *(columns[name] for name in names)]))
+
+
+def test_ctrl_figures(tmp_path):
+    controller_run(tmp_path)
+    figures = measure.ctrl(tmp_path)
+    assert figures["off_current_ua"] == pytest.approx(0.05 + 0.02, rel=1e-3)
+    assert figures["run_current_ua"] == pytest.approx(0.3 + 0.5, rel=1e-3)
+    assert figures["bias_cycles"] == 22
+    assert figures["bias_state_cycles"] == 20
+    assert figures["ready_delay_cycles"] == 4
+    assert figures["code_before_step"] == -1
+    assert figures["code_after_step"] == 3
+    assert figures["off_delay_ns"] == pytest.approx(10.0, abs=0.1)
+    assert figures["ready_fall_ns"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_ctrl_reads_code_as_signed_with_bit_3_first(tmp_path):
+    controller_run(tmp_path, before=1, after=-8)
+    figures = measure.ctrl(tmp_path)
+    assert figures["code_before_step"] == 1
+    assert figures["code_after_step"] == -8
+
+
+def test_ctrl_counts_cycles_from_each_rising_edge(tmp_path):
+    controller_run(tmp_path, enable=29.25e-6, ok=59.25e-6, ready=61.003e-6)
+    figures = measure.ctrl(tmp_path)
+    assert figures["bias_cycles"] == 23
+    assert figures["ready_delay_cycles"] == 2
+
+
+def test_ctrl_threshold_is_half_of_vin(tmp_path):
+    # READY at 0.45 VIN never rises, so the run has no READY
+    def ready(high):
+        return lambda time: logic(time, [(62.003e-6, 1), (88.27e-6, 0)], 1.08, high=high)
+
+    controller_run(tmp_path, vin=1.08, extra={"v(ready)": ready(0.45)})
+    with pytest.raises(MeasureError, match="READY"):
+        measure.ctrl(tmp_path)
+    controller_run(tmp_path, vin=1.08, extra={"v(ready)": ready(0.55)})
+    assert measure.ctrl(tmp_path)["ready_delay_cycles"] == 4
+
+
+def test_ctrl_refuses_events_out_of_order(tmp_path):
+    # VOUT_OK rising before AMP_EN, in bias, is not the settle-to-run sequence
+    controller_run(tmp_path, ok=40.25e-6)
+    with pytest.raises(MeasureError, match="VOUT_OK"):
+        measure.ctrl(tmp_path)
+    # AMP_EN falling in place of rising
+    controller_run(tmp_path, extra={"v(amp_en)": lambda time: logic(time, [(52.003e-6, 0)], 1.2, start=1)})
+    with pytest.raises(MeasureError, match="AMP_EN"):
+        measure.ctrl(tmp_path)
+
+
+def test_ctrl_refuses_missing_file_or_vector(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.ctrl(tmp_path)
+    controller_run(tmp_path, skip=("v(code2)",))
+    with pytest.raises(MeasureError, match="code2"):
+        measure.ctrl(tmp_path)

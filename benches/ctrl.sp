@@ -1,0 +1,59 @@
+Budrail controller on the kit's standard cells through power-up, wake-up, a trim step and power-down
+.param period=1u edge=10n
+
+* supply, then the power-on reset released once VIN is up
+vsupply vin 0 pwl(0 0 10u {vdd})
+vpor por_source 0 pwl(0 0 14.25u 0 {14.25u+edge} {vdd})
+
+* host clock from 12 us, after the ramp, so no input is driven above VIN
+vclock clk_source 0 pulse(0 {vdd} 12u {edge} {edge} {period/2-edge} {period})
+
+* EN up at 30.25 us and down at 88.25 us, half a period off the clock edges
+ven en_source 0 pwl(0 0 30.25u 0 {30.25u+edge} {vdd} 88.25u {vdd} {88.25u+edge} 0)
+vok ok_source 0 pwl(0 0 58.25u 0 {58.25u+edge} {vdd})
+
+* TRIM is -1 (1111) through bias and settle, and steps to 0 (0000) while running
+vtrim3 trim3_source 0 pwl(0 0 12.25u 0 {12.25u+edge} {vdd} 78.25u {vdd} {78.25u+edge} 0)
+vtrim2 trim2_source 0 pwl(0 0 12.25u 0 {12.25u+edge} {vdd} 78.25u {vdd} {78.25u+edge} 0)
+vtrim1 trim1_source 0 pwl(0 0 12.25u 0 {12.25u+edge} {vdd} 78.25u {vdd} {78.25u+edge} 0)
+vtrim0 trim0_source 0 pwl(0 0 12.25u 0 {12.25u+edge} {vdd} 78.25u {vdd} {78.25u+edge} 0)
+
+* host drivers
+rclk clk_source clk 1k
+ren en_source en 1k
+rpor por_source por_n 1k
+rok ok_source vout_ok 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+xdut clk en por_n vout_ok trim3 trim2 trim1 trim0 bias_en amp_en discharge code3 code2 code1 code0 ready vin 0
++ budrail_ctrl
+
+* inputs of the analog blocks
+cbias bias_en 0 10f
+camp amp_en 0 10f
+cdischarge discharge 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cready ready 0 10f
+
+* ngspice stops this run with 'timestep too small' during a clock or input edge, between 13 and
+* 53 us, at every corner (design notes, "Controller at transistor level").
+.options reltol=1e-4
+.tran 1n 92u 0 20n
+.save i(vsupply) v(vin) v(clk) v(en) v(por_n) v(vout_ok) v(trim0) v(bias_en) v(amp_en) v(discharge)
++ v(code3) v(code2) v(code1) v(code0) v(ready)
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+let isupply = -i(vsupply)
+wrdata ctrl.txt isupply v(vin) v(clk) v(en) v(por_n) v(vout_ok) v(trim0) v(bias_en) v(amp_en) v(discharge)
++ v(code3) v(code2) v(code1) v(code0) v(ready)
+.endc
+.end

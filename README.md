@@ -18,7 +18,17 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
    │  well bias  ├─── WELL ──────────────────────────┘         │    │ rppd   │
    │ replica + follower                                        │    └───┬────┘
    └─────────────┘                                    VSS ─────┴────────┘
+
+        EN   CLK   TRIM3..0                               READY
+         │    │       │                                     ▲
+   ┌─────┴────┴───────┴─────────────────────────────────────┴──┐
+   │ controller: synchronisers, clock gate, off/bias/settle/run,│◄── POR_N, VOUT_OK
+   │ READY filter, trim stepping (kit's standard cells)         │
+   └─────┬──────────┬───────────┬───────────────┬───────────────┘
+      BIAS_EN    AMP_EN     DISCHARGE        CODE3..0
 ```
+
+The controller is built and routed on its own. Its enables, DISCHARGE and CODE reach no analog block yet, because the regulator's enables, clamps, monitor and trim taps come with power-down, wake-up and trim.
 
 | Cell | File | Function |
 |---|---|---|
@@ -28,6 +38,37 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 | budrail_pass_array | spice/budrail_pass_array.spice | 125 pass units of the kit's sg13_lv_pmos on one n-well, four sense fingers (1/62.5) and the minimum load: a leakage replica of 25 units whose off current a 1:35 NMOS mirror takes out of VOUT |
 | budrail_well_bias | spice/budrail_well_bias.spice | replica junction of 11 pass units at about 25 nA, PMOS level shift and well driver, 12 pF WELL-to-VIN bypass |
 | budrail_divider | spice/budrail_divider.spice | eight 12.5 kOhm rppd segments, FB = 0.75 VOUT, and a 0.75 pF capacitor across the top segments |
+| budrail_ctrl | rtl/budrail_ctrl.sv | the controller in SystemVerilog, routed by flow/ on the kit's sg13g2_stdcell, and written as a SPICE subcircuit on the kit's cells by `make ctrl-netlist` |
+
+## Controller
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | host clock, 1 MHz nominal, 0.8 to 1.2 MHz |
+| EN | in | enable; low resets the controller to off at once |
+| POR_N | in | power-on reset; low resets the controller to off at once |
+| VOUT_OK | in | VOUT above its undervoltage threshold |
+| TRIM[3:0] | in | output trim, two's complement, 5 mV a code |
+| BIAS_EN | out | reference and well bias on |
+| AMP_EN | out | error amplifier on, gate clamp released |
+| DISCHARGE | out | VOUT discharge on (in off) |
+| CODE[3:0] | out | trim code for the divider's switches |
+| READY | out | VOUT is in its window |
+
+EN goes through a two-flop synchroniser on CLK, whose reset is POR_N and EN, so EN low or POR_N low puts the controller in off at once. Every other flip-flop runs on a clock from the kit's clock gate (sg13g2_lgcp_1), which the synchronised EN opens, so in off only the synchroniser and the gate see CLK. VOUT_OK and TRIM each pass two flip-flops on the gated clock. The state is held in the enables themselves.
+
+| State | BIAS_EN | AMP_EN | DISCHARGE | READY | Left when |
+|---|---|---|---|---|---|
+| off | 0 | 0 | 1 | 0 | the first gated clock edge, two to three CLK cycles after EN rises |
+| bias | 1 | 0 | 0 | 0 | 20 cycles have passed (BIAS_CYCLES, 20 us at 1 MHz) |
+| settle | 1 | 1 | 0 | 0 | the synchronised VOUT_OK is high at two edges in a row |
+| run | 1 | 1 | 0 | 1 | the synchronised VOUT_OK is low at two edges in a row, back to settle |
+
+READY rises on the fourth clock edge after VOUT_OK rises (two synchroniser stages and two filter samples). CODE is 0 in off. In bias it follows the synchronised TRIM, and in settle and run it steps by one code every 4 cycles (STEP_CYCLES) toward it, so a change of TRIM reaches the divider 5 mV at a time. CODE only moves toward a value that both TRIM stages agree on, because a TRIM that changes at a clock edge can leave the second stage with bits of two codes. BIAS_CYCLES and STEP_CYCLES are parameters, to be set from the well's settling and the loop's trim step once the analog side is built.
+
+The controller is checked by `signoff run signoff/budrail.toml` through two command benches. benches/logic.py runs a self-checking Icarus testbench (benches/logic/budrail_ctrl_tb.sv) around a cycle-level reference model written apart from the RTL, for 20000 cycles of directed and fixed-seed random sequences (EN toggled in each state, VOUT_OK dropping in run, TRIM changed while CODE steps, POR_N falling in every state), and a reset test that counts unknown output bits with POR_N low and then EN low while every other input is unknown. flow/report.py reads the reports of `make flow`, which takes the RTL through the kit's stock OpenROAD flow (flow/config.mk, CORNERS = slow fast, CLK timed at 600 ns, 40% above 1.2 MHz, with a 5% derate). The planted logic fault (tests/faults/ready_from_settle.patch) drops the second VOUT_OK sample from READY's filter and is caught by the logic bench.
+
+`make ctrl-netlist` writes the routed netlist as a SPICE subcircuit on the kit's standard cells, and CI runs it, so that the power-down and wake-up benches can place it beside the analog blocks. Its own deck (`make ctrl`) does not yet run through: ngspice stops it with a time step that is too small at every corner, which doc/design_notes.rst ("Controller at transistor level") describes with the one figure that it gave before stopping, 0.47 uA from VIN in off at tt with CLK running.
 
 The design is explained in doc/datasheet.rst, the failures met on the way in doc/design_notes.rst, and the findings of the plan review with their covering runs in doc/design_review.rst.
 
@@ -102,15 +143,18 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with bu
 
 ## Tools and commands
 
-`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, scipy, pytest, gdstk, klayout, matplotlib) with pip.
+`signoff` is required. It is the project's sign-off tool, installed on every machine, and only a last line of `SIGNOFF PASS` is signed off. While rows are still listed in signoff/pending its verdict is `SIGNOFF OPEN`. Besides signoff the flow needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (which signoff runs for LVS), KLayout's Python module in `$PYTHON_EXE` for the kit's PCells, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` for the controller, GNU make, and Python 3.11. `make sim` and `make check` install the Python packages that they use (numpy, scipy, pytest, gdstk, klayout, matplotlib) with pip.
 
 | Command | What it does |
 |---|---|
 | `make sim` | draws the core, then runs the nine regulator benches at the typical corner without mismatch samples and prints their figures |
 | `make mismatch` | the six benches that have mismatch rows, at the typical corner with their 30 fixed-seed samples, each at the load or ramp of its rows |
-| `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), writes the declared well-bias netlist, runs `signoff run` on every configuration in signoff/, holds the replica junction that ngspice simulates within 5% of the drawn one (layout/replica_area.py), and prints signoff/pending; CI calls this through .ci/run |
+| `make check` | runs the tests (pytest), draws the core and checks LU.b and the wide-metal spacing on it (layout/rules.py), writes the declared well-bias netlist, routes the controller (`make flow`), runs `signoff run` on every configuration in signoff/, holds the replica junction that ngspice simulates within 5% of the drawn one (layout/replica_area.py), and prints signoff/pending; CI calls this through .ci/run |
 | `make declared` | extracts the well-bias generator with Magic (`signoff extract`) and writes build/pex/budrail_well_bias.spice with the replica's source and drain areas taken from the GDS |
 | `make layout` | draws the three core cells into build/gds/ and their pictures into doc/plots/core_*.png |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow into build/flow and prints its slack and violations (flow/report.py) |
+| `make ctrl-netlist` | writes the routed controller as a SPICE subcircuit on the kit's standard cells, build/ctrl/budrail_ctrl.spice (tools/ctrl_netlist.py) |
+| `make ctrl` | runs that netlist through power-up, a full sequence and a trim step at tt, slow and fast (design/ctrl.toml, benches/ctrl.sp); the run does not finish yet (signoff/pending) |
 | `make sizing` | reruns the gm/ID sweeps and an operating-point run of the regulator through `signoff sim design/sizing.toml`, then writes design/sizes.md |
 | `make crossings` | runs `signoff run design/crossings.toml` (every bench and row at twelve more corners) and writes doc/crossings.md |
 | `make model` | records the model and the transistors from 1 Hz to 100 MHz and their DC VOUT at 0.1, 1 and 10 mA at the three corners, and at -20 and 85 C at tt (`signoff sim design/datasheet.toml model_records`), in doc/model_records.md |
@@ -120,18 +164,20 @@ CI runs `.ci/run`, which installs what the checks use, calls `make check` and pr
 
 ## Verification
 
-signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at six corners: the three locked ones and three crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C; sf_cold_low_bcs: sf, 1.08 V, -20 C with the passives at their low corner, where the light-load margin is least). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), hold the rejection at 1 MHz and 10 mA to 24 dB, the least rejection from 10 Hz to 100 MHz to 0 dB at 0.1, 1 and 10 mA, and a VIN step from 1.08 to 1.32 V and back with 1 us edges to 10 mV at 0.1 and 10 mA, and its mismatch rows run 30 fixed-seed samples where matching sets the figure, the phase margin at 0.1 mA included. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, takes the model's parameters from them and prints each by name, runs the regulator's own .noise, .ac and operating point, and prints the model's error in output noise at 10 kHz (row model_noise), in rejection at 1 kHz and 1 MHz at 10 mA (rows model_psrr_1k and model_psrr_1meg, within 3 dB) and in DC VOUT at 0.1, 1 and 10 mA (row model_vout_agreement, within 3 mV). The row model_vout holds the model's own VOUT to 0.8 V +-25 mV. Planted faults are the compensation capacitor into the output cascode's source returned to VIN instead of VOUT in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), the divider's FB tap taken one segment too high, which the divider's block run carries into the model (caught by model_vout), and the input pair's drains exchanged in the layout (caught by LVS). The controller of power-down, wake-up and trim is not built yet, so its logic bench, reset test and flow rows, which the locked limits now hold, and its logic fault stand in signoff/pending.
+signoff/budrail.toml (kind models) includes the locked limits and holds every row of the specification on the whole regulator, with the core extracted, at six corners: the three locked ones and three crossings (ss_hot_low: ss, 1.08 V, 85 C; sf_hot_high: sf, 1.32 V, 85 C; sf_cold_low_bcs: sf, 1.08 V, -20 C with the passives at their low corner, where the light-load margin is least). Its project rows keep the bias blocks alive and in range, hold the quiescent current at tt from -20 to 85 C and at every corner, hold start-up (the VOUT peak, and VOUT after start-up into 80 ohm), hold the rejection at 1 MHz and 10 mA to 24 dB, the least rejection from 10 Hz to 100 MHz to 0 dB at 0.1, 1 and 10 mA, and a VIN step from 1.08 to 1.32 V and back with 1 us edges to 10 mV at 0.1 and 10 mA, and its mismatch rows run 30 fixed-seed samples where matching sets the figure, the phase margin at 0.1 mA included. Each drawn cell has its own configuration of kind analog (signoff/budrail_reference.toml, signoff/budrail_error_amp.toml, signoff/budrail_well_bias.toml) at the three locked corners, with the kit's DRC, an LVS match and one row on the block alone from a bench in benches/blocks/. The model bench (model/bench.py, a command bench of signoff/budrail.toml) simulates the blocks, takes the model's parameters from them and prints each by name, runs the regulator's own .noise, .ac and operating point, and prints the model's error in output noise at 10 kHz (row model_noise), in rejection at 1 kHz and 1 MHz at 10 mA (rows model_psrr_1k and model_psrr_1meg, within 3 dB) and in DC VOUT at 0.1, 1 and 10 mA (row model_vout_agreement, within 3 mV). The row model_vout holds the model's own VOUT to 0.8 V +-25 mV. Planted faults are the compensation capacitor into the output cascode's source returned to VIN instead of VOUT in the schematic and the drawn amplifier alike (caught by phase_margin), the amplifier's FB input wired to VOUT at the top level, which the block simulations of the model cannot see (caught by model_noise), the divider's FB tap taken one segment too high, which the divider's block run carries into the model (caught by model_vout), the input pair's drains exchanged in the layout (caught by LVS), and READY raised after a single sample of VOUT_OK in the controller's RTL (caught by logic_bench). The controller's rows are held by two command benches with no corners: logic_bench and logic_reset by benches/logic.py, and the five flow rows (setup and hold slack at the slow and fast corners, and routing violations) by flow/report.py, which reads the reports of `make flow`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top level |
-| benches/ | the nine regulator testbenches, benches/measure.py (their figures), the block benches in benches/blocks/, and the datasheet's open-loop rejection (psrr_open.sp) and substrate PNP estimate (pnp_substrate.sp) |
+| rtl/ | the controller, budrail_ctrl.sv |
+| flow/ | the controller's OpenROAD flow configuration, constraints and hook, and the reader of its reports |
+| benches/ | the nine regulator testbenches, benches/measure.py (their figures), the block benches in benches/blocks/, the datasheet's open-loop rejection (psrr_open.sp) and substrate PNP estimate (pnp_substrate.sp), and the controller's Icarus testbenches (benches/logic/, run by benches/logic.py) and transistor-level deck (ctrl.sp) |
 | layout/ | core.py (the drawn core), rules.py (our own LU.b and wide-metal spacing check), the corners of the analog configurations |
 | model/ | budrail_model.py (the equations in named parameters), bench.py (block simulations, the parameters taken from them, and the comparison) and the block decks in model/decks/ |
-| design/ | gm/ID sweep decks, the sizing script, design/sizing.toml, the crossings configuration design/crossings.toml, and design/datasheet.toml (the model records, the supply rejection with the loop open and the substrate PNP estimate, outside CI) |
+| design/ | gm/ID sweep decks, the sizing script, design/sizing.toml, the crossings configuration design/crossings.toml, design/datasheet.toml (the model records, the supply rejection with the loop open and the substrate PNP estimate, outside CI) and design/ctrl.toml (the controller's transistor-level deck, outside CI) |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
-| tools/ | the results-table writer, the model's datasheet tables, the crossings report and model records writers, and the datasheet plots |
+| tools/ | the controller's SPICE netlist writer, the results-table writer, the model's datasheet tables, the crossings report and model records writers, and the datasheet plots |
 | tests/ | pytest suite, with inputs written here in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review table, crossings report, model records |
