@@ -91,7 +91,7 @@ The table is written by ``make datasheet`` (tools/results_table.py) from the las
 
 .. results: written by tools/results_table.py, do not edit by hand
 
-Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 17:12 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 19:19 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 .. list-table::
    :header-rows: 1
@@ -194,46 +194,46 @@ Figures from ``signoff run signoff/budrail.toml`` on 2026-12-25 17:12 UTC, with 
      - model against the extracted core
    * - logic_bench
      - at most 0 count
-     - 
-     - 
-     - not measured
-     - 
+     - 0
+     - 0 at tt
+     - met
+     - controller RTL in Icarus
    * - logic_reset
      - at most 0 count
-     - 
-     - 
-     - not measured
-     - 
+     - 0
+     - 0 at tt
+     - met
+     - controller RTL in Icarus
    * - flow_setup_slow
      - at least 0 ns
-     - 
-     - 
-     - not measured
-     - 
+     - 478.2
+     - 478.2 at tt
+     - met
+     - routed controller, slow and fast Liberty
    * - flow_setup_fast
      - at least 0 ns
-     - 
-     - 
-     - not measured
-     - 
+     - 479.2
+     - 479.2 at tt
+     - met
+     - routed controller, slow and fast Liberty
    * - flow_hold_slow
      - at least 0 ns
-     - 
-     - 
-     - not measured
-     - 
+     - 0.233
+     - 0.233 at tt
+     - met
+     - routed controller, slow and fast Liberty
    * - flow_hold_fast
      - at least 0 ns
-     - 
-     - 
-     - not measured
-     - 
+     - 0.069
+     - 0.069 at tt
+     - met
+     - routed controller, slow and fast Liberty
    * - flow_violations
      - at most 0 count
-     - 
-     - 
-     - not measured
-     - 
+     - 0
+     - 0 at tt
+     - met
+     - routed controller, slow and fast Liberty
    * - startup_forward_bias
      - 0.35 to 0.75 V
      - 0.5877

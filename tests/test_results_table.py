@@ -41,6 +41,16 @@ def test_table_marks_misses_and_unmeasured_rows():
     assert "| vout | 0.775 to 0.825 V | | | not measured | |" in lines
 
 
+def test_table_names_the_source_of_the_controller_rows():
+    rows = [{"name": "logic_bench", "figure": "logic.failures", "max": 0, "unit": "count"},
+            {"name": "flow_hold_fast", "figure": "flow.hold_slack_fast_ns", "min": 0, "unit": "ns"}]
+    values = [("logic_bench", "tt", 0.0, "configured"), ("flow_hold_fast", "tt", 0.069, "configured")]
+    lines = results_table.table(rows, values)
+    assert "| logic_bench | at most 0 count | 0 | 0 at tt | met | controller RTL in Icarus |" in lines
+    assert ("| flow_hold_fast | at least 0 ns | 0.069 | 0.069 at tt | met | routed controller, slow and fast Liberty |"
+            in lines)
+
+
 def test_values_reader_refuses_garbled_input(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nvout,tt,0.8x,V,schematic\n")

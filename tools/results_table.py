@@ -40,6 +40,10 @@ def source(netlist, drawn):
     return "extracted core" if drawn and netlist == "schematic" else netlist
 
 
+# command benches that judge no netlist of the regulator, and what their figures come from
+COMMAND_SOURCES = {"logic": "controller RTL in Icarus", "flow": "routed controller, slow and fast Liberty"}
+
+
 def read_values(path):
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -84,8 +88,11 @@ def table(rows, values, drawn=()):
     for row in rows:
         entries = [(where, value) for name, where, value, _ in values if name == row["name"]]
         sources = sorted({source(netlist, drawn) for name, _, _, netlist in values if name == row["name"]})
-        if row.get("figure", "").startswith("model."):
+        bench = row.get("figure", "").split(".")[0]
+        if bench == "model":
             sources = [f"model against the {', '.join(sources)}"]
+        elif bench in COMMAND_SOURCES:
+            sources = [COMMAND_SOURCES[bench]]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if not entries:
             lines.append(f"| {name} | {limit_text(row)} | | | not measured | |")

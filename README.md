@@ -78,7 +78,7 @@ Each row of the specification is run by `signoff` at the three locked corners (t
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 
-Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
+Figures from `signoff run signoff/budrail.toml` on 2026-12-25 19:19 UTC, with budrail_reference, budrail_error_amp, budrail_well_bias simulated from their extracted layout and the other blocks from their schematics. Typical is the worst value at tt, and the worst corner is the value nearest to or furthest past a limit (for a three-sigma row, mean plus or minus three sigma).
 
 | Row | Limit | Typical | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -97,13 +97,13 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with bu
 | noise | at most 60 uVrms | 37.79 | 44.33 at ss_hot_low iload=0.0001 | met | extracted core |
 | quiescent | at most 120 uA | 46.87 | 46.87 at tt iload=0.0001 | met | extracted core |
 | model_noise | at most 20 % | 1.309 | 1.562 at fast iload=0.01 | met | model against the extracted core |
-| logic_bench | at most 0 count | | | not measured | |
-| logic_reset | at most 0 count | | | not measured | |
-| flow_setup_slow | at least 0 ns | | | not measured | |
-| flow_setup_fast | at least 0 ns | | | not measured | |
-| flow_hold_slow | at least 0 ns | | | not measured | |
-| flow_hold_fast | at least 0 ns | | | not measured | |
-| flow_violations | at most 0 count | | | not measured | |
+| logic_bench | at most 0 count | 0 | 0 at tt | met | controller RTL in Icarus |
+| logic_reset | at most 0 count | 0 | 0 at tt | met | controller RTL in Icarus |
+| flow_setup_slow | at least 0 ns | 478.2 | 478.2 at tt | met | routed controller, slow and fast Liberty |
+| flow_setup_fast | at least 0 ns | 479.2 | 479.2 at tt | met | routed controller, slow and fast Liberty |
+| flow_hold_slow | at least 0 ns | 0.233 | 0.233 at tt | met | routed controller, slow and fast Liberty |
+| flow_hold_fast | at least 0 ns | 0.069 | 0.069 at tt | met | routed controller, slow and fast Liberty |
+| flow_violations | at most 0 count | 0 | 0 at tt | met | routed controller, slow and fast Liberty |
 | startup_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low ramp_us=10 | met | extracted core |
 | startup_reference_current | 1.2 to 3.0 uA | 1.995 | 1.616 at slow ramp_us=10 | met | extracted core |
 | well_forward_bias | 0.35 to 0.75 V | 0.5877 | 0.4046 at ss_hot_low iload=0.01 | met | extracted core |
@@ -160,7 +160,7 @@ Figures from `signoff run signoff/budrail.toml` on 2026-12-25 17:12 UTC, with bu
 | `make model` | records the model and the transistors from 1 Hz to 100 MHz and their DC VOUT at 0.1, 1 and 10 mA at the three corners, and at -20 and 85 C at tt (`signoff sim design/datasheet.toml model_records`), in doc/model_records.md |
 | `make datasheet` | rewrites the results tables here and in doc/datasheet.rst, and the model's parameter and agreement tables in the datasheet, from the last sign-off run, sweeps the well bias over temperature, and draws the curves in doc/plots/ (it runs `make model` first) |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints its wall time and its CPU time. On this project's 8-core machine a clean clone of 66b7e54 with an empty HOME took 421 s of wall time and 2429 CPU-seconds (user plus system), so two cores need at least 20 minutes. The run and the one before it (6957 CPU-seconds) are compared in doc/design_notes.rst, "CI time". `make sim` took 42 s on the same machine.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints its wall time and its CPU time. On this project's 8-core machine a clean clone of 66b7e54 with an empty HOME took 421 s of wall time and 2429 CPU-seconds (user plus system), so two cores need at least 20 minutes. The run and the one before it (6957 CPU-seconds) are compared in doc/design_notes.rst, "CI time". With the controller's flow and benches added, a clean clone of ffc07b1 took 500 s and 2496 CPU-seconds on the same machine (`make flow` about 55 s of it). `make sim` took 42 s.
 
 ## Verification
 
