@@ -656,6 +656,6 @@ Controller at transistor level
 
 ``make ctrl-netlist``, which CI runs, writes the flow's netlist (build/flow/results/ihp-sg13g2/budrail_ctrl/base/6_final.v) as the subcircuit budrail_ctrl on the kit's sg13g2_stdcell.spice, 153 instances with 25 flip-flops and 13 clock-tree buffers, by tools/ctrl_netlist.py. signoff first refused design/ctrl.toml at more than one corner (``budrail_ctrl has no schematic``), so its cell names the netlist as its schematic as well.
 
-The deck benches/ctrl.sp (``make ctrl``) does not finish. ngspice stops with "timestep too small" (a step of 6.25e-21 s) during a clock or input edge, somewhere between 13 and 53 us of the 92 us run, at tt, slow and fast (``signoff sim design/ctrl.toml ctrl --corner tt,slow,fast``, 8 min 55 s on 2 cores). The node that it names is a series node inside sg13g2_dfrbpq_1, a gated clock net, CLK or a TRIM input. None of these let the run through: Gear and trapezoidal integration, maximum steps of 20, 5 and 2 ns, itl4=100, trtol=40, reltol from 1e-4 to 5e-3, abstol=1e-13, vntol=1e-7, rshunt of 1e12 and 1e9 ohm (1 nS on every node, which rules out a floating node, stopped at 17 us), cshunt from 1e-17 to 1e-15 F (1 fF on every node took the trapezoidal run from 30.5 to 35 us and no further), KLU, 20 fF on every input, no source resistance on CLK, and 1 or 3 ns edges. Two sg13g2_buf_4 driven the same way run cleanly, and so do an sg13g2_dfrbp_1 and an sg13g2_dfrbpq_1 clocked through an inverter for 60 us. The converted netlist has no net with two drivers and no undriven net. Because the solver fails at every step size from a converged point, a device evaluation that is not smooth at some bias is the likelier cause than stiffness, but it has not been found. The cause is not found, so the item stands in signoff/pending.
+The deck benches/ctrl.sp (``make ctrl``) does not finish. ngspice stops with "timestep too small" (a step of 6.25e-21 s) during a clock or input edge, somewhere between 13 and 53 us of the 92 us run, at tt, slow and fast (``signoff sim design/ctrl.toml ctrl --corner tt,slow,fast``, 8 min 55 s on 2 cores). The node that it names is a series node inside sg13g2_dfrbpq_1, a gated clock net, CLK or a TRIM input. None of these let the run through: Gear and trapezoidal integration, maximum steps of 20, 5 and 2 ns, itl4 of 100 and 500, trtol=40, reltol from 1e-4 to 5e-3, abstol from 1e-13 to 1e-10, vntol from 1e-7 to 1e-4, rshunt of 1e12 and 1e9 ohm (1 nS on every node, which rules out a floating node, stopped at 17 us), cshunt from 1e-17 to 1e-15 F (1 fF on every node took the trapezoidal run from 30.5 to 35 us and no further), KLU, 20 fF on every input, no source resistance on CLK, and 1 or 3 ns edges. Two sg13g2_buf_4 driven the same way run cleanly, and so do an sg13g2_dfrbp_1 and an sg13g2_dfrbpq_1 clocked through an inverter for 60 us. The converted netlist has no net with two drivers and no undriven net. With the trapezoidal defaults the run stops at 30.5 us, on the first falling CLK edge after EN releases the reset, inside the BIAS_EN flip-flop. Floating nodes inside the clock gate swing to -0.05 to -0.23 V on CLK edges while it is closed. Because the solver fails at every step size from a converged point, a device evaluation that is not smooth at some bias is the likelier cause than stiffness, but it has not been found. The cause is not found, so the item stands in signoff/pending.
 
 Before it stopped, the run at tt gave the controller's current from VIN in off, with CLK running and every flip-flop in reset, as 0.47 uA over four clock periods (hand run of the same deck, trapezoidal and Gear within 2%), against the plan's 0.1 uA for the clock in off. A netlist from yosys alone, without the flow's clock tree, gave 0.19 uA. The difference is the clock tree that the flow builds on the free-running CLK ahead of the clock gate (sg13g2_buf_4 cells that toggle in off), which the power-down work must keep off that branch. The same yosys netlist raised BIAS_EN one cycle earlier than the kit's Verilog model of the gate does with 10 ns CLK edges, which looks like a hold race between the synchronised EN and the gate's latch when the gate sees the unbuffered CLK. The routed netlist has the clock tree in that path (0.069 ns of hold slack at fast on enable_sync), but no transistor-level run has yet confirmed it.
