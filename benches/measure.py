@@ -394,14 +394,7 @@ def quiescent(folder):
 
 def logic_edges(time, signal, vin):
     """Rising and falling crossings of a logic signal through VIN/2."""
-    above = signal > 0.5 * vin
-    rising, falling = [], []
-    for index in np.nonzero(above[1:] != above[:-1])[0]:
-        low, high = signal[index] - 0.5 * vin[index], signal[index + 1] - 0.5 * vin[index + 1]
-        fraction = low / (low - high)
-        crossing = time[index] + fraction * (time[index + 1] - time[index])
-        (rising if above[index + 1] else falling).append(crossing)
-    return rising, falling
+    return crossings(time, signal - 0.5 * vin, 0.0)
 
 
 def first_after(times, start, what):
